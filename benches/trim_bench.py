@@ -1,0 +1,155 @@
+#!/usr/bin/env python3
+"""trim bench: the emulated production test of GOSTRIM (command bench of signoff/gostrim.toml).
+
+One ngspice session a corner and sample (a mismatch sample keeps its draw across every analysis):
+ 1. the tester's readings: VREF at READ_CODES at the map's two temperatures, each an .op with a
+    loop-on check (review R2: an operating point in the zero state voids the run);
+ 2. the production procedure (trim/gostrim_trim.py, the tester's own code) picks the code;
+ 3. the same run verifies that code: a -20..80 C sweep at 1.8 V gives the box-method TC (tc_ppm),
+    the signed end-point TC of each code within +/-2 of the pick gives step_ppm (review R6), a supply
+    sweep 1.4..1.95 V at the corner's temperature gives line_mv, and a transient from a 100 us ramp
+    gives the idle supply current idd_na, averaged over its last millisecond.
+Read path (second review, case 1): the tester reads VREF through the chip's read buffer, whose
+error budget between the two temperatures is READ_DRIFT_V (datasheet, "Reading VREF in test"); the
+bench applies the whole budget, as a hot reading that reads low, to every reading at 80 C.
+Uses $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_TEMP.
+"""
+import json
+import os
+import sys
+
+ROOT = os.getcwd()
+sys.path.insert(0, os.path.join(ROOT, "trim"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+from gostrim_trim import TrimError, load_map, pick  # noqa: E402
+from ngpipe import NgError, NgPipe  # noqa: E402
+
+READ_CODES = [0, 16, 32, 48, 63]     # a few codes across the range, as a two-point tester reads
+READ_DRIFT_V = 0.8e-3                # read-path error budget between -20 and 80 C (datasheet)
+LOOP_NS_MIN = 0.45                   # V: ns is ~0.75 V with the loop on, ~0 in the zero state
+LOOP_IDD_MIN = 15e-9                 # A: half the design's ~39 nA total
+
+
+def byp_of(code, vdd):
+    """byp[k] = NOT code[k] (trim/map.json): a set bit opens switch k and inserts group k."""
+    return [0.0 if (code >> k) & 1 else vdd for k in range(6)]
+
+
+def write_deck(path, vdd):
+    lines = ["* GOSTRIM trim bench",
+             f".include {os.environ['SIGNOFF_HEADER']}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {os.path.join(ROOT, 'cells', 'gostrim.spice')}",
+             f"Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})"]
+    lines += [f"Vb{k} b{k} 0 dc 0" for k in range(6)]
+    lines += ["X1 vdd 0 vref b0 b1 b2 b3 b4 b5 gostrim",
+              ".nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75",
+              ".end"]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    # .spiceinit in the run folder: one thread, and signoff's own lines for the kit but for
+    # ngbehavior=hsa. With hsa every DC sweep point here restarted with gmin stepping (about ten
+    # times slower); its operating points were the same to 1e-7 V at tt (docs/notes.md).
+    with open(os.path.join(os.path.dirname(path), ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+
+
+class Bench:
+    def __init__(self, ng, vdd):
+        self.ng, self.vdd = ng, vdd
+
+    def set_code(self, code):
+        for k, v in enumerate(byp_of(code, self.vdd)):
+            self.ng.cmd(f"alter vb{k} dc={v}")
+
+    def op_vref(self, code, temp):
+        self.ng.cmd(f"option temp={temp}")
+        self.set_code(code)
+        self.ng.cmd("op")
+        ns, idd = self.ng.value("v(x1.ns)"), -self.ng.value("i(Vdd)")
+        if ns < LOOP_NS_MIN or idd < LOOP_IDD_MIN:
+            raise NgError(f"zero state at code {code}, {temp} C: ns = {ns:.3f} V, idd = {idd:.3g} A")
+        return self.ng.value("v(vref)")
+
+    def temp_sweep(self, code):
+        self.set_code(code)
+        self.ng.cmd("dc temp -20 80 5")
+        t, v = self.ng.vector("v(vref)", f"ts_{code}.txt")
+        _, ns = self.ng.vector("v(x1.ns)", f"tsns_{code}.txt")
+        if min(ns) < LOOP_NS_MIN:
+            raise NgError(f"zero state in the temperature sweep at code {code}")
+        return t, v
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    work = os.environ["SIGNOFF_DIR"]
+    tmap = load_map(os.path.join(ROOT, "trim", "map.json"))
+    t_cold, t_hot = tmap["temps_c"]
+    deck = os.path.join(work, "trim_run.sp")
+    write_deck(deck, vdd)
+    with NgPipe(deck, work, os.path.join(work, "ngspice.log")) as ng:
+        b = Bench(ng, vdd)
+        readings = []
+        for t in (t_cold, t_hot):
+            for c in READ_CODES:
+                v = b.op_vref(c, t)
+                readings.append((c, float(t), v - (READ_DRIFT_V if t == t_hot else 0.0)))
+        with open(os.path.join(work, "readings.csv"), "w") as f:
+            f.write("code,temp_c,vref_v\n")
+            f.writelines(f"{c},{t:g},{v:.6f}\n" for c, t, v in readings)
+        try:
+            code, pred = pick(readings, tmap)
+            rejected = 0
+        except TrimError as e:
+            print(f"note: the procedure rejected this part: {e}", file=sys.stderr)
+            code, pred, rejected = tmap["reset_code"], float("nan"), 1
+        # verify the code: box TC, signed end-point TC of the neighbours, line, idle current
+        ng.cmd(f"option temp={temp}")
+        signed = {}
+        box = None
+        for c in range(max(0, code - 2), min(63, code + 2) + 1):
+            t, v = b.temp_sweep(c)
+            mean = sum(v) / len(v)
+            span = t[-1] - t[0]
+            signed[c] = (v[-1] - v[0]) / (mean * span) * 1e6
+            if c == code:
+                box = (max(v) - min(v)) / (mean * span) * 1e6
+                vref_mean = mean
+        step = max(abs(signed[c + 1] - signed[c]) for c in sorted(signed)[:-1])
+        ng.cmd(f"option temp={temp}")
+        b.set_code(code)
+        ng.cmd("dc vdd 1.4 1.95 0.01")
+        _, vl = ng.vector("v(vref)", "line.txt")
+        _, nsl = ng.vector("v(x1.ns)", "line_ns.txt")
+        if min(nsl) < LOOP_NS_MIN:
+            raise NgError("zero state in the supply sweep")
+        line = (max(vl) - min(vl)) * 1e3
+        ng.cmd(f"alter vdd dc={vdd}")
+        ng.cmd("tran 2u 3m")
+        ng.cmd("meas tran iavg avg i(Vdd) from=2m to=3m")
+        idd = -ng.value("iavg") * 1e9
+        ng.cmd("meas tran vend find v(vref) at=2.99m")
+        vend = ng.value("vend")
+        if not (tmap["vref_window_v"][0] < vend < tmap["vref_window_v"][1]):
+            raise NgError(f"transient ends outside the VREF window: {vend:.4f} V")
+    print(f"code = {code}")
+    print(f"tc_ppm = {999.0 if rejected else box:.3f}")
+    print(f"pred_tc_ppm = {pred:.3f}")
+    print(f"step_ppm = {step:.3f}")
+    print(f"line_mv = {line:.4f}")
+    print(f"idd_na = {idd:.3f}")
+    print(f"vref_v = {vref_mean:.5f}")
+    print(f"rejected = {rejected}")
+    print(f"loop_on = 1")
+    print("signed_tc_ppm: " + " ".join(f"{c}:{signed[c]:.2f}" for c in sorted(signed)),
+          file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (NgError, OSError, KeyError, ValueError) as e:
+        print(f"trim bench failed: {e}", file=sys.stderr)
+        sys.exit(1)

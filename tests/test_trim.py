@@ -1,0 +1,227 @@
+"""Tests of the GOSTRIM production trim procedure (trim/gostrim_trim.py).
+
+Inputs are tests/cases/trim/*.csv, written by tests/cases/trim/make_cases.py from
+trim/map.json; nothing here hard-codes the map's numbers, so the suite holds after
+the map changes once the generator is rerun. Model: "Sub-1 V, 4 nA CMOS Voltage
+References with Digitally-Trimmable Temperature Coefficient", sections III-IV:
+dVREF/dT = A*F(iF(c)) + B, optimum F* = -B/A.
+"""
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "trim" / "gostrim_trim.py"
+CASES = ROOT / "tests" / "cases" / "trim"
+sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(CASES))
+import gostrim_trim as gt  # noqa: E402
+import make_cases as mc  # noqa: E402
+
+MAP = gt.load_map()
+FC = [mc.F(i) for i in MAP["if_nominal"]]
+TC_SMALL = 0.1  # ppm/C: optimum exactly on a code, readings rounded to 1 uV
+
+GOOD = {
+    "nominal.csv": mc.TARGET,
+    "nominal_hot_first.csv": mc.TARGET,
+    "nominal_shuffled.csv": mc.TARGET,
+    "part_b.csv": mc.TARGET_B,
+}
+# file -> a piece of its own error message
+SEMANTIC_BAD = {
+    "missing_reading.csv": "missing reading",
+    "repeated_reading.csv": "repeated reading",
+    "nonfinite.csv": "non-finite",
+    "one_temperature.csv": "one temperature only",
+    "three_temperatures.csv": "more than two temperatures",
+    "two_codes.csv": "fewer than 3 codes",
+    "dead_at_cold.csv": "outside the window",
+    "out_of_window.csv": "outside the window",
+    "unsettled.csv": "fit residual",
+    "not_rising.csv": "not rising",
+    "slope_low.csv": "fitted slope A",
+    "slope_high.csv": "fitted slope A",
+    "optimum_above.csv": "optimum above code 63",
+    "optimum_below.csv": "optimum below code 0",
+    "code_out_of_range.csv": "not an integer in 0..63",
+}
+SYNTAX_BAD = {
+    "bad_header.csv": "bad header",
+    "empty.csv": "bad header",
+    "bad_number.csv": "cannot parse",
+    "bad_columns.csv": "expected 3 columns",
+    "code_not_integer.csv": "is not an integer",
+}
+
+
+def run_cli(*args, cwd=None):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, args)],
+                          capture_output=True, text=True, cwd=cwd)
+
+
+def assert_rejected(r, fragment):
+    assert r.returncode == 2, r
+    assert r.stderr == ""
+    lines = r.stdout.splitlines()
+    assert len(lines) == 1 and r.stdout.endswith("\n"), r.stdout
+    assert lines[0].startswith("error: ") and fragment in lines[0], lines[0]
+
+
+def model_readings(f_star, a_scale=1.0, codes=mc.NOMINAL_CODES):
+    """Unrounded readings of a synthetic part (see make_cases.Part) and the part."""
+    part = mc.Part(MAP, f_star, a_scale, codes)
+    return [(c, t, part.vref(c, t)) for t in (mc.COLD, mc.HOT) for c in codes], part
+
+
+# --- the committed inputs are those the generator makes from the current map --------
+
+def test_cases_match_generator(tmp_path):
+    subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)],
+                   check=True, capture_output=True)
+    fresh = {p.name: p.read_text() for p in tmp_path.glob("*.csv")}
+    committed = {p.name: p.read_text() for p in CASES.glob("*.csv")}
+    stale = sorted(n for n in fresh.keys() | committed.keys() if fresh.get(n) != committed.get(n))
+    assert not stale, (f"stale trim cases {stale}: run `python3 tests/cases/trim/make_cases.py` "
+                       "(and delete any CSV it no longer writes)")
+
+
+def test_every_case_is_tested():
+    assert {p.name for p in CASES.glob("*.csv")} == set(GOOD) | set(SEMANTIC_BAD) | set(SYNTAX_BAD)
+
+
+# --- parts that are trimmed ------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(GOOD))
+def test_cli_picks_the_optimum(name, tmp_path):
+    r = run_cli(CASES / name, cwd=tmp_path)     # another cwd: default map still found
+    assert r.returncode == 0 and r.stderr == ""
+    m = re.fullmatch(r"code = (\d+)\ntc_ppm = (\d+\.\d+)\n", r.stdout)
+    assert m, r.stdout
+    assert int(m.group(1)) == GOOD[name]
+    assert float(m.group(2)) < TC_SMALL
+
+
+@pytest.mark.parametrize("name", sorted(GOOD))
+def test_function_agrees_with_cli(name):
+    code, tc = gt.pick(gt.read_readings(CASES / name), MAP)
+    assert code == GOOD[name] and 0 <= tc < TC_SMALL
+    out = run_cli(CASES / name, "--map", ROOT / "trim" / "map.json").stdout
+    assert out == f"code = {code}\ntc_ppm = {tc:.3f}\n"
+
+
+@pytest.mark.parametrize("a_scale", [0.75, 1.0, 1.25])
+@pytest.mark.parametrize("target", [0, 1, 20, 37, 62, 63])
+def test_pick_tracks_optimum(target, a_scale):
+    rows, _ = model_readings(FC[target], a_scale, codes=[3, 25, 50, 61])
+    code, tc = gt.pick(rows, MAP)
+    assert code == target and tc < 1e-6
+
+
+@pytest.mark.parametrize("frac, expected", [(0.3, 37), (0.7, 38), (-0.3, 37), (-0.7, 36)])
+def test_pick_between_codes_and_tc_value(frac, expected):
+    nb = 38 if frac > 0 else 36
+    f_star = FC[37] + abs(frac) * (FC[nb] - FC[37])
+    rows, part = model_readings(f_star)
+    code, tc = gt.pick(rows, MAP)
+    assert code == expected
+    # TC = |A*(F(code) - F*)| / mean VREF at the code, in ppm/C
+    v_mean = (part.vref(code, mc.COLD) + part.vref(code, mc.HOT)) / 2
+    assert tc == pytest.approx(abs(part.a * (FC[code] - f_star)) / v_mean * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("end, frac, ok", [(63, 0.4, True), (63, 0.6, False),
+                                            (0, 0.4, True), (0, 0.6, False)])
+def test_optimum_range_edge(end, frac, ok):
+    # F* just inside / outside half a code step beyond the last / first code: never clamped
+    nb = 62 if end == 63 else 1
+    rows, _ = model_readings(FC[end] + frac * (FC[end] - FC[nb]))
+    if ok:
+        assert gt.pick(rows, MAP)[0] == end
+    else:
+        with pytest.raises(gt.TrimError, match="optimum (above|below)"):
+            gt.pick(rows, MAP)
+
+
+def test_numpy_codes_accepted():
+    rows, _ = model_readings(FC[mc.TARGET])
+    assert gt.pick([(np.int64(c), t, v) for c, t, v in rows], MAP)[0] == mc.TARGET
+
+
+# --- rejected inputs (review R8) --------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(SEMANTIC_BAD))
+def test_semantic_rejection(name):
+    assert_rejected(run_cli(CASES / name), SEMANTIC_BAD[name])
+    with pytest.raises(gt.TrimError, match=re.escape(SEMANTIC_BAD[name])):
+        gt.pick(gt.read_readings(CASES / name), MAP)
+
+
+@pytest.mark.parametrize("name", sorted(SYNTAX_BAD))
+def test_syntax_rejection(name):
+    assert_rejected(run_cli(CASES / name), SYNTAX_BAD[name])
+    with pytest.raises(gt.TrimError, match=re.escape(SYNTAX_BAD[name])):
+        gt.read_readings(CASES / name)
+
+
+def test_unreadable_files(tmp_path):
+    assert_rejected(run_cli(tmp_path / "nonexistent.csv"), "cannot read")
+    assert_rejected(run_cli(tmp_path), "cannot read")              # a folder
+    binary = tmp_path / "binary.csv"
+    binary.write_bytes(b"code,temp_c,vref_v\n\xff\xfe\x00\n")
+    assert_rejected(run_cli(binary), "cannot read")
+
+
+def test_usage_error():
+    assert_rejected(run_cli(), "usage")
+
+
+@pytest.mark.parametrize("bad, fragment", [
+    ((mc.TARGET, math.inf, 0.7), "non-finite"),
+    ((mc.TARGET, mc.COLD, -math.inf), "non-finite"),
+    ((float(mc.TARGET), mc.COLD, 0.7), "not an integer"),
+    ((-1, mc.COLD, 0.7), "not an integer in 0..63"),
+    ((mc.TARGET, mc.COLD), "is not (code, temp_c, vref_v)"),
+    (None, "is not (code, temp_c, vref_v)"),
+    ((mc.TARGET, mc.COLD, "0.7V"), "must be numbers"),
+])
+def test_function_rejects_bad_rows(bad, fragment):
+    rows, _ = model_readings(FC[mc.TARGET])
+    with pytest.raises(gt.TrimError, match=re.escape(fragment)):
+        gt.pick(rows + [bad], MAP)
+
+
+def _map_variants():
+    m = json.loads((ROOT / "trim" / "map.json").read_text())
+    for key in gt.MAP_KEYS:
+        yield f"no_{key}", {k: v for k, v in m.items() if k != key}, "missing key"
+    yield "if_63", {**m, "if_nominal": m["if_nominal"][:63]}, "if_nominal"
+    ifn = list(m["if_nominal"])
+    ifn[10], ifn[11] = ifn[11], ifn[10]
+    yield "if_not_rising", {**m, "if_nominal": ifn}, "not strictly rising"
+    yield "window", {**m, "vref_window_v": [0.9, 0.5]}, "vref_window_v"
+    yield "groups", {**m, "groups": [1, 2, 4]}, "groups"
+
+
+@pytest.mark.parametrize("label, bad_map, fragment",
+                         list(_map_variants()), ids=[v[0] for v in _map_variants()])
+def test_bad_map(label, bad_map, fragment, tmp_path):
+    path = tmp_path / "map.json"
+    path.write_text(json.dumps(bad_map))
+    assert_rejected(run_cli(CASES / "nominal.csv", "--map", path), fragment)
+    with pytest.raises(gt.TrimError, match=re.escape(fragment)):
+        gt.pick(gt.read_readings(CASES / "nominal.csv"), bad_map)
+
+
+def test_unreadable_map(tmp_path):
+    assert_rejected(run_cli(CASES / "nominal.csv", "--map", tmp_path / "none.json"),
+                    "cannot read map")
+    junk = tmp_path / "junk.json"
+    junk.write_text("{not json")
+    assert_rejected(run_cli(CASES / "nominal.csv", "--map", junk), "not valid JSON")

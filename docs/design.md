@@ -1,0 +1,54 @@
+# GOSTRIM design: sizing data and choices
+
+The first cut of the whole reference on transistors, sized from the gm/ID tables of its two unit
+transistors and from the spread of its zero-TC code. Every number below names the run that made it.
+The technique is that of "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature
+Coefficient" (sections II-IV); equation numbers are that paper's.
+
+## 1. Units (make gmid, docs/gmid.md)
+
+| unit | device | W / L | S | why |
+|---|---|---|---|---|
+| NMOS | sky130_fd_pr__nfet_01v8 | 1 um / 4 um | 0.25 | ~101 load units keep ~3.5 pF of gate on vref (review R10); ISQ*S_u ~ 85 nA puts a ~13 nA load at its zero-TC iF with N_load ~ 69 |
+| PMOS | sky130_fd_pr__pfet_01v8 | 2 um / 8 um | 0.25 | 16 um2 a unit: mirror devices of 8 units reach 128 um2 (review R3) |
+
+ACM extraction of the NMOS unit at tt (gm/ID 2/3 point, `make gmid`): n = 1.55, ISQ = 339.5 nA at
+27 C; VT = 0.650 / 0.637 / 0.624 V at -20 / 27 / 80 C; KVT ~ -0.09 V at every corner, which the
+process corners do not move (docs/gmid.md). The PMOS unit's |VT| is ~1.19 V at -20 C: the mirrors are
+sized for headroom at 1.4 V (docs/notes.md, 3). The kit's pfet_01v8 gm/ID curve has a shoulder in
+weak inversion, so the PMOS ACM numbers are not physical; only its tables are used.
+
+## 2. Blocks and currents
+
+| block | sizes | current, tt 27 C 1.8 V |
+|---|---|---|
+| core_array: CIL pair | N1 = 2 parallel units (diode via NC1), N2 = 16 parallel units (8x N1), cascodes NC1/NC2 2 units each, gate ns | 2 x ~6.5 nA |
+| core_array: self-cascode | N3 = 40 series units (diode), N4 = 35 series units; iF3 ~ 4 | ~6.5 nA (N4 carries I3 + I2) |
+| core_array: load | N0 = 38 units + groups 32, 16, 8, 4, 2, 1 (bit 0 at vss), 6 bypass nfet_01v8 W 0.42 L 0.5 | 12.9 nA (`make map`) |
+| core_array: sink | 2 units at gate ng, returns the pc diode (review R5) | ~6.5 nA |
+| cil_mirror | mirror devices 4 series x 2 parallel PMOS units (128 um2), cascodes 4 parallel units, pc diode 16 series units | (the branches above) |
+| out_branch | mirror 4 series x 4 parallel (gain a = 2), cascode 8 parallel units | = load |
+| startup | PU 32 series PMOS units (own wells) gate vref, MK one NMOS unit gate vref, MSP/MSC one NMOS unit each pulling pg, pc | ~2 nA |
+| out_filter | cap_mim_m3_1 25 um x 25 um, ~1.3 pF | - |
+| total | | 41.4 nA (trim bench, tt, code 32) |
+
+Headroom at ss, -20 C, 1.4 V (direct ngspice sweep of the whole macro at codes 0, 32, 63): mirror
+devices' VSD >= 0.170 V, N2's VDS (n2d - nx) >= 0.143 V, NC2's VDS >= 0.166 V.
+
+## 3. Trim range and step
+
+iF(code) = I_load (N0 + code) / (ISQ S_u) = 5.79 .. 15.38 over codes 0..63 (trim/map.json, `make
+map`). The TC rises with the code; its step per code ~ (n UTR / (TR VREF)) (sqrt(1 + iF) + 1) / 2 /
+N_load. The tempsweep bench at tt gives a signed end-point TC of -251 ppm/C at code 0 and +181 ppm/C at
+code 63, zero at code 30.8; the trim bench at tt gives a largest step of 10.0 ppm/C near the pick
+(limit 25).
+
+The zero-TC code's spread (`make spread`, benches/spread.py; seeds 1..30 of the kit's tt_mm
+mismatch section, and tt ss ff sf fs at nominal, 1.8 V):
+
+SPREAD_PLACEHOLDER
+
+## 4. What is not done in this cut
+
+Layout, extraction, the sf/fs corners of every row, the Verilog-A model, the trim register and its
+flow are later issues; their rows stand in signoff/pending.

@@ -1,0 +1,78 @@
+# Design notes: failures met, their causes and fixes
+
+Each entry is a design failure met while building GOSTRIM, with its cause and its fix. The runs named
+are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) or the make targets.
+
+## 1. The kit's zero-TC inversion level is not the plan's
+- Seen: the plan expected KVT ~ -0.31 V (from kt1) and a zero-TC iF of 70-80 with VREF ~ 0.83 V. The
+  gm/ID extraction of the NMOS unit (`make gmid`, docs/gmid.md) gives KVT ~ -0.09 V at every corner,
+  a zero-TC iF of ~9-11 by eq. (9) of "Sub-1 V, 4 nA CMOS Voltage References with
+  Digitally-Trimmable Temperature Coefficient", and the whole circuit crosses zero TC at VREF ~ 0.75 V.
+- Cause: kt1 is not the whole temperature dependence of the threshold that the ACM sees; the kit's
+  model also moves ISQ (mobility, ute) with temperature, and the CIL current follows ISQ.
+- Fix: sizes set from the simulated circuit, not from kt1: a load unit of W/L = 1/4, ~13 nA into the
+  load, N0 = 38 (docs/design.md). The step per code is then ~6-10 ppm/C, inside the 25 ppm/C limit.
+
+## 2. The PMOS mirror devices had 94 mV of VSD
+- Seen: operating point at tt: the cascode bias gave VSG(pc diode) - VSG(cascode) = 94 mV, below the
+  mirror devices' VDSsat plus margin.
+- Cause: 9 series units at 3.5 nA in the pc diode, too little current density to lift its VSG.
+- Fix: 16 series units at ~7 nA (the sink doubled to two NMOS units) and cascodes of 4 parallel units
+  (lower VSG): the mirrors now sit at VSD ~ 0.17-0.20 V at tt, ss_cold and ff_hot.
+
+## 3. pfet_01v8's threshold leaves little headroom at 1.4 V
+- Seen: the gm/ID tables give |VT| of the PMOS unit ~1.19 V at -20 C (1.20 V at ss); a mirror device
+  in moderate inversion at 7 nA needs VSG ~ 1.1 V, which leaves pg ~ 0.3 V for N2's branch (nx, N2,
+  NC2) at 1.4 V.
+- Fix: mirror devices at the weak edge of moderate inversion (4 series x 2 parallel, S = 0.125,
+  128 um2), NMOS cascodes biased from ns (no extra branch). At ss, -20 C, 1.4 V the tightest device
+  (NC2) keeps 0.17 V of VDS.
+
+## 4. Start-up, cut 1: never started in a transient
+- Seen: trim bench at tt: the transient from a 100 us ramp ended at VREF = 0.02 V.
+- Cause: the sense node of a PMOS start device (into ng) floated up with vdd during the ramp
+  (leakage and coupling onto ~0.1 pF), and its five-diode stack discharged it only over milliseconds.
+  Also, current into ng alone cannot start the loop: N2's cascode (gate ns = 0) and the PMOS cascodes
+  (gate pc ~ vdd) stay off.
+- Fix: see cut 5.
+
+## 5. Start-up, cuts 2 and 3: injection into ng and ns
+- Seen: with a capacitor holding the sense node low and a second injector into ns, the loop started
+  at tt in ~1 ms, but at ss, -20 C, 1.4 V VREF stayed at 0.007 V.
+- Cause: the strong ns injection flowed through N3 into nx and starved N2; at 1.4 V the PMOS start
+  devices' ~1 pF of gate pulled their gate node up with vdd, and pfet_01v8 needs VSG > 1.1 V cold.
+- Fix: see cut 5.
+
+## 6. Start-up, cut 4: NMOS start devices, release sensed on ns and ng
+- Seen: NMOS devices pulling pg and pc down, driven by an inverter (PMOS pull-up gated by ns, NMOS
+  release gated by ng): 1.77 ms at ss, -20 C, 1.4 V, and at ff, 80 C, 1.95 V never released (VREF
+  0.844 V instead of 0.733 V).
+- Cause: in the zero state ns and ng float to 0.1-0.6 V, too close to their on-state values; at the
+  fast hot corner the pull-up's current exceeded the release device's.
+- Fix (cut 5, the design): the inverter senses vref, the one node held firmly at 0 V with the loop off:
+  PU (32 series PMOS units, gate vref) and MK (one NMOS unit, gate vref, hundreds of nA once VREF is
+  up). Start-up within 0.41-0.46 ms at tt, ss_cold and ff_hot, 1.4 and 1.95 V, -20 and 80 C, with
+  5 pF on vref (startup bench).
+
+## 7. DC solutions of the whole macro converged slowly
+- Seen: a temperature sweep over the 64 codes took minutes, with gmin stepping at most points and
+  some failing to source stepping.
+- Cause: PU's 32 series PMOS units in one n-well at vdd: the lower units sit at up to 1.8 V of reverse
+  body bias and their nodes are nearly floating.
+- Fix: each PU unit in its own n-well with its bulk at its source (cells/startup.spice): the same
+  sweep went from 41 s to 13 s in a direct ngspice run.
+
+## 8. ngspice's ngbehavior=hsa and DC sweeps
+- Seen: in the kit's compatibility mode hsa (signoff's setting for sky130), every DC sweep point of
+  this circuit restarted with gmin stepping: a 56-point supply sweep took 50 s against 4 s without it;
+  raising itl2 made it slower. The operating points were the same to 1e-7 V at tt.
+- Fix: the trim command bench and `make spread` run their own ngspice sessions without hsa (same
+  device models, same netlist, same seeds); the plain decks keep signoff's settings. The tempsweep
+  deck sweeps the code as one source decoded into the six byp levels, so each code starts from the
+  previous one's solution (3.5 min a corner under hsa instead of more than 10).
+
+## 9. The trim procedure rejected the first typical part
+- Seen: trim bench at tt: "fitted slope A = 1.84e-4 V/K is outside +/-40 % of the nominal".
+- Cause: trim/map.json still held placeholder inversion levels, not the design's.
+- Fix: `make map` (trim/make_map.py) writes if_nominal from the simulated load current and the unit's
+  ISQ; `make fresh` (in `make test`) fails when the committed map differs from what it makes.
