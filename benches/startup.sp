@@ -32,5 +32,7 @@ echo "vref_final_v = $&vf"
 let idd_na = idd*1e9
 echo "idd_final_na = $&idd_na"
 echo "started = $&ok"
+set wr_singlescale
+wrdata startup_wave.txt v(vref)
 .endc
 .end
