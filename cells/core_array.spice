@@ -16,8 +16,10 @@
 *   inversion at equal currents, so the source of N2 sits UT*ln(8) above ground, at nx. That PTAT
 *   voltage lies across N4 (35 series units), the lower device of the self-cascode N3/N4 (N3: 40
 *   series units, diode), which carries I3 + I2. The self-cascode solves
-*   F(iF4) - F(iF3) = F(iF1) - F(iF2) and so fixes iF3 in moderate inversion (about 4 here): the
-*   branch currents are ISQ * S * constant, i.e. constant inversion level.
+*   F(iF4) - F(iF3) = F(iF1) - F(iF2) and so fixes iF3 in moderate inversion (about 3 here, 6.5 nA
+*   in 40 series units): the branch currents are ISQ * S * constant, constant inversion level.
+*   The plan's iF3 ~ 10 would need ~130 series units for N3 at this current; at iF3 ~ 3 the spread
+*   of the delivered iF is still 1.2 % (1 sigma, make spread, docs/design.md).
 *   N1 and N2 are cascoded on the NMOS side (NC1, NC2) so that N2's drain does not follow vdd
 *   (review R4). The cascode gate is ns (~0.75 V): it already sits one moderate-inversion VGS above
 *   ground, which places N2's drain ~0.2 V above nx with no extra bias branch or current; so the
@@ -29,7 +31,7 @@
 * Units: every NMOS here is the NMOS unit, sky130_fd_pr__nfet_01v8 W = 1 um, L = 4 um (S_u = 0.25),
 * each its own instance (never m=, which would share one mismatch draw). L = 4 um keeps the load's
 * gate capacitance on vref near 4 pF for ~100 units (review R10: C_vref <= ~6 pF) and gives
-* I_load ~ 14 nA at the zero-TC inversion level with N_load ~ 64 (gm/ID tables, docs/design.md).
+* I_load ~ 13 nA at the zero-TC inversion level with N_load ~ 69 (gm/ID tables, docs/design.md).
 * Junction areas: series units share an uncontacted diffusion 0.30 um long, half to each side
 * (ad = as = 0.15 um2, pd = ps = 0.30 um); contacted diffusion (0.29 um from the gate) sits only at
 * the string taps, where it is counted on the bypass switch that the tap connects to (review R11).
@@ -75,7 +77,7 @@ XG1 t2 vref t1 vss core_s2
 XG0 t1 vref vss vss core_nu
 * bypass switches: nfet_01v8, W = 0.42 um L = 0.5 um, not units: L = 0.5 um keeps the open switch's
 * leakage low at 80 C (VGS <= 0, VDS tens of mV); on at VGS >= 1.3 V it is a few kohm, a drop of
-* ~0.1 mV at 14 nA. ad/as include the contacted tap diffusion of the string.
+* ~0.1 mV at 13 nA. ad/as include the contacted tap diffusion of the string.
 XS5 t6 byp5 t5 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS4 t5 byp4 t4 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS3 t4 byp3 t3 vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -3,7 +3,7 @@
 * Ports: vdd; pg, pc (mirror and cascode gates from cil_mirror); vref (into the load string).
 * Units: the PMOS unit, pfet_01v8 W = 2 um, L = 8 um, each its own instance.
 * Mirror device: 4 parallel strings of 4 series units = twice cil_mirror's device (2 strings of 4):
-* gain a = 2, so the load runs at ~14 nA and reaches its zero-TC inversion level near N_load = 64.
+* gain a = 2, so the load runs at ~13 nA and reaches its zero-TC inversion level near N_load = 69.
 * Cascode: 8 parallel units, twice the CIL cascodes, same current density. vdd - VREF ~ 0.6 V at
 * 1.4 V covers the mirror's ~0.2 V and the cascode's VDSsat.
 .subckt out_branch vdd pg pc vref

@@ -18,7 +18,7 @@
 *        reverse body bias, their nodes are nearly floating and DC solutions took 3 to 10 times
 *        longer to converge (docs/notes.md); no body effect also keeps PU's current predictable. With the loop off, vref = 0 and PU has
 *        VSG = vdd, above pfet_01v8's ~1.2 V |VT| even at ss, -20 C, 1.4 V: it lifts sn within
-*        microseconds of the ramp's end. With the loop on, its current is ~2 nA at 27 C, 1.8 V (up to
+*        microseconds of the ramp's end. With the loop on, its current is ~2.7 nA at 27 C, 1.8 V (up to
 *        ~25 nA at ff, 80 C, 1.95 V, code 0, where VSG = 1.28 V).
 *   MK   one NMOS unit, gate vref, sn -> vss. At VREF >= 0.65 V it sinks hundreds of nA, far above
 *        PU's current at every corner, so sn sits at a few mV once the reference runs. The sensing

@@ -13,7 +13,7 @@ Coefficient" (sections II-IV); equation numbers are that paper's.
 | PMOS | sky130_fd_pr__pfet_01v8 | 2 um / 8 um | 0.25 | 16 um2 a unit: mirror devices of 8 units reach 128 um2 (review R3) |
 
 ACM extraction of the NMOS unit at tt (gm/ID 2/3 point, `make gmid`): n = 1.55, ISQ = 339.5 nA at
-27 C; VT = 0.650 / 0.637 / 0.624 V at -20 / 27 / 80 C; KVT ~ -0.09 V at every corner, which the
+27 C; VT = 0.650 / 0.637 / 0.624 V at -20 / 27 / 80 C; KVT = -77 mV (-76.9 to -77.7 mV over the five corners), which the
 process corners do not move (docs/gmid.md). The PMOS unit's |VT| is ~1.19 V at -20 C: the mirrors are
 sized for headroom at 1.4 V (docs/notes.md, 3). The kit's pfet_01v8 gm/ID curve has a shoulder in
 weak inversion, so the PMOS ACM numbers are not physical; only its tables are used.
@@ -22,15 +22,18 @@ weak inversion, so the PMOS ACM numbers are not physical; only its tables are us
 
 | block | sizes | current, tt 27 C 1.8 V |
 |---|---|---|
-| core_array: CIL pair | N1 = 2 parallel units (diode via NC1), N2 = 16 parallel units (8x N1), cascodes NC1/NC2 2 units each, gate ns | 2 x ~6.5 nA |
-| core_array: self-cascode | N3 = 40 series units (diode), N4 = 35 series units; iF3 ~ 4 | ~6.5 nA (N4 carries I3 + I2) |
+| core_array: CIL pair | N1 = 2 parallel units (diode via NC1), N2 = 16 parallel units (8x N1), cascodes NC1/NC2 2 units each, gate ns | 2 x 6.46 nA |
+| core_array: self-cascode | N3 = 40 series units (diode), N4 = 35 series units; iF3 ~ 3 (the plan's ~10 would need ~130 units in N3) | 6.46 nA (N4 carries I3 + I2 = 12.9 nA) |
 | core_array: load | N0 = 38 units + groups 32, 16, 8, 4, 2, 1 (bit 0 at vss), 6 bypass nfet_01v8 W 0.42 L 0.5 | 12.9 nA (`make map`) |
-| core_array: sink | 2 units at gate ng, returns the pc diode (review R5) | ~6.5 nA |
+| core_array: sink | 2 units at gate ng, returns the pc diode (review R5) | 6.89 nA |
 | cil_mirror | mirror devices 4 series x 2 parallel PMOS units (128 um2), cascodes 4 parallel units, pc diode 16 series units | (the branches above) |
 | out_branch | mirror 4 series x 4 parallel (gain a = 2), cascode 8 parallel units | = load |
-| startup | PU 32 series PMOS units (own wells) gate vref, MK one NMOS unit gate vref, MSP/MSC one NMOS unit each pulling pg, pc | ~2 nA |
+| startup | PU 32 series PMOS units (own wells) gate vref, MK one NMOS unit gate vref, MSP/MSC one NMOS unit each pulling pg, pc | 2.73 nA |
 | out_filter | cap_mim_m3_1 25 um x 25 um, ~1.3 pF | - |
-| total | | 41.4 nA (trim bench, tt, code 32) |
+| total | | 41.9 nA (operating point; 41.9 nA from the trim bench's transient, signoff run, tt) |
+
+Branch currents: operating point of the whole macro at tt, 27 C, 1.8 V, code 32, device current
+probes (direct ngspice run of the schematic).
 
 Headroom at ss, -20 C, 1.4 V (direct ngspice sweep of the whole macro at codes 0, 32, 63): mirror
 devices' VSD >= 0.170 V, N2's VDS (n2d - nx) >= 0.143 V, NC2's VDS >= 0.166 V.

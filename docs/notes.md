@@ -5,8 +5,8 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 
 ## 1. The kit's zero-TC inversion level is not the plan's
 - Seen: the plan expected KVT ~ -0.31 V (from kt1) and a zero-TC iF of 70-80 with VREF ~ 0.83 V. The
-  gm/ID extraction of the NMOS unit (`make gmid`, docs/gmid.md) gives KVT ~ -0.09 V at every corner,
-  a zero-TC iF of ~9-11 by eq. (9) of "Sub-1 V, 4 nA CMOS Voltage References with
+  gm/ID extraction of the NMOS unit (`make gmid`, docs/gmid.md) gives KVT = -77 mV at every corner,
+  a zero-TC iF of ~9 by eq. (9) of "Sub-1 V, 4 nA CMOS Voltage References with
   Digitally-Trimmable Temperature Coefficient", and the whole circuit crosses zero TC at VREF ~ 0.75 V.
 - Cause: kt1 is not the whole temperature dependence of the threshold that the ACM sees; the kit's
   model also moves ISQ (mobility, ute) with temperature, and the CIL current follows ISQ.
