@@ -11,11 +11,12 @@
 * No vss: the bias branch returns through core_array's sink, so this block holds PMOS only.
 *
 * Units: every PMOS is the PMOS unit, sky130_fd_pr__pfet_01v8 W = 2 um, L = 8 um (S_u = 0.25,
-* 16 um2), each its own instance. Contacted diffusion ad = as = 0.58 um2 (0.29 um x 2 um), shared
-* uncontacted diffusion 0.30 um2 a side.
+* 16 um2), each its own instance. Junction areas: units share uncontacted diffusion, 0.30 um2 a side
+* (0.15 um x 2 um); the contacted ends of each string are not counted apart in this schematic (the
+* mirror stays schematic in this specification).
 * Mirror devices: 4 series x 2 parallel units = S 0.125, 128 um2 (review R3: >= ~100 um2 a mirror
-* device). At ~7 nA that is ~56 nA/sq, the weak edge of moderate inversion: pfet_01v8's |VT| is
-* ~1.0 V cold (gm/ID tables), and a mirror deeper in inversion would leave too little of a 1.4 V
+* device). At 6.5 nA that is ~52 nA/sq, the weak edge of moderate inversion: pfet_01v8's |VT| is
+* ~1.19 V at -20 C (gm/ID tables, docs/gmid.md), and a mirror deeper in inversion would leave too little of a 1.4 V
 * supply for N2's branch (pg = vdd - VSG must stay above nx + two VDSsat, ~0.3 V).
 * Cascodes: 4 parallel units (S 1.0): deep weak inversion, their VSG sits ~0.1 V below the mirror's
 * so that the mirror keeps VSD = VSG(pc diode) - VSG(cascode) ~ 0.2 V.

@@ -38,8 +38,8 @@ byp0..byp5). `trim/map.json` is the one code -> byp -> group map.
 
 ## Results
 
-Schematic, from the sign-off run `signoff run signoff/gostrim.toml` of this commit (its
-`build/signoff/gostrim/spec/table.md`), 2026-12-24; corners tt (1.8 V, 27 C), ss_cold (1.4 V, -20 C),
+Schematic, from the sign-off run `signoff run signoff/gostrim.toml` that `.ci/run` made on a fresh
+clone (its `build/signoff/gostrim/spec/table.md`), 2026-12-24; corners tt (1.8 V, 27 C), ss_cold (1.4 V, -20 C),
 ff_hot (1.95 V, 80 C); rows that sweep temperature or supply do so inside their bench.
 
 | row | limit | result | where |
@@ -53,6 +53,12 @@ ff_hot (1.95 V, 80 C); rows that sweep temperature or supply do so inside their 
 | switch off-current at 80 C | < 1 % | 0.018 % | ff_hot (worst) |
 | model agreement | <= 2 mV | not built yet | pending |
 | stretch: TC at typical | <= 30 ppm/C | 18.5 ppm/C | tt |
+
+Benches that are not rows (`tests/bench_check.py` in `make test`, same day): the zero-TC code is
+30.8 at tt, 29.4 at ss_cold and 31.6 at ff_hot (tempsweep); the broken CIL loop has one operating
+point at every corner (ops); the released start-up leaves at most 2.8 pA in pg and pc at 80 C (leak).
+The zero-TC code moves +/-2 codes over tt ss ff sf fs and 30 mismatch samples (`make spread`,
+docs/design.md).
 
 Typical characterisation (`make`, the trim and tempsweep benches at tt): the procedure picks code 32;
 VREF = 0.750 V (mean over -20..80 C); the zero-TC code is 30.8 and the signed TC runs from -251 ppm/C at
@@ -77,8 +83,8 @@ prints `code = N` and `tc_ppm = X`, or one `error: ...` line and a non-zero exit
 ngspice, Python 3 with numpy and pytest, the SKY130 kit (sky130A under `$PDK_ROOT`), and `signoff`,
 the machine's sign-off command: `signoff run signoff/gostrim.toml` judges every row of the
 specification, whose limits are locked in `signoff/gostrim.limits.toml`. Only `SIGNOFF PASS` on the
-last line of a run is signed off; today the run ends in SIGNOFF OPEN or FAIL while the rows of
-`signoff/pending` are open.
+last line of a run is signed off. Today the run ends in SIGNOFF OPEN: every row that fails is one
+of `signoff/pending` (the model, logic and flow rows, not built yet), so this is not signed off.
 
 ## Where things are
 
