@@ -32,6 +32,9 @@ echo "vref_final_v = $&vf"
 let idd_na = idd*1e9
 echo "idd_final_na = $&idd_na"
 echo "started = $&ok"
+* the capacitance that this run carried on vref, read from the element (own row startup_cext)
+let cext_pf = @cext[capacitance]*1e12
+echo "cext_pf = $&cext_pf"
 set wr_singlescale
 wrdata startup_wave.txt v(vref)
 .endc

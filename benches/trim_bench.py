@@ -11,7 +11,9 @@ One ngspice session a corner and sample (a mismatch sample keeps its draw across
     gives the idle supply current idd_na, averaged over its last millisecond.
 Read path (second review, case 1): the tester reads VREF through the chip's read buffer, whose
 error budget between the two temperatures is READ_DRIFT_V (datasheet, "Reading VREF in test"); the
-bench applies the whole budget, as a hot reading that reads low, to every reading at 80 C.
+bench applies the whole budget to every reading at 80 C, once reading low (the case's leaking pad)
+and once reading high, lets the procedure pick a code from each set, and judges the worse pick:
+tc_ppm is the larger box TC of the two codes, and step_ppm spans the neighbours of both.
 Uses $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_TEMP.
 """
 import json
@@ -91,32 +93,35 @@ def main():
     write_deck(deck, vdd)
     with NgPipe(deck, work, os.path.join(work, "ngspice.log")) as ng:
         b = Bench(ng, vdd)
-        readings = []
-        for t in (t_cold, t_hot):
-            for c in READ_CODES:
-                v = b.op_vref(c, t)
-                readings.append((c, float(t), v - (READ_DRIFT_V if t == t_hot else 0.0)))
-        with open(os.path.join(work, "readings.csv"), "w") as f:
-            f.write("code,temp_c,vref_v\n")
-            f.writelines(f"{c},{t:g},{v:.6f}\n" for c, t, v in readings)
-        try:
-            code, pred = pick(readings, tmap)
-            rejected = 0
-        except TrimError as e:
-            print(f"note: the procedure rejected this part: {e}", file=sys.stderr)
-            code, pred, rejected = tmap["reset_code"], float("nan"), 1
-        # verify the code: box TC, signed end-point TC of the neighbours, line, idle current
+        true = [(c, float(t), b.op_vref(c, t)) for t in (t_cold, t_hot) for c in READ_CODES]
+        picks = []                      # (code, predicted TC) for a hot read error of -, + budget
+        rejected = 0
+        for sign, tag in ((-1.0, "low"), (1.0, "high")):
+            readings = [(c, t, v + (sign * READ_DRIFT_V if t == t_hot else 0.0)) for c, t, v in true]
+            with open(os.path.join(work, f"readings_hot_{tag}.csv"), "w") as f:
+                f.write("code,temp_c,vref_v\n")
+                f.writelines(f"{c},{t:g},{v:.6f}\n" for c, t, v in readings)
+            try:
+                picks.append(pick(readings, tmap))
+            except TrimError as e:
+                print(f"note: the procedure rejected this part ({tag} read): {e}", file=sys.stderr)
+                picks.append((tmap["reset_code"], float("nan")))
+                rejected = 1
+        code, pred = picks[0]
+        code_alt = picks[1][0]
+        # verify both codes: box TC, signed end-point TC of the neighbours, line, idle current
         ng.cmd(f"option temp={temp}")
-        signed = {}
-        box = None
-        for c in range(max(0, code - 2), min(63, code + 2) + 1):
+        signed, boxes = {}, {}
+        lo, hi = min(code, code_alt), max(code, code_alt)
+        for c in range(max(0, lo - 2), min(63, hi + 2) + 1):
             t, v = b.temp_sweep(c)
             mean = sum(v) / len(v)
             span = t[-1] - t[0]
             signed[c] = (v[-1] - v[0]) / (mean * span) * 1e6
+            boxes[c] = (max(v) - min(v)) / (mean * span) * 1e6
             if c == code:
-                box = (max(v) - min(v)) / (mean * span) * 1e6
                 vref_mean = mean
+        box = max(boxes[code], boxes[code_alt])
         step = max(abs(signed[c + 1] - signed[c]) for c in sorted(signed)[:-1])
         ng.cmd(f"option temp={temp}")
         b.set_code(code)
@@ -135,6 +140,7 @@ def main():
         if not (tmap["vref_window_v"][0] < vend < tmap["vref_window_v"][1]):
             raise NgError(f"transient ends outside the VREF window: {vend:.4f} V")
     print(f"code = {code}")
+    print(f"code_alt = {code_alt}")
     print(f"tc_ppm = {999.0 if rejected else box:.3f}")
     print(f"pred_tc_ppm = {pred:.3f}")
     print(f"step_ppm = {step:.3f}")
@@ -143,6 +149,7 @@ def main():
     print(f"vref_v = {vref_mean:.5f}")
     print(f"rejected = {rejected}")
     print(f"loop_on = 1")
+    print(f"read_drift_mv = {READ_DRIFT_V * 1e3:.3f}")
     print("signed_tc_ppm: " + " ".join(f"{c}:{signed[c]:.2f}" for c in sorted(signed)),
           file=sys.stderr)
 

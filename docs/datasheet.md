@@ -53,8 +53,11 @@ The production tester reads VREF at a few codes at -20 and 80 C (trim/gostrim_tr
 drive a pad or an instrument: 0.5 nA of pad leakage at 80 C reads ~5 mV low and moves the picked code
 by about six steps (second review, case 1). The read path is a chip-level unity-gain buffer with a
 gate input in the chip's analog test mux (not part of this macro), whose error, leakage into vref and
-offset drift together, differs by at most 0.8 mV between -20 and 80 C: about one code step, within
-the procedure's 10 ppm/C budget. The trim bench applies that whole 0.8 mV to every 80 C reading.
+offset drift together, differs by at most 0.8 mV between -20 and 80 C (~11 ppm/C at 0.75 V, the
+procedure's 10 ppm/C budget). The trim bench applies that whole 0.8 mV to every 80 C reading, once
+low and once high, and judges the worse of the two codes picked: at tt the procedure picks 32 and 28
+(`signoff sim signoff/gostrim.toml trim --corner tt`, 2026-12-24), and TC after trim is the worse
+code's. The project's own row read_budget keeps that budget in the bench.
 
 ## Trim
 

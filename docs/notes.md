@@ -76,3 +76,14 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Cause: trim/map.json still held placeholder inversion levels, not the design's.
 - Fix: `make map` (trim/make_map.py) writes if_nominal from the simulated load current and the unit's
   ISQ; `make fresh` (in `make test`) fails when the committed map differs from what it makes.
+
+## 10. The trim bench read an ideal node (second review, case 1)
+- Seen: the trim bench handed the procedure the simulated vref itself; a read error at 80 C that
+  leaves slope, residual, window and code order normal trips none of the procedure's rejections.
+- Cause: no read path was defined for the tester; vref can drive gates only.
+- Fix: the datasheet defines the read path (a chip-level gate-input buffer, error between -20 and
+  80 C within 0.8 mV), and the trim bench applies that 0.8 mV to every 80 C reading, low and high,
+  and judges the worse code picked. At tt the two picks are codes 32 and 28, four codes apart for
+  1.6 mV (`signoff sim signoff/gostrim.toml trim --corner tt`, 2026-12-24): the procedure's pick is
+  more sensitive to the read error than one code step per 0.8 mV; TC at tt became 20.8 ppm/C, still
+  within the limit of 60 and the stretch of 30.
