@@ -22,7 +22,7 @@ mismatch, the sf/fs corners, noise and area come in later issues (signoff/pendin
 | VREF, trimmed | tt, 1.8 V, mean over -20..80 C, code 32 | | 0.750 | | V | trim bench, tt |
 | VREF, untrimmed, codes 0 / 63 | tt, 1.8 V, 27 C | | 0.693 / 0.790 | | V | direct sweep of the schematic (docs/design.md) |
 | TC before trim, codes 0 / 63 | tt, 1.8 V, signed end-point | | -251 / +181 | | ppm/C | tempsweep, tt |
-| TC after trim | box method, -20..80 C, 1.8 V | | 18.5 (tt) | 18.5 | ppm/C | signoff run, tt ss_cold ff_hot |
+| TC after trim | box method, -20..80 C, 1.8 V, worse code under a +/-0.8 mV read error | | 20.8 (tt) | 20.8 | ppm/C | signoff run, tt ss_cold ff_hot |
 | line | 1.4 to 1.95 V, trimmed code | | 0.27 | 0.31 | mV | signoff run |
 | supply current | tt, 27 C, 1.8 V, trimmed code | | 41.9 | | nA | signoff run (trim bench transient) |
 | start-up to 1 % | 100 us ramp, 5 pF external on vref | | 0.42 | 0.46 | ms | signoff run (startup bench) |
