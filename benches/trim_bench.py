@@ -27,7 +27,7 @@ from gostrim_trim import TrimError, load_map, pick  # noqa: E402
 from ngpipe import NgError, NgPipe  # noqa: E402
 
 READ_CODES = [0, 16, 32, 48, 63]     # a few codes across the range, as a two-point tester reads
-READ_DRIFT_V = 0.8e-3                # read-path error budget between -20 and 80 C (datasheet)
+READ_DRIFT_V = 0.8e-3                # read-path error between -20 and 80 C: above the datasheet's 0.75 mV
 LOOP_NS_MIN = 0.45                   # V: ns is ~0.75 V with the loop on, ~0 in the zero state
 LOOP_IDD_MIN = 15e-9                 # A: half the design's ~39 nA total
 

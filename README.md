@@ -55,7 +55,7 @@ ff_hot (1.95 V, 80 C); rows that sweep temperature or supply do so inside their 
 | stretch: TC at typical | <= 30 ppm/C | 20.8 ppm/C | tt |
 
 The project's own rows from the second review hold in the same run: the trim bench applies the read
-path's 0.8 mV budget (read_budget) and the startup bench carries 5 pF on vref (startup_cext).
+path's error, 0.8 mV, above the datasheet's 0.75 mV rule (read_budget), and the startup bench carries 5 pF on vref (startup_cext).
 
 Benches that are not rows (`tests/bench_check.py` in `make test`, same day): the zero-TC code is
 30.8 at tt, 29.4 at ss_cold and 31.6 at ff_hot (tempsweep); the broken CIL loop has one operating
@@ -64,7 +64,8 @@ The zero-TC code moves +/-2 codes over tt ss ff sf fs and 30 mismatch samples (`
 docs/design.md).
 
 Typical characterisation (`make`, the trim and tempsweep benches at tt): the procedure picks code 32
-(code 28 when the 80 C readings carry the read path's +0.8 mV instead of -0.8 mV);
+(code 28 when the 80 C readings carry the read path's +0.8 mV instead of -0.8 mV; 30 from
+the mean of the two, by hand);
 VREF = 0.750 V (mean over -20..80 C); the zero-TC code is 30.8 and the signed TC runs from -251 ppm/C at
 code 0 to +181 ppm/C at code 63. All on the schematic: the core is not drawn or extracted yet.
 

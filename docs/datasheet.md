@@ -50,14 +50,17 @@ final value plus a few percent during power-up needs its own hold-off until ~0.5
 ## Reading VREF in test (trim)
 
 The production tester reads VREF at a few codes at -20 and 80 C (trim/gostrim_trim.py). vref cannot
-drive a pad or an instrument: 0.5 nA of pad leakage at 80 C reads ~5 mV low and moves the picked code
-by about six steps (second review, case 1). The read path is a chip-level unity-gain buffer with a
+drive a pad or an instrument: 0.5 nA of pad leakage at 80 C reads ~5 mV low, ~67 ppm/C, and would
+move the picked code by about ten codes at ~6 ppm/C a code (second review, case 1; estimate, not
+simulated). The read path is a chip-level unity-gain buffer with a
 gate input in the chip's analog test mux (not part of this macro), whose error, leakage into vref and
-offset drift together, differs by at most 0.8 mV between -20 and 80 C (~11 ppm/C at 0.75 V, the
-procedure's 10 ppm/C budget). The trim bench applies that whole 0.8 mV to every 80 C reading, once
-low and once high, and judges the worse of the two codes picked: at tt the procedure picks 32 and 28
-(`signoff sim signoff/gostrim.toml trim --corner tt`, 2026-12-24), and TC after trim is the worse
-code's. The project's own row read_budget keeps that budget in the bench.
+offset drift together, differs by at most 0.75 mV between -20 and 80 C: the procedure's 10 ppm/C
+share at VREF = 0.75 V. The trim bench applies a little more, 0.8 mV (~11 ppm/C), to every 80 C
+reading, once low and once high, and judges the worse of the two codes picked. From the readings of
+the CI run at tt (`.ci/run` on a fresh clone, 2026-12-24) the procedure picks codes 32 and 28 with
+the error low and high, and 30 from the mean of the two (no read error; the procedure run by hand): +/-2 codes, since the signed TC moves only ~6 ppm/C
+a code near the optimum. TC after trim is the worse code's. The project's own row read_budget keeps
+the 0.8 mV in the bench.
 
 ## Trim
 

@@ -82,8 +82,11 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   leaves slope, residual, window and code order normal trips none of the procedure's rejections.
 - Cause: no read path was defined for the tester; vref can drive gates only.
 - Fix: the datasheet defines the read path (a chip-level gate-input buffer, error between -20 and
-  80 C within 0.8 mV), and the trim bench applies that 0.8 mV to every 80 C reading, low and high,
-  and judges the worse code picked. At tt the two picks are codes 32 and 28, four codes apart for
-  1.6 mV (`signoff sim signoff/gostrim.toml trim --corner tt`, 2026-12-24): the procedure's pick is
-  more sensitive to the read error than one code step per 0.8 mV; TC at tt became 20.8 ppm/C, still
-  within the limit of 60 and the stretch of 30.
+  80 C within 0.75 mV), and the trim bench applies 0.8 mV to every 80 C reading, low and high,
+  and judges the worse code picked. At tt the procedure picks 32 and 28 with the error low and high
+  (CI run, `.ci/run` on a fresh clone, 2026-12-24) and 30 from the mean of those two reading files,
+  i.e. with no read error (trim/gostrim_trim.py run on it by hand):
+  0.8 mV is ~11 ppm/C against ~6 ppm/C a code near the optimum, so +/-2 codes. TC at tt became
+  20.8 ppm/C (14.0 in the previous CI run, with the error low only), within the limit of 60 and the stretch of 30.
+  The datasheet's buffer rule is 0.75 mV, the 10 ppm/C share at VREF = 0.75 V; the bench's 0.8 mV
+  is the larger.

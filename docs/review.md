@@ -20,12 +20,13 @@ signoff/pending).
 | R9 model and its fault circular | the model is not built yet: its rule (iF(code) from the map's unit counts and iF3 of the CIL core alone with ideal mirrors; VT0, KVT, n fitted from the load alone) stands in the architecture | later: model (pending `gostrim_model`, row model) |
 | R10 start-up budget ignored the string's gate capacitance | L_u = 4 um, ~101 load units of 4 um2 each, MIM 1.3 pF; startup bench with 5 pF more on vref (S2) settles in 0.41-0.46 ms at ss_cold | covered |
 | R11 hot-end junction leakage of the string | every unit has ad/as/pd/ps (shared uncontacted diffusion, contacts at taps only); TC rows see the leakage at 80 C. Extracted-array check comes with the layout | partly; later: layout (pending `core_array_layout`) |
-| S1 no read path defined for the tester | datasheet "Reading VREF in test": a gate-input read buffer at chip level, error between -20 and 80 C within 0.8 mV; the trim bench applies that budget to every 80 C reading, low and high, and tc_ppm is the worse code's (READ_DRIFT_V; own row read_budget in signoff/gostrim.toml) | partly: the error budget is in the trim bench; the buffer is chip-level, not in this macro (pending `read_buffer`) |
+| S1 no read path defined for the tester | datasheet "Reading VREF in test": a gate-input read buffer at chip level, error between -20 and 80 C within 0.75 mV; the trim bench applies 0.8 mV to every 80 C reading, low and high, and tc_ppm is the worse code's (READ_DRIFT_V; own row read_budget in signoff/gostrim.toml) | partly: the error budget is in the trim bench; the buffer is chip-level, not in this macro (pending `read_buffer`) |
 | S2 no capacitance limit on the VREF load | datasheet: external capacitance on vref at most 5 pF; startup bench carries 5 pF on vref and prints it from the element (own row startup_cext) | covered |
 
 The second review's cases were read against the plan and the built circuit:
 - S1 held: the trim bench read an ideal node. With +/-0.8 mV on the 80 C readings the procedure picks
-  codes 32 and 28 at tt (`signoff sim signoff/gostrim.toml trim --corner tt`, 2026-12-24): the
-  error moves the pick by up to four codes, so the bench now judges the worse of the two picks.
+  codes 32 and 28 at tt instead of 30 (the procedure on the mean of the CI run's two reading files; CI run `.ci/run` on a fresh clone,
+  2026-12-24): +/-2 codes, so the bench now judges the worse of the two picks.
 - S2 held for the plan's budget (6 pF macro + 20 pF external gave ~2.3 ms by the plan's formula).
-  With this design's ~13 nA load current and 5 pF external the start-up takes 0.41-0.46 ms.
+  With this design's ~13 nA load current and 5 pF external the start-up takes 0.36-0.46 ms over the
+  three corners (CI run, `.ci/run` on a fresh clone, 2026-12-24).
