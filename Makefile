@@ -9,7 +9,8 @@
 #   make spread   Monte Carlo of the zero-TC code: 30 fixed-seed mismatch samples at tt and the
 #                 five process corners (docs/design.md records its numbers)
 #   make plots    the datasheet's PNG plots from the last typical runs
-# Needs: ngspice, python3 with numpy and pytest, the signoff command, $PDK_ROOT (sky130A).
+# Needs: ngspice, python3 with numpy and pytest (and matplotlib for make plots), the signoff
+# command, $PDK_ROOT (sky130A).
 
 SHELL := /bin/bash
 PY ?= python3

@@ -17,10 +17,10 @@ Vc5 c5 0 0
 .nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75
 .control
 set num_threads=1
-save all @m.x1.xcore.xs0.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs1.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs2.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs3.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs4.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs5.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xl0a.xa.xa.xa.xa.xu1.xm.msky130_fd_pr__nfet_01v8[id] @m.x1.xsu.xmsp.xm.msky130_fd_pr__nfet_01v8[id] @m.x1.xsu.xmsc.xm.msky130_fd_pr__nfet_01v8[id]
+save all @m.x1.xcore.xs0.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs1.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs2.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs3.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs4.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xs5.msky130_fd_pr__nfet_01v8[id] @m.x1.xcore.xl0a.xm.msky130_fd_pr__nfet_01v8[id] @m.x1.xsu.xmsp.xm.msky130_fd_pr__nfet_01v8[id] @m.x1.xsu.xmsc.xm.msky130_fd_pr__nfet_01v8[id]
 op
 let ioff = abs(@m.x1.xcore.xs0.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xcore.xs1.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xcore.xs2.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xcore.xs3.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xcore.xs4.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xcore.xs5.msky130_fd_pr__nfet_01v8[id])
-let iload = @m.x1.xcore.xl0a.xa.xa.xa.xa.xu1.xm.msky130_fd_pr__nfet_01v8[id]
+let iload = @m.x1.xcore.xl0a.xm.msky130_fd_pr__nfet_01v8[id]
 let isu = abs(@m.x1.xsu.xmsp.xm.msky130_fd_pr__nfet_01v8[id]) + abs(@m.x1.xsu.xmsc.xm.msky130_fd_pr__nfet_01v8[id])
 let ok = (v(x1.ns) gt 0.45) & (iload gt 2e-9)
 if ok

@@ -25,7 +25,7 @@ RESET_CODE = 32                # mid-range: the typical optimum lies near code 3
 S_U = 1.0 / 4.0                # NMOS unit W/L
 TR = 300.0
 UTR = 1.380649e-23 * TR / 1.602176634e-19
-TOP_UNIT = "@m.x1.xcore.xl0a.xa.xa.xa.xa.xu1.xm.msky130_fd_pr__nfet_01v8[id]"
+TOP_UNIT = "@m.x1.xcore.xl0a.xm.msky130_fd_pr__nfet_01v8[id]"
 
 
 def load_current(pdk):
@@ -55,8 +55,11 @@ echo "@@NS $&v(x1.ns)"
     vals = {}
     for line in out.splitlines():
         if line.startswith("@@"):
-            k, v = line[2:].split()
-            vals[k] = float(v)
+            f = line[2:].split()
+            try:
+                vals[f[0]] = float(f[1])
+            except (IndexError, ValueError):
+                sys.exit(f"make_map: unparsed ngspice line {line!r}:\n" + out[-2000:])
     if "IL" not in vals or vals.get("NS", 0) < 0.45:
         sys.exit("make_map: no load current or the loop is off:\n" + out[-2000:])
     return vals["IL"]

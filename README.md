@@ -85,7 +85,7 @@ prints `code = N` and `tc_ppm = X`, or one `error: ...` line and a non-zero exit
 
 ## Tools this project needs
 
-ngspice, Python 3 with numpy and pytest, the SKY130 kit (sky130A under `$PDK_ROOT`), and `signoff`,
+ngspice, Python 3 with numpy and pytest (matplotlib for `make plots`), the SKY130 kit (sky130A under `$PDK_ROOT`), and `signoff`,
 the machine's sign-off command: `signoff run signoff/gostrim.toml` judges every row of the
 specification, whose limits are locked in `signoff/gostrim.limits.toml`. Only `SIGNOFF PASS` on the
 last line of a run is signed off. Today the run ends in SIGNOFF OPEN: every row that fails is one

@@ -49,23 +49,24 @@ code 63, zero at code 30.8; the trim bench at tt gives a largest step of 10.0 pp
 The zero-TC code's spread (`make spread`, benches/spread.py; seeds 1..30 of the kit's tt_mm
 mismatch section, and tt ss ff sf fs at nominal, 1.8 V):
 
-Run: `make spread` on 2026-12-24 (benches/spread.py; 35 ngspice runs, seeds 1..30 of tt_mm).
+Run: `make spread` on 2026-12-24, with the junction areas of docs/notes.md, 11 (benches/spread.py;
+35 ngspice runs, seeds 1..30 of tt_mm).
 
 | case | zero-TC code | TC at code 0 (ppm/C) | TC at code 63 (ppm/C) |
 |---|---|---|---|
-| tt | 30.78 | -251 | 181 |
-| ss | 31.15 | -247 | 174 |
-| ff | 30.31 | -256 | 188 |
-| sf | 30.53 | -262 | 190 |
-| fs | 30.94 | -240 | 173 |
+| tt | 29.99 | -247 | 186 |
+| ss | 30.43 | -243 | 180 |
+| ff | 29.62 | -252 | 193 |
+| sf | 29.78 | -258 | 196 |
+| fs | 30.14 | -237 | 178 |
 
-- N0 = 38; process corners: tt 30.78, ss 31.15, ff 30.31, sf 30.53, fs 30.94
-- mismatch at tt, 30 samples, seeds 1..30: mean 30.78, sigma 0.81 codes (sigma of ln iF delivered: 1.2 %), min 28.32, max 32.46
-- required window (worst corner + 3 sigma, widened 25 % about tt's 30.78): 27.2 .. 34.3; inside 0..63: yes; typical optimum in 16..47: yes
+- N0 = 38; process corners: tt 29.99, ss 30.43, ff 29.62, sf 29.78, fs 30.14
+- mismatch at tt, 30 samples, seeds 1..30: mean 30.11, sigma 0.90 codes (sigma of ln iF delivered: 1.3 %), min 27.57, max 31.87
+- required window (worst corner + 3 sigma, widened 25 % about tt's 29.99): 26.1 .. 33.9; inside 0..63: yes; typical optimum in 16..47: yes
 
 So the kit's corners and mismatch move the zero-TC code by about +/-2 codes only: the kit's corners
 do not move KVT (docs/gmid.md), and with 128 um2 mirror devices and 2 + 16 pair units the delivered
-iF moves 1.2 % (1 sigma). The window that the criterion needs, 27.2 .. 34.3, is a ninth of the range.
+iF moves 1.3 % (1 sigma). The window that the criterion needs, 26.1 .. 33.9, is an eighth of the range.
 The range is kept at N0 = 38 on purpose: the dispersion of KVT between wafers is what the technique
 trims ("Sub-1 V, 4 nA ...", section IV.A: the paper sized its range from measured dispersion plus a
 safety margin, since the models do not carry it), and this kit's models do not carry it either. With

@@ -90,3 +90,18 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   20.8 ppm/C (14.0 in the previous CI run, with the error low only), within the limit of 60 and the stretch of 30.
   The datasheet's buffer rule is 0.75 mV, the 10 ppm/C share at VREF = 0.75 V; the bench's 0.8 mV
   is the larger.
+
+## 11. Junction areas of string ends and parallel units were understated
+- Seen: on reading the cells again, every NMOS and PMOS unit carried the shared, uncontacted
+  diffusion (0.15 um2 NMOS, 0.30 um2 PMOS, perimeter 0.30 um) on both sides, also where a unit is
+  used in parallel (N1, N2, the NMOS and PMOS cascodes, the sink) or ends a string at a contact (the
+  load's top at vref, N3/N4, the mirror strings); the string taps' diffusion was said to be counted
+  on the bypass switches, but their ad/as held only the switch's own 0.42 um wide contact.
+- Cause: one unit subcircuit a block served every position; the contacted forms were never written.
+- Fix: four forms of each unit that differ only in areas (shared, drain contacted, source
+  contacted, both contacted; 0.29 um2 / 2.58 um NMOS, 0.58 um2 / 4.58 um PMOS contacted), placed by
+  position; each switch's drain carries the string's tap above it (0.4118 um2, 2.0 um). Device
+  counts are unchanged (211 nfet_01v8, 108 pfet_01v8). The added junction leakage at 80 C moves the
+  signed TC up by ~4-5 ppm/C at every code and the zero-TC code from 30.78 to 29.99 at tt (`make
+  spread`, 2026-12-24, docs/design.md); the typical operating point is unchanged (41.9 nA, direct
+  ngspice operating point at tt, 27 C, 1.8 V, code 32).

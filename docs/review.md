@@ -19,7 +19,7 @@ signoff/pending).
 | R8 bad but finite readings become a shipped code | trim/gostrim_trim.py rejects missing, repeated, non-finite, one-temperature, out-of-window, not-rising, A out of +/-40 %, residual over half a step, optimum outside 0..63; tests/test_trim.py with cases in tests/cases/trim (dead-at-cold, unsettled, out-of-window, out-of-range and more) | covered |
 | R9 model and its fault circular | the model is not built yet: its rule (iF(code) from the map's unit counts and iF3 of the CIL core alone with ideal mirrors; VT0, KVT, n fitted from the load alone) stands in the architecture | later: model (pending `gostrim_model`, row model) |
 | R10 start-up budget ignored the string's gate capacitance | L_u = 4 um, ~101 load units of 4 um2 each, MIM 1.3 pF; startup bench with 5 pF more on vref (S2) settles in 0.41-0.46 ms at ss_cold | covered |
-| R11 hot-end junction leakage of the string | every unit has ad/as/pd/ps (shared uncontacted diffusion, contacts at taps only); TC rows see the leakage at 80 C. Extracted-array check comes with the layout | partly; later: layout (pending `core_array_layout`) |
+| R11 hot-end junction leakage of the string | every unit has ad/as/pd/ps by position: shared uncontacted diffusion inside a string, contacted at string ends and in parallel units, each tap counted on its bypass switch (docs/notes.md, 11); TC rows see the leakage at 80 C. Extracted-array check comes with the layout | partly; later: layout (pending `core_array_layout`) |
 | S1 no read path defined for the tester | datasheet "Reading VREF in test": a gate-input read buffer at chip level, error between -20 and 80 C within 0.75 mV; the trim bench applies 0.8 mV to every 80 C reading, low and high, and tc_ppm is the worse code's (READ_DRIFT_V; own row read_budget in signoff/gostrim.toml) | partly: the error budget is in the trim bench; the buffer is chip-level, not in this macro (pending `read_buffer`) |
 | S2 no capacitance limit on the VREF load | datasheet: external capacitance on vref at most 5 pF; startup bench carries 5 pF on vref and prints it from the element (own row startup_cext) | covered |
 
