@@ -44,30 +44,30 @@ ff_hot (1.95 V, 80 C); rows that sweep temperature or supply do so inside their 
 
 | row | limit | result | where |
 |---|---|---|---|
-| TC at the procedure's code, -20 to 80 C, 1.8 V, worse of the codes picked with a +/-0.8 mV read error at 80 C | <= 60 ppm/C | 18.5 to 20.8 ppm/C | tt, ss_cold, ff_hot |
-| coverage: TC at the procedure's code, 30 mismatch samples | <= 80 ppm/C | 14.7 to 23.9 ppm/C | tt |
-| step near the optimum (signed end-point TC) | <= 25 ppm/C | 10.0 ppm/C | tt |
-| line, 1.4 to 1.95 V | <= 5 mV | 0.25 to 0.31 mV | all three |
+| TC at the procedure's code, -20 to 80 C, 1.8 V, worse of the codes picked with a +/-0.8 mV read error at 80 C | <= 60 ppm/C | 20.6 to 24.5 ppm/C | tt, ss_cold, ff_hot |
+| coverage: TC at the procedure's code, 30 mismatch samples | <= 80 ppm/C | 19.6 to 25.3 ppm/C | tt |
+| step near the optimum (signed end-point TC) | <= 25 ppm/C | 10.1 ppm/C | tt |
+| line, 1.4 to 1.95 V | <= 5 mV | 0.25 to 0.30 mV | all three |
 | start-up from a 100 us ramp, 5 pF on vref | <= 2 ms | 0.36 to 0.46 ms | all three, 1.4/1.95 V, -20/80 C |
-| supply current | <= 160 nA (stretch 60) | 41.9 nA | tt |
+| supply current | <= 160 nA (stretch 60) | 42.0 nA | tt |
 | switch off-current at 80 C | < 1 % | 0.018 % | ff_hot (worst) |
 | model agreement | <= 2 mV | not built yet | pending |
-| stretch: TC at typical | <= 30 ppm/C | 20.8 ppm/C | tt |
+| stretch: TC at typical | <= 30 ppm/C | 20.6 ppm/C | tt |
 
 The project's own rows from the second review hold in the same run: the trim bench applies the read
 path's error, 0.8 mV, above the datasheet's 0.75 mV rule (read_budget), and the startup bench carries 5 pF on vref (startup_cext).
 
 Benches that are not rows (`tests/bench_check.py` in `make test`, same day): the zero-TC code is
-30.8 at tt, 29.4 at ss_cold and 31.6 at ff_hot (tempsweep); the broken CIL loop has one operating
+30.0 at tt, 28.6 at ss_cold and 31.1 at ff_hot (tempsweep); the broken CIL loop has one operating
 point at every corner (ops); the released start-up leaves at most 2.8 pA in pg and pc at 80 C (leak).
 The zero-TC code moves +/-2 codes over tt ss ff sf fs and 30 mismatch samples (`make spread`,
 docs/design.md).
 
-Typical characterisation (`make`, the trim and tempsweep benches at tt): the procedure picks code 32
-(code 28 when the 80 C readings carry the read path's +0.8 mV instead of -0.8 mV; 30 from
-the mean of the two, by hand);
-VREF = 0.750 V (mean over -20..80 C); the zero-TC code is 30.8 and the signed TC runs from -251 ppm/C at
-code 0 to +181 ppm/C at code 63. All on the schematic: the core is not drawn or extracted yet.
+Typical characterisation (`make`, the trim and tempsweep benches at tt): the procedure picks code 31
+(code 28 when the 80 C readings carry the read path's +0.8 mV instead of -0.8 mV; code 29 from
+the mean of the two reading files, a separate run of trim/gostrim_trim.py outside CI);
+VREF = 0.748 V (mean over -20..80 C); the zero-TC code is 30.0 and the signed TC runs from -247 ppm/C at
+code 0 to +186 ppm/C at code 63. All on the schematic: the core is not drawn or extracted yet.
 
 ## Commands
 

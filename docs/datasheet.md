@@ -19,12 +19,12 @@ mismatch, the sf/fs corners, noise and area come in later issues (signoff/pendin
 |---|---|---|---|---|---|---|
 | supply | | 1.4 | 1.8 | 1.95 | V | |
 | temperature | | -20 | | 80 | C | |
-| VREF, trimmed | tt, 1.8 V, mean over -20..80 C, code 32 | | 0.750 | | V | trim bench, tt |
+| VREF, trimmed | tt, 1.8 V, mean over -20..80 C, code 31 | | 0.748 | | V | trim bench, tt |
 | VREF, untrimmed, codes 0 / 63 | tt, 1.8 V, 27 C | | 0.693 / 0.790 | | V | direct sweep of the schematic (docs/design.md) |
-| TC before trim, codes 0 / 63 | tt, 1.8 V, signed end-point | | -251 / +181 | | ppm/C | tempsweep, tt |
-| TC after trim | box method, -20..80 C, 1.8 V, worse code under a +/-0.8 mV read error | | 20.8 (tt) | 20.8 | ppm/C | signoff run, tt ss_cold ff_hot |
-| line | 1.4 to 1.95 V, trimmed code | | 0.27 | 0.31 | mV | signoff run |
-| supply current | tt, 27 C, 1.8 V, trimmed code | | 41.9 | | nA | signoff run (trim bench transient) |
+| TC before trim, codes 0 / 63 | tt, 1.8 V, signed end-point | | -247 / +186 | | ppm/C | tempsweep, tt |
+| TC after trim | box method, -20..80 C, 1.8 V, worse code under a +/-0.8 mV read error | | 20.6 (tt) | 24.5 | ppm/C | signoff run, tt ss_cold ff_hot |
+| line | 1.4 to 1.95 V, trimmed code | | 0.27 | 0.30 | mV | signoff run |
+| supply current | tt, 27 C, 1.8 V, trimmed code | | 42.0 | | nA | signoff run (trim bench transient) |
 | start-up to 1 % | 100 us ramp, 5 pF external on vref | | 0.42 | 0.46 | ms | signoff run (startup bench) |
 
 ## Curves
@@ -57,8 +57,9 @@ gate input in the chip's analog test mux (not part of this macro), whose error, 
 offset drift together, differs by at most 0.75 mV between -20 and 80 C: the procedure's 10 ppm/C
 share at VREF = 0.75 V. The trim bench applies a little more, 0.8 mV (~11 ppm/C), to every 80 C
 reading, once low and once high, and judges the worse of the two codes picked. From the readings of
-the CI run at tt (`.ci/run` on a fresh clone, 2026-12-24) the procedure picks codes 32 and 28 with
-the error low and high, and 30 from the mean of the two (no read error; the procedure run by hand): +/-2 codes, since the signed TC moves only ~6 ppm/C
+the CI run at tt (`.ci/run` on a fresh clone, 2026-12-24) the procedure picks codes 31 and 28 with
+the error low and high, and 29 from the mean of the two reading files, i.e. with no read error (a
+separate run of trim/gostrim_trim.py outside CI): +2/-1 codes, since the signed TC moves only ~6 ppm/C
 a code near the optimum. TC after trim is the worse code's. The project's own row read_budget keeps
 the 0.8 mV in the bench.
 

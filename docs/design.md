@@ -30,7 +30,7 @@ weak inversion, so the PMOS ACM numbers are not physical; only its tables are us
 | out_branch | mirror 4 series x 4 parallel (gain a = 2), cascode 8 parallel units | = load |
 | startup | PU 32 series PMOS units (own wells) gate vref, MK one NMOS unit gate vref, MSP/MSC one NMOS unit each pulling pg, pc | 2.73 nA |
 | out_filter | cap_mim_m3_1 25 um x 25 um, ~1.3 pF | - |
-| total | | 41.9 nA (operating point; 41.9 nA from the trim bench's transient, signoff run, tt) |
+| total | | 41.9 nA (operating point; 42.0 nA from the trim bench's transient at code 31, signoff run, tt) |
 
 Branch currents: operating point of the whole macro at tt, 27 C, 1.8 V, code 32, device current
 probes (direct ngspice run of the schematic).
@@ -42,8 +42,8 @@ devices' VSD >= 0.170 V, N2's VDS (n2d - nx) >= 0.143 V, NC2's VDS >= 0.166 V.
 
 iF(code) = I_load (N0 + code) / (ISQ S_u) = 5.79 .. 15.38 over codes 0..63 (trim/map.json, `make
 map`). The TC rises with the code; its step per code ~ (n UTR / (TR VREF)) (sqrt(1 + iF) + 1) / 2 /
-N_load. The tempsweep bench at tt gives a signed end-point TC of -251 ppm/C at code 0 and +181 ppm/C at
-code 63, zero at code 30.8; the trim bench at tt gives a largest step of 10.0 ppm/C near the pick
+N_load. The tempsweep bench at tt gives a signed end-point TC of -247 ppm/C at code 0 and +186 ppm/C at
+code 63, zero at code 30.0; the trim bench at tt gives a largest step of 10.1 ppm/C near the pick
 (limit 25).
 
 The zero-TC code's spread (`make spread`, benches/spread.py; seeds 1..30 of the kit's tt_mm

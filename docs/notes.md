@@ -51,8 +51,8 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   fast hot corner the pull-up's current exceeded the release device's.
 - Fix (cut 5, the design): the inverter senses vref, the one node held firmly at 0 V with the loop off:
   PU (32 series PMOS units, gate vref) and MK (one NMOS unit, gate vref, hundreds of nA once VREF is
-  up). Start-up within 0.41-0.46 ms at tt, ss_cold and ff_hot, 1.4 and 1.95 V, -20 and 80 C, with
-  5 pF on vref (startup bench).
+  up). Start-up within 0.36-0.46 ms at tt, ss_cold and ff_hot, 1.4 and 1.95 V, -20 and 80 C, with
+  5 pF on vref (startup bench, CI run `.ci/run` on a fresh clone, 2026-12-24).
 
 ## 7. DC solutions of the whole macro converged slowly
 - Seen: a temperature sweep over the 64 codes took minutes, with gmin stepping at most points and
@@ -84,10 +84,12 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Fix: the datasheet defines the read path (a chip-level gate-input buffer, error between -20 and
   80 C within 0.75 mV), and the trim bench applies 0.8 mV to every 80 C reading, low and high,
   and judges the worse code picked. At tt the procedure picks 32 and 28 with the error low and high
-  (CI run, `.ci/run` on a fresh clone, 2026-12-24) and 30 from the mean of those two reading files,
-  i.e. with no read error (trim/gostrim_trim.py run on it by hand):
+  (CI run, `.ci/run` on a fresh clone of 45815f8, 2026-12-24) and 30 from the mean of those two
+  reading files, i.e. with no read error (a separate run of trim/gostrim_trim.py outside CI):
   0.8 mV is ~11 ppm/C against ~6 ppm/C a code near the optimum, so +/-2 codes. TC at tt became
-  20.8 ppm/C (14.0 in the previous CI run, with the error low only), within the limit of 60 and the stretch of 30.
+  20.8 ppm/C (14.0 in the previous CI run, with the error low only), within the limit of 60 and the
+  stretch of 30. With the junction areas of note 11 the picks are 31 and 28, and 29 from the mean
+  (CI run on a fresh clone of the commit after it, 2026-12-24).
   The datasheet's buffer rule is 0.75 mV, the 10 ppm/C share at VREF = 0.75 V; the bench's 0.8 mV
   is the larger.
 
