@@ -4,10 +4,10 @@
 #   make test     all the tests: procedure unit tests, freshness of generated files, the
 #                 benches that are not rows (tests/bench_check.py), then the whole sign-off run
 #                 (signoff run signoff/gostrim.toml), which must not FAIL
-#   make gmid     gm/ID tables and ACM parameters of the units (docs/gmid.md)
+#   make gmid     gm/ID tables and ACM parameters of the units (doc/gmid.md)
 #   make map      trim/map.json and benches/gen/map.spice from a typical simulation (needs gmid)
 #   make spread   Monte Carlo of the zero-TC code: 30 fixed-seed mismatch samples at tt and the
-#                 five process corners (docs/design.md records its numbers)
+#                 five process corners (doc/design.md records its numbers)
 #   make plots    the datasheet's PNG plots from the last typical runs
 # Needs: ngspice, python3 with numpy and pytest (and matplotlib for make plots), the signoff
 # command, $PDK_ROOT (sky130A).
@@ -50,7 +50,7 @@ spread:
 	$(PY) benches/spread.py
 
 plots:
-	$(PY) docs/plots.py
+	$(PY) doc/plots.py
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ is computed, and the zero-TC code is interpolated where it changes sign. The del
 level scales with the load's unit count, so the spread is also given as ln((N0 + c*)/(N0 + c*_tt)).
 Criterion (architecture, Trim): the worst process corner plus 3 sigma of mismatch, widened by 25 %
 about the typical optimum, fits inside codes 0..63, and the typical optimum lies in 16..47.
-Runs without ngbehavior=hsa, as the trim bench does (docs/notes.md). Writes build/spread/ and
+Runs without ngbehavior=hsa, as the trim bench does (doc/notes.md). Writes build/spread/ and
 prints the table and the verdict; exits non-zero if a run fails or a case never crosses zero TC.
 """
 import concurrent.futures as cf

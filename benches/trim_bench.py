@@ -51,7 +51,7 @@ def write_deck(path, vdd):
         f.write("\n".join(lines) + "\n")
     # .spiceinit in the run folder: one thread, and signoff's own lines for the kit but for
     # ngbehavior=hsa. With hsa every DC sweep point here restarted with gmin stepping (about ten
-    # times slower); its operating points were the same to 1e-7 V at tt (docs/notes.md).
+    # times slower); its operating points were the same to 1e-7 V at tt (doc/notes.md).
     with open(os.path.join(os.path.dirname(path), ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
 

@@ -17,7 +17,7 @@
 * parallel (mir_pc).
 * Mirror devices: 4 series x 2 parallel units = S 0.125, 128 um2 (review R3: >= ~100 um2 a mirror
 * device). At 6.5 nA that is ~52 nA/sq, the weak edge of moderate inversion: pfet_01v8's |VT| is
-* ~1.19 V at -20 C (gm/ID tables, docs/gmid.md), and a mirror deeper in inversion would leave too little of a 1.4 V
+* ~1.19 V at -20 C (gm/ID tables, doc/gmid.md), and a mirror deeper in inversion would leave too little of a 1.4 V
 * supply for N2's branch (pg = vdd - VSG must stay above nx + two VDSsat, ~0.3 V).
 * Cascodes: 4 parallel units (S 1.0): deep weak inversion, their VSG sits ~0.1 V below the mirror's
 * so that the mirror keeps VSD = VSG(pc diode) - VSG(cascode) ~ 0.2 V.

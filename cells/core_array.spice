@@ -19,7 +19,7 @@
 *   F(iF4) - F(iF3) = F(iF1) - F(iF2) and so fixes iF3 in moderate inversion (about 3 here, 6.5 nA
 *   in 40 series units): the branch currents are ISQ * S * constant, constant inversion level.
 *   The plan's iF3 ~ 10 would need ~130 series units for N3 at this current; at iF3 ~ 3 the spread
-*   of the delivered iF is still 1.3 % (1 sigma, make spread, docs/design.md).
+*   of the delivered iF is still 1.3 % (1 sigma, make spread, doc/design.md).
 *   N1 and N2 are cascoded on the NMOS side (NC1, NC2) so that N2's drain does not follow vdd
 *   (review R4). The cascode gate is ns (~0.75 V): it already sits one moderate-inversion VGS above
 *   ground, which places N2's drain ~0.2 V above nx with no extra bias branch or current; so the
@@ -31,7 +31,7 @@
 * Units: every NMOS here is the NMOS unit, sky130_fd_pr__nfet_01v8 W = 1 um, L = 4 um (S_u = 0.25),
 * each its own instance (never m=, which would share one mismatch draw). L = 4 um keeps the load's
 * gate capacitance on vref near 4 pF for ~100 units (review R10: C_vref <= ~6 pF) and gives
-* I_load ~ 13 nA at the zero-TC inversion level with N_load ~ 69 (gm/ID tables, docs/design.md).
+* I_load ~ 13 nA at the zero-TC inversion level with N_load ~ 69 (gm/ID tables, doc/design.md).
 * Junction areas (review R11): series units share an uncontacted diffusion 0.30 um long, half to
 * each side (0.15 um2, 0.30 um). A contacted diffusion (0.29 um from the gate: 0.29 um2, 2.58 um)
 * sits at each end of a string (core_nd at the drain end, core_ns at the source end) and on both

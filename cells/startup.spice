@@ -8,7 +8,7 @@
 * on at once, which charges ng and ns and so opens N1, N2, N3/N4 and the NMOS cascodes.
 * The state is sensed on vref, the one node that sits firmly at 0 V with the loop off (the load
 * string and the filter hold it); ns and ng float to 0.1-0.6 V there, too close to their on-state
-* values to tell the states apart at every corner. Earlier cuts are in docs/notes.md: PMOS start
+* values to tell the states apart at every corner. Earlier cuts are in doc/notes.md: PMOS start
 * devices into ng (loop stays dead, its cascodes off), into ng and ns (do not turn on at 1.4 V),
 * and a release sensed on ng (never released at ff, 80 C, 1.95 V).
 *
@@ -16,7 +16,7 @@
 *   PU   32 series PMOS units (S = 1/128), gate vref, vdd -> sn, each unit in its own n-well with
 *        its bulk at its source: with a common well at vdd the lower units sit at up to 1.8 V of
 *        reverse body bias, their nodes are nearly floating and DC solutions took 3 to 10 times
-*        longer to converge (docs/notes.md); no body effect also keeps PU's current predictable. With the loop off, vref = 0 and PU has
+*        longer to converge (doc/notes.md); no body effect also keeps PU's current predictable. With the loop off, vref = 0 and PU has
 *        VSG = vdd, above pfet_01v8's ~1.2 V |VT| even at ss, -20 C, 1.4 V: it lifts sn within
 *        microseconds of the ramp's end. With the loop on, its current is ~2.7 nA at 27 C, 1.8 V (up to
 *        ~25 nA at ff, 80 C, 1.95 V, code 0, where VSG = 1.28 V).

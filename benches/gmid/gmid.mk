@@ -2,7 +2,7 @@
 # Run from the project root:  make -f benches/gmid/gmid.mk gmid
 # (or include this file from the top Makefile and run `make gmid`).
 # One ngspice run per corner in its own folder under build/gmid/, at most two
-# at once; the extractor then writes the CSV tables there and docs/gmid.md.
+# at once; the extractor then writes the CSV tables there and doc/gmid.md.
 # Needs PDK_ROOT (sky130A) in the environment, ngspice and python3 with numpy.
 
 GMID_DIR     := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
@@ -10,15 +10,15 @@ GMID_BUILD   := build/gmid
 GMID_CORNERS := tt ss ff sf fs
 GMID_DECK    := $(GMID_DIR)/gmid.sp
 GMID_EXTRACT := $(GMID_DIR)/gmid_extract.py
-GMID_DOC     := docs/gmid.md
+GMID_DOC     := doc/gmid.md
 GMID_DONE    := $(foreach c,$(GMID_CORNERS),$(GMID_BUILD)/$(c)/done)
 GMID_LIB     := sky130A/libs.tech/combined/sky130.lib.spice
-# Lowest ID (A) of the gm/ID peak search; see docs/gmid.md, Method.
+# Lowest ID (A) of the gm/ID peak search; see doc/gmid.md, Method.
 GMID_PEAK_FLOOR ?= 1e-9
 
 .PHONY: gmid gmid-runs gmid-clean
 
-# The runs are redone on every call, so the date in docs/gmid.md is the
+# The runs are redone on every call, so the date in doc/gmid.md is the
 # date of the simulations it reports.
 gmid:
 	rm -f $(GMID_DONE)

@@ -3,7 +3,7 @@
 
 Reads the wrdata output of benches/gmid/gmid.sp (one run folder per corner,
 one file per temperature), writes the tables as CSV next to the runs, prints
-the summary and writes docs/gmid.md.
+the summary and writes doc/gmid.md.
 
 ACM model (Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable
 Temperature Coefficient, section II):

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
-"""make plots: the datasheet's PNG plots (docs/*.png), generated from the benches' own output.
+"""make plots: the datasheet's PNG plots (doc/*.png), generated from the benches' own output.
 
 Runs `signoff sim signoff/gostrim.toml tempsweep --corner tt` and `... startup` (every corner of
 the configuration) and plots what they wrote in their run folders:
-  docs/vref_vs_temp.png   VREF against temperature at every eighth code and code 63, tt, 1.8 V
-  docs/tc_vs_code.png     signed end-point TC against code, tt, 1.8 V: the zero-TC crossing
-  docs/startup.png        VREF from a 100 us supply ramp, 5 pF on vref, reset code, each corner
+  doc/vref_vs_temp.png   VREF against temperature at every eighth code and code 63, tt, 1.8 V
+  doc/tc_vs_code.png     signed end-point TC against code, tt, 1.8 V: the zero-TC crossing
+  doc/startup.png        VREF from a 100 us supply ramp, 5 pF on vref, reset code, each corner
 Generated files: rerun `make plots` after a change of the circuit.
 """
 import glob
@@ -87,7 +87,7 @@ def main():
     ax.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(os.path.join(ROOT, "docs", "startup.png"))
-    print("plots: docs/vref_vs_temp.png docs/tc_vs_code.png docs/startup.png")
+    print("plots: doc/vref_vs_temp.png doc/tc_vs_code.png doc/startup.png")
 
 
 if __name__ == "__main__":

@@ -61,7 +61,7 @@ Benches that are not rows (`tests/bench_check.py` in `make test`, same day): the
 30.0 at tt, 28.6 at ss_cold and 31.1 at ff_hot (tempsweep); the broken CIL loop has one operating
 point at every corner (ops); the released start-up leaves at most 2.8 pA in pg and pc at 80 C (leak).
 The zero-TC code moves +/-2 codes over tt ss ff sf fs and 30 mismatch samples (`make spread`,
-docs/design.md).
+doc/design.md).
 
 Typical characterisation (`make`, the trim and tempsweep benches at tt): the procedure picks code 31
 (code 28 when the 80 C readings carry the read path's +0.8 mV instead of -0.8 mV; code 29 from
@@ -76,8 +76,8 @@ code 0 to +186 ppm/C at code 63. All on the schematic: the core is not drawn or 
     make test     all the tests: the trim procedure's unit tests, the freshness of generated files,
                   the benches that are not rows, then the whole sign-off run
 
-Other targets: `make gmid` (unit tables, docs/gmid.md), `make map` (trim/map.json from a typical
-simulation), `make spread` (Monte Carlo of the zero-TC code, docs/design.md).
+Other targets: `make gmid` (unit tables, doc/gmid.md), `make map` (trim/map.json from a typical
+simulation), `make spread` (Monte Carlo of the zero-TC code, doc/design.md).
 
 The production trim procedure is also the tester's command:
 `python3 trim/gostrim_trim.py READINGS.csv` reads `code,temp_c,vref_v` rows at two temperatures and
@@ -95,5 +95,5 @@ of `signoff/pending` (the model, logic and flow rows, not built yet), so this is
 
 `cells/` blocks · `benches/` decks and command benches (`trim_bench.py`, `gmid/`, `spread.py`) ·
 `trim/` procedure, map and its generator · `signoff/` configuration, locked limits, `pending` ·
-`tests/` unit tests, bench checks, `cases/`, `faults/` · `docs/` design, datasheet, notes, review
+`tests/` unit tests, bench checks, `cases/`, `faults/` · `doc/` design, datasheet, notes, review
 table, gm/ID tables · `.ci/run`.

@@ -11,7 +11,7 @@ signoff/pending).
 |---|---|---|
 | R1 start-up current left in the loop | `leak` bench prints su_residual_pa, the summed drain current of both start devices once released, at every corner at 80 C; the start-up senses vref and its sensing current flows vdd -> PU -> MK -> vss only (cells/startup.spice). At ff_hot: 2.8 pA (budget 8 pA) | covered: tests/bench_check.py (make test) holds su_residual_pa to 8 pA at every corner |
 | R2 dead references pass, DC benches in the zero state | `startup` bench judges settle against a final value inside the map's VREF window with ns on and idd above 20 nA, else prints 99 ms; runs 6 ms. `trim`, `leak`, `tempsweep` check ns on at every DC point and void the run otherwise. `ops` bench counts the broken loop's operating points at every corner; tests/bench_check.py (make test) requires ops_count = 1 and the tempsweep's zero-TC code inside 0..63 at every corner. Planted fault `startup_disconnected` must fail spec:startup | covered |
-| R3 trim range sized from a KVT spread the kit does not model | `make spread` (benches/spread.py): zero-TC code over tt ss ff sf fs and 30 fixed-seed mismatch samples; N0 = 38 set from it (docs/design.md); mirror devices 128 um2; spec row coverage (30 samples at tt) in signoff run | covered (coverage result in docs/design.md) |
+| R3 trim range sized from a KVT spread the kit does not model | `make spread` (benches/spread.py): zero-TC code over tt ss ff sf fs and 30 fixed-seed mismatch samples; N0 = 38 set from it (doc/design.md); mirror devices 128 um2; spec row coverage (30 samples at tt) in signoff run | covered (coverage result in doc/design.md) |
 | R4 N2's drain follows vdd | NMOS cascodes NC1/NC2 (gate ns) in core_array; spec row line (1.4 to 1.95 V at the pick) at every corner | covered |
 | R5 the cascode-bias branch had nowhere to sink | sink of two NMOS units (gate ng) on port db in core_array, returning the pc diode's current; the architecture's separate nc node is ns (reason in core_array's header) | covered by construction; the branch's current is inside idd_na |
 | R6 box-method step blind at the optimum | trim bench: step_ppm from the signed end-point TC of each code within +/-2 of the pick (row step) | covered |
@@ -19,7 +19,7 @@ signoff/pending).
 | R8 bad but finite readings become a shipped code | trim/gostrim_trim.py rejects missing, repeated, non-finite, one-temperature, out-of-window, not-rising, A out of +/-40 %, residual over half a step, optimum outside 0..63; tests/test_trim.py with cases in tests/cases/trim (dead-at-cold, unsettled, out-of-window, out-of-range and more) | covered |
 | R9 model and its fault circular | the model is not built yet: its rule (iF(code) from the map's unit counts and iF3 of the CIL core alone with ideal mirrors; VT0, KVT, n fitted from the load alone) stands in the architecture | later: model (pending `gostrim_model`, row model) |
 | R10 start-up budget ignored the string's gate capacitance | L_u = 4 um, ~101 load units of 4 um2 each, MIM 1.3 pF; startup bench with 5 pF more on vref (S2) settles in 0.36-0.46 ms over tt, ss_cold and ff_hot (CI run, `.ci/run` on a fresh clone, 2026-12-24) | covered |
-| R11 hot-end junction leakage of the string | every unit has ad/as/pd/ps by position: shared uncontacted diffusion inside a string, contacted at string ends and in parallel units, each tap counted on its bypass switch (docs/notes.md, 11); TC rows see the leakage at 80 C. Extracted-array check comes with the layout | partly; later: layout (pending `core_array_layout`) |
+| R11 hot-end junction leakage of the string | every unit has ad/as/pd/ps by position: shared uncontacted diffusion inside a string, contacted at string ends and in parallel units, each tap counted on its bypass switch (doc/notes.md, 11); TC rows see the leakage at 80 C. Extracted-array check comes with the layout | partly; later: layout (pending `core_array_layout`) |
 | S1 no read path defined for the tester | datasheet "Reading VREF in test": a gate-input read buffer at chip level, error between -20 and 80 C within 0.75 mV; the trim bench applies 0.8 mV to every 80 C reading, low and high, and tc_ppm is the worse code's (READ_DRIFT_V; own row read_budget in signoff/gostrim.toml) | partly: the error budget is in the trim bench; the buffer is chip-level, not in this macro (pending `read_buffer`) |
 | S2 no capacitance limit on the VREF load | datasheet: external capacitance on vref at most 5 pF; startup bench carries 5 pF on vref and prints it from the element (own row startup_cext) | covered |
 

@@ -5,13 +5,13 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 
 ## 1. The kit's zero-TC inversion level is not the plan's
 - Seen: the plan expected KVT ~ -0.31 V (from kt1) and a zero-TC iF of 70-80 with VREF ~ 0.83 V. The
-  gm/ID extraction of the NMOS unit (`make gmid`, docs/gmid.md) gives KVT = -77 mV at every corner,
+  gm/ID extraction of the NMOS unit (`make gmid`, doc/gmid.md) gives KVT = -77 mV at every corner,
   a zero-TC iF of ~9 by eq. (9) of "Sub-1 V, 4 nA CMOS Voltage References with
   Digitally-Trimmable Temperature Coefficient", and the whole circuit crosses zero TC at VREF ~ 0.75 V.
 - Cause: kt1 is not the whole temperature dependence of the threshold that the ACM sees; the kit's
   model also moves ISQ (mobility, ute) with temperature, and the CIL current follows ISQ.
 - Fix: sizes set from the simulated circuit, not from kt1: a load unit of W/L = 1/4, ~13 nA into the
-  load, N0 = 38 (docs/design.md). The step per code is then ~6-10 ppm/C, inside the 25 ppm/C limit.
+  load, N0 = 38 (doc/design.md). The step per code is then ~6-10 ppm/C, inside the 25 ppm/C limit.
 
 ## 2. The PMOS mirror devices had 94 mV of VSD
 - Seen: operating point at tt: the cascode bias gave VSG(pc diode) - VSG(cascode) = 94 mV, below the
@@ -105,5 +105,5 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   position; each switch's drain carries the string's tap above it (0.4118 um2, 2.0 um). Device
   counts are unchanged (211 nfet_01v8, 108 pfet_01v8). The added junction leakage at 80 C moves the
   signed TC up by ~4-5 ppm/C at every code and the zero-TC code from 30.78 to 29.99 at tt (`make
-  spread`, 2026-12-24, docs/design.md); the typical operating point is unchanged (41.9 nA, direct
+  spread`, 2026-12-24, doc/design.md); the typical operating point is unchanged (41.9 nA, direct
   ngspice operating point at tt, 27 C, 1.8 V, code 32).

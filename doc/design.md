@@ -5,7 +5,7 @@ transistors and from the spread of its zero-TC code. Every number below names th
 The technique is that of "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature
 Coefficient" (sections II-IV); equation numbers are that paper's.
 
-## 1. Units (make gmid, docs/gmid.md)
+## 1. Units (make gmid, doc/gmid.md)
 
 | unit | device | W / L | S | why |
 |---|---|---|---|---|
@@ -14,8 +14,8 @@ Coefficient" (sections II-IV); equation numbers are that paper's.
 
 ACM extraction of the NMOS unit at tt (gm/ID 2/3 point, `make gmid`): n = 1.55, ISQ = 339.5 nA at
 27 C; VT = 0.650 / 0.637 / 0.624 V at -20 / 27 / 80 C; KVT = -77 mV (-76.9 to -77.7 mV over the five corners), which the
-process corners do not move (docs/gmid.md). The PMOS unit's |VT| is ~1.19 V at -20 C: the mirrors are
-sized for headroom at 1.4 V (docs/notes.md, 3). The kit's pfet_01v8 gm/ID curve has a shoulder in
+process corners do not move (doc/gmid.md). The PMOS unit's |VT| is ~1.19 V at -20 C: the mirrors are
+sized for headroom at 1.4 V (doc/notes.md, 3). The kit's pfet_01v8 gm/ID curve has a shoulder in
 weak inversion, so the PMOS ACM numbers are not physical; only its tables are used.
 
 ## 2. Blocks and currents
@@ -49,7 +49,7 @@ code 63, zero at code 30.0; the trim bench at tt gives a largest step of 10.1 pp
 The zero-TC code's spread (`make spread`, benches/spread.py; seeds 1..30 of the kit's tt_mm
 mismatch section, and tt ss ff sf fs at nominal, 1.8 V):
 
-Run: `make spread` on 2026-12-24, with the junction areas of docs/notes.md, 11 (benches/spread.py;
+Run: `make spread` on 2026-12-24, with the junction areas of doc/notes.md, 11 (benches/spread.py;
 35 ngspice runs, seeds 1..30 of tt_mm).
 
 | case | zero-TC code | TC at code 0 (ppm/C) | TC at code 63 (ppm/C) |
@@ -65,7 +65,7 @@ Run: `make spread` on 2026-12-24, with the junction areas of docs/notes.md, 11 (
 - required window (worst corner + 3 sigma, widened 25 % about tt's 29.99): 26.1 .. 33.9; inside 0..63: yes; typical optimum in 16..47: yes
 
 So the kit's corners and mismatch move the zero-TC code by about +/-2 codes only: the kit's corners
-do not move KVT (docs/gmid.md), and with 128 um2 mirror devices and 2 + 16 pair units the delivered
+do not move KVT (doc/gmid.md), and with 128 um2 mirror devices and 2 + 16 pair units the delivered
 iF moves 1.3 % (1 sigma). The window that the criterion needs, 26.1 .. 33.9, is an eighth of the range.
 The range is kept at N0 = 38 on purpose: the dispersion of KVT between wafers is what the technique
 trims ("Sub-1 V, 4 nA ...", section IV.A: the paper sized its range from measured dispersion plus a
