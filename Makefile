@@ -30,6 +30,7 @@ unit:
 
 # generated files must equal what their generators make now (trim/map.json, benches/gen/)
 fresh: gmid
+	cmp doc/gmid.md build/gmid/gmid.md || { echo "doc/gmid.md is stale: make gmid-doc"; exit 1; }
 	$(PY) trim/make_map.py --check
 
 signoff:

@@ -9,6 +9,6 @@
 Xcore vss ng pg ns pc vref byp0 byp1 byp2 byp3 byp4 byp5 core_array
 Xmir vdd pg pc ng pg ns cil_mirror
 Xout vdd pg pc vref out_branch
-Xsu vdd vss pg pc vref startup
+Xsu vdd vss pg pc ns startup
 Xflt vref vss out_filter
 .ends gostrim

@@ -1,62 +1,86 @@
-* startup: static start-up of the self-biased CIL loop, active in DC, released by a copy of the
-* loop current (reviews R1, R2).
-*
-* Ports: vdd, vss; vref (sensed, gate only); pg, pc (the mirror and PMOS-cascode gates, pulled
-* down to start). Ports differ from the architecture's (vdd vss pg ng): see below.
-* In the zero state every branch is blocked twice: the PMOS mirror (pg ~ vdd) and its cascodes
-* (pc ~ vdd), and the NMOS cascodes (gate ns = 0). Pulling pg and pc down turns every mirror output
-* on at once, which charges ng and ns and so opens N1, N2, N3/N4 and the NMOS cascodes.
-* The state is sensed on vref, the one node that sits firmly at 0 V with the loop off (the load
-* string and the filter hold it); ns and ng float to 0.1-0.6 V there, too close to their on-state
-* values to tell the states apart at every corner. Earlier cuts are in doc/notes.md: PMOS start
-* devices into ng (loop stays dead, its cascodes off), into ng and ns (do not turn on at 1.4 V),
-* and a release sensed on ng (never released at ff, 80 C, 1.95 V).
-*
-* How it works: an inverter on vref drives sn.
-*   PU   32 series PMOS units (S = 1/128), gate vref, vdd -> sn, each unit in its own n-well with
-*        its bulk at its source: with a common well at vdd the lower units sit at up to 1.8 V of
-*        reverse body bias, their nodes are nearly floating and DC solutions took 3 to 10 times
-*        longer to converge (doc/notes.md); no body effect also keeps PU's current predictable. With the loop off, vref = 0 and PU has
-*        VSG = vdd, above pfet_01v8's ~1.2 V |VT| even at ss, -20 C, 1.4 V: it lifts sn within
-*        microseconds of the ramp's end. With the loop on, its current is ~2.7 nA at 27 C, 1.8 V (up to
-*        ~25 nA at ff, 80 C, 1.95 V, code 0, where VSG = 1.28 V).
-*   MK   one NMOS unit, gate vref, sn -> vss. At VREF >= 0.65 V it sinks hundreds of nA, far above
-*        PU's current at every corner, so sn sits at a few mV once the reference runs. The sensing
-*        current flows vdd -> PU -> MK -> vss only, never into pg, pc, ng or ns.
-*   MSP, MSC  one NMOS unit each, gate sn, pulling pg and pc to vss while sn is high. Released, sn is
-*        at a few mV and their residual into pg and pc is off-state leakage, budgeted at <= 8 pA at
-*        ff, 80 C, 1.95 V (printed by the leak bench, review R1).
-* The start-up is static: the zero state is not an operating point of the whole circuit, in DC too.
-* Units: PMOS unit pfet_01v8 W = 2 L = 8; NMOS unit nfet_01v8 W = 1 L = 4; each its own instance.
-.subckt startup vdd vss pg pc vref
-* pull-up: 32 series PMOS units at gate vref
-XPU1 sn vref pu1 su_w8
-XPU2 pu1 vref pu2 su_w8
-XPU3 pu2 vref pu3 su_w8
-XPU4 pu3 vref vdd su_w8
-* release: one NMOS unit at gate vref
-XMK sn vref vss vss su_nu
-* start devices
-XMSP pg sn vss vss su_nu
-XMSC pc sn vss vss su_nu
+*-------------------------------------------------------------------------------
+* startup.spice   static start-up, released by a loop-current copy
+*-------------------------------------------------------------------------------
+* Sense node sp: a 1/8 PMOS copy of the loop current up against a 4x NMOS copy
+* of N3's down. Loop off: nothing sinks sp, the ramp lifts it through Ccp, the
+* start devices fire. Loop on: the NMOS copy wins, sp sits at a few mV.
+* Nothing on vref (reviews R12, R14, R15).
+* Units: PMOS pfet_01v8 W=2 L=8, NMOS nfet_01v8 W=1 L=4, each its own instance.
+.subckt startup vdd vss pg pc ns
+
+*--- pull-up: PMOS copy, 16 series units --------------------------------------
+* S 1/64 against a mirror device's 1/8: ~0.8 nA, the only steady current
+XCP1   sp    pg  cp1   vdd   su_pd
+XCP2   cp1   pg  cp2   vdd   su_pu
+XCP3   cp2   pg  cp3   vdd   su_pu
+XCP4   cp3   pg  cp4   vdd   su_pu
+XCP5   cp4   pg  cp5   vdd   su_pu
+XCP6   cp5   pg  cp6   vdd   su_pu
+XCP7   cp6   pg  cp7   vdd   su_pu
+XCP8   cp7   pg  cp8   vdd   su_pu
+XCP9   cp8   pg  cp9   vdd   su_pu
+XCP10  cp9   pg  cp10  vdd   su_pu
+XCP11  cp10  pg  cp11  vdd   su_pu
+XCP12  cp11  pg  cp12  vdd   su_pu
+XCP13  cp12  pg  cp13  vdd   su_pu
+XCP14  cp13  pg  cp14  vdd   su_pu
+XCP15  cp14  pg  cp15  vdd   su_pu
+XCP16  cp15  pg  vdd   vdd   su_ps
+
+*--- pull-down: NMOS copy of N3, 10 series units at gate ns --------------------
+* S 1/40 against N3's 1/160: ~4x I3 available, in triode once the loop runs
+XCN1   sp    ns  cn1   vss   su_nd
+XCN2   cn1   ns  cn2   vss   su_nu
+XCN3   cn2   ns  cn3   vss   su_nu
+XCN4   cn3   ns  cn4   vss   su_nu
+XCN5   cn4   ns  cn5   vss   su_nu
+XCN6   cn5   ns  cn6   vss   su_nu
+XCN7   cn6   ns  cn7   vss   su_nu
+XCN8   cn7   ns  cn8   vss   su_nu
+XCN9   cn8   ns  cn9   vss   su_nu
+XCN10  cn9   ns  vss   vss   su_ns
+
+*--- ramp coupling: sp follows vdd while nothing sinks it ----------------------
+* two PMOS units as gate capacitors to vdd, ~0.27 pF inverted, 4x the start gates
+XCC1   vdd   sp  vdd   vdd   su_pc
+XCC2   vdd   sp  vdd   vdd   su_pc
+
+*--- start devices: pull pg and pc to vss while sp is high ---------------------
+XMSP   pg    sp  vss   vss   su_nc
+XMSC   pc    sp  vss   vss   su_nc
+
+*--- wire loads (estimates, floorplan 30 x 25 um beside the mirror) ------------
+* met1 ~0.08 fF/um with fringe over field
+Cw_sp  sp    vss  2.5f  $ ~30 um met1, sense to start gates
+Cw_cp  cp8   vss  0.2f  $ string middle, diffusion only
+Cw_cn  cn5   vss  0.2f  $ string middle, diffusion only
 .ends startup
 
-* PMOS unit in its own n-well (bulk at its source), contacted both sides
-.subckt su_pw d g s
-XM d g s s sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends su_pw
-* eight series PMOS units, each in its own well
-.subckt su_w8 d g s
-XU1 d g a1 su_pw
-XU2 a1 g a2 su_pw
-XU3 a2 g a3 su_pw
-XU4 a3 g a4 su_pw
-XU5 a4 g a5 su_pw
-XU6 a5 g a6 su_pw
-XU7 a6 g a7 su_pw
-XU8 a7 g s su_pw
-.ends su_w8
-* NMOS unit, contacted both sides (the start-up's NMOS are not in a shared strip)
-.subckt su_nu d g s vss
-XM d g s vss sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*--- units by junction position ------------------------------------------------
+* PMOS string: drain end, inside, source end; contacted both sides
+.subckt su_pd d g s b
+XM  d g s b sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.3 pd=4.58 ps=0.3
+.ends su_pd
+.subckt su_pu d g s b
+XM  d g s b sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3 as=0.3 pd=0.3 ps=0.3
+.ends su_pu
+.subckt su_ps d g s b
+XM  d g s b sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3 as=0.58 pd=0.3 ps=4.58
+.ends su_ps
+.subckt su_pc d g s b
+XM  d g s b sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends su_pc
+* NMOS contacted both sides
+.subckt su_nc d g s b
+XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends su_nc
+* NMOS string: drain end, inside, source end
+.subckt su_nd d g s b
+XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.15 pd=2.58 ps=0.3
+.ends su_nd
+.subckt su_nu d g s b
+XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.15 as=0.15 pd=0.3 ps=0.3
 .ends su_nu
+.subckt su_ns d g s b
+XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.15 as=0.29 pd=0.3 ps=2.58
+.ends su_ns

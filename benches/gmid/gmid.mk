@@ -2,7 +2,7 @@
 # Run from the project root:  make -f benches/gmid/gmid.mk gmid
 # (or include this file from the top Makefile and run `make gmid`).
 # One ngspice run per corner in its own folder under build/gmid/, at most two
-# at once; the extractor then writes the CSV tables there and doc/gmid.md.
+# at once; the extractor then writes the CSV tables there and build/gmid/gmid.md.
 # Needs PDK_ROOT (sky130A) in the environment, ngspice and python3 with numpy.
 
 GMID_DIR     := $(patsubst %/,%,$(dir $(lastword $(MAKEFILE_LIST))))
@@ -10,22 +10,25 @@ GMID_BUILD   := build/gmid
 GMID_CORNERS := tt ss ff sf fs
 GMID_DECK    := $(GMID_DIR)/gmid.sp
 GMID_EXTRACT := $(GMID_DIR)/gmid_extract.py
-GMID_DOC     := doc/gmid.md
+GMID_DOC     := $(GMID_BUILD)/gmid.md
 GMID_DONE    := $(foreach c,$(GMID_CORNERS),$(GMID_BUILD)/$(c)/done)
 GMID_LIB     := sky130A/libs.tech/combined/sky130.lib.spice
 # Lowest ID (A) of the gm/ID peak search; see doc/gmid.md, Method.
 GMID_PEAK_FLOOR ?= 1e-9
 
-.PHONY: gmid gmid-runs gmid-clean
+.PHONY: gmid gmid-runs gmid-clean gmid-doc
 
-# The runs are redone on every call, so the date in doc/gmid.md is the
-# date of the simulations it reports.
+# The runs are redone on every call; doc/gmid.md is the committed copy of
+# $(GMID_DOC), compared by the top Makefile's fresh target (gmid-doc renews it).
 gmid:
 	rm -f $(GMID_DONE)
 	$(MAKE) --no-print-directory -j2 -f $(GMID_DIR)/gmid.mk gmid-runs
 	python3 $(GMID_EXTRACT) --build $(GMID_BUILD) --corners "$(GMID_CORNERS)" --doc $(GMID_DOC) --peak-floor $(GMID_PEAK_FLOOR)
 
 gmid-runs: $(GMID_DONE)
+
+gmid-doc: gmid
+	cp $(GMID_DOC) doc/gmid.md
 
 # The deck is written for tt; each run folder gets a copy with the .lib
 # section renamed to its corner. A run counts only if ngspice exits 0, the

@@ -22,7 +22,6 @@ Any missing file, bad header, failed run or undefined point is an error.
 """
 
 import argparse
-import datetime
 import math
 import os
 import re
@@ -472,14 +471,14 @@ def plateau_text(points):
 
 
 def write_doc(path, points, tcs, corners):
-    today = datetime.date.today().isoformat()
     nmos = UNITS["nmos"]
     pmos = UNITS["pmos"]
     lines = [
         "# gm/ID tables and ACM parameters of the NMOS and PMOS units",
         "",
         "Generated file: written by `benches/gmid/gmid_extract.py` when "
-        f"`make -f benches/gmid/gmid.mk gmid` was run on {today} "
+        "`make gmid` writes it to build/gmid/gmid.md, and `make fresh` compares this "
+        "committed copy with it "
         f"(ngspice {ngspice_version()}, sky130A combined models under "
         f"`$PDK_ROOT/sky130A/libs.tech/combined`, corners {' '.join(corners)}, "
         f"temperatures {', '.join(str(t) for t in TEMPS)} C). Do not edit by hand; "
