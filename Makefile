@@ -1,54 +1,69 @@
-# GOSTRIM: resistorless MOS-only trimmable voltage reference on SKY130.
-#   make          the typical characterisation: the emulated production test at tt (VREF, the
-#                 picked code, TC, step, line, current) and the temperature sweep of every code
-#   make test     all the tests: procedure unit tests, freshness of generated files, the
-#                 benches that are not rows (tests/bench_check.py), then the whole sign-off run
-#                 (signoff run signoff/gostrim.toml), which must not FAIL
-#   make gmid     gm/ID tables and ACM parameters of the units (doc/gmid.md)
-#   make map      trim/map.json and benches/gen/map.spice from a typical simulation (needs gmid)
-#   make spread   Monte Carlo of the zero-TC code: 30 fixed-seed mismatch samples at tt and the
-#                 five process corners (doc/design.md records its numbers)
-#   make plots    the datasheet's PNG plots from the last typical runs
-# Needs: ngspice, python3 with numpy and pytest (and matplotlib for make plots), the signoff
-# command, $PDK_ROOT (sky130A).
-
-SHELL := /bin/bash
-PY ?= python3
+#-----------------------------------------------------------------------------------------------
+# Makefile   GOSTRIM characterisation, layout and tests
+#-----------------------------------------------------------------------------------------------
+# Needs ngspice, python3 (numpy, pytest, gdstk; matplotlib for plots), signoff, $PDK_ROOT.
+SHELL  := /bin/bash
+PY     ?= python3
 CONFIG := signoff/gostrim.toml
+ARRAY  := signoff/core_array.toml
 
-.PHONY: all typical test unit fresh benches signoff map spread plots clean
+.PHONY: all typical test unit fresh signoff map spread plots crossings hsa clean
 all: typical
 
 include benches/gmid/gmid.mk
+include layout/layout.mk
 
-typical:
+#---- typical characterisation ------------------------------------------------------------------
+# emulated production test and the zero-TC crossing at tt
+typical: layout
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 	signoff sim $(CONFIG) tempsweep --corner tt
 
+#---- tests -------------------------------------------------------------------------------------
+# procedure unit tests
 unit:
 	$(PY) -m pytest -q tests
 
-# generated files must equal what their generators make now (trim/map.json, benches/gen/)
+# generated files equal what their generators make now
 fresh: gmid
 	cmp doc/gmid.md build/gmid/gmid.md || { echo "doc/gmid.md is stale: make gmid-doc"; exit 1; }
 	$(PY) trim/make_map.py --check
 
-signoff:
+# the whole sign-off: the drawn array first, then every row on its extracted netlist
+signoff: layout
 	signoff lock
+	signoff run $(ARRAY)
 	signoff run $(CONFIG)
 
-# the benches that are not rows (tempsweep, ops, the start-up residual), at every corner
-benches:
-	$(PY) tests/bench_check.py
+test: unit fresh signoff
 
-test: unit fresh benches signoff
-
+#---- generators and records (not in CI) --------------------------------------------------------
 map: gmid
 	$(PY) trim/make_map.py
 	$(PY) tests/cases/trim/make_cases.py
 
+# Monte Carlo of the zero-TC code (doc/design.md)
 spread:
 	$(PY) benches/spread.py
+
+# each block's shortest bench at the crossings of the ranges (doc/design.md)
+XCORNERS := ss_hot ff_cold ff_hot_low ss_cold_high fs_cold sf_hot
+crossings: layout
+	mkdir -p build/crossings
+	for c in $(XCORNERS); do \
+	  signoff sim benches/crossings.toml startup --corner $$c --at cext=1f,5p; \
+	  signoff sim benches/crossings.toml leak --corner $$c; \
+	done 2>&1 | tee build/crossings/crossings.log
+
+# trim bench with and without ngbehavior=hsa (doc/design.md)
+hsa: layout
+	mkdir -p build/hsa
+	for c in ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) trim --corner $$c --samples 0; \
+	  GOSTRIM_HSA=1 signoff sim $(CONFIG) trim --corner $$c --samples 0; \
+	done 2>&1 | tee build/hsa/hsa.log
+	signoff sim $(CONFIG) trim --corner tt --samples 1 2>&1 | tee -a build/hsa/hsa.log
+	GOSTRIM_HSA=1 signoff sim $(CONFIG) trim --corner tt --samples 1 2>&1 | tee -a build/hsa/hsa.log
 
 plots:
 	$(PY) doc/plots.py

@@ -1,22 +1,29 @@
-* GOSTRIM tempsweep bench (not a row): VREF against temperature at every code, at the corner's
-* supply, at -20, 0, 20, 40, 60, 80 C. Prints the signed end-point TC (slope from -20 to 80 C over the
-* mean VREF) at codes 0 and 63, which must have opposite signs (the trim crosses zero TC inside the
-* range), their product (< 0), and the zero-TC code, interpolated between the two codes whose
-* signed TC changes sign (-1 if none; a goal in signoff/gostrim.toml holds it inside 0..63).
-* loop_on: every point has ns above 0.45 V; a point in the zero state voids the run (review R2).
-* The code is one swept source, code, decoded into byp[k] = NOT code[k] (trim/map.json) by the
-* behavioural sources below (bench only): a DC sweep over the code then starts each code from the
-* previous one's solution, ~10x faster than a temperature sweep at each code.
+* GOSTRIM tempsweep bench: VREF against temperature at every code
+*-------------------------------------------------------------------------------
+* tempsweep.sp   zero-TC crossing over the 64 codes
+*-------------------------------------------------------------------------------
+* Signed end-point TC (-20 to 80 C slope over mean VREF) at every code; the
+* zero-TC code is interpolated where it changes sign (-1 if none). The code is
+* one swept source decoded into bits, so each code starts from the last one's
+* solution. A point with ns below 0.45 V voids the run (R2).
 .include $ROOT/cells/gostrim.spice
 Vdd vdd 0 {vdd}
-X1 vdd 0 vref c0 c1 c2 c3 c4 c5 gostrim
+X1 vdd 0 vref b0 b1 b2 b3 b4 b5 gostrim
 Vcode code 0 0
-Bc0 c0 0 v = {vdd}*(1 - (floor(v(code)/1+0.5/1) - 2*floor(v(code)/2+0.5/2)))
-Bc1 c1 0 v = {vdd}*(1 - (floor(v(code)/2+0.5/2) - 2*floor(v(code)/4+0.5/4)))
-Bc2 c2 0 v = {vdd}*(1 - (floor(v(code)/4+0.5/4) - 2*floor(v(code)/8+0.5/8)))
-Bc3 c3 0 v = {vdd}*(1 - (floor(v(code)/8+0.5/8) - 2*floor(v(code)/16+0.5/16)))
-Bc4 c4 0 v = {vdd}*(1 - (floor(v(code)/16+0.5/16) - 2*floor(v(code)/32+0.5/32)))
-Bc5 c5 0 v = {vdd}*(1 - (floor(v(code)/32+0.5/32) - 2*floor(v(code)/64+0.5/64)))
+* code bits (bench only) into the kit's inverters on vdl: byp = NOT code
+Vdl vdd vdl 0
+Xb0 c0 0 0 vdl vdl b0 sky130_fd_sc_hd__inv_1
+Xb1 c1 0 0 vdl vdl b1 sky130_fd_sc_hd__inv_1
+Xb2 c2 0 0 vdl vdl b2 sky130_fd_sc_hd__inv_1
+Xb3 c3 0 0 vdl vdl b3 sky130_fd_sc_hd__inv_1
+Xb4 c4 0 0 vdl vdl b4 sky130_fd_sc_hd__inv_1
+Xb5 c5 0 0 vdl vdl b5 sky130_fd_sc_hd__inv_1
+Bc0 c0 0 v = {vdd}*(floor(v(code)/1+0.5/1) - 2*floor(v(code)/2+0.5/2))
+Bc1 c1 0 v = {vdd}*(floor(v(code)/2+0.5/2) - 2*floor(v(code)/4+0.5/4))
+Bc2 c2 0 v = {vdd}*(floor(v(code)/4+0.5/4) - 2*floor(v(code)/8+0.5/8))
+Bc3 c3 0 v = {vdd}*(floor(v(code)/8+0.5/8) - 2*floor(v(code)/16+0.5/16))
+Bc4 c4 0 v = {vdd}*(floor(v(code)/16+0.5/16) - 2*floor(v(code)/32+0.5/32))
+Bc5 c5 0 v = {vdd}*(floor(v(code)/32+0.5/32) - 2*floor(v(code)/64+0.5/64))
 .nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75
 .control
 set num_threads=1

@@ -32,9 +32,9 @@ LOOP_NS_MIN = 0.45                   # V: ns is ~0.75 V with the loop on, ~0 in 
 LOOP_IDD_MIN = 15e-9                 # A: half the design's ~39 nA total
 
 
-def byp_of(code, vdd):
-    """byp[k] = NOT code[k] (trim/map.json): a set bit opens switch k and inserts group k."""
-    return [0.0 if (code >> k) & 1 else vdd for k in range(6)]
+def bits_of(code, vdd):
+    """Code bit levels into the kit's inverters: byp[k] = NOT code[k] (trim/map.json)."""
+    return [vdd if (code >> k) & 1 else 0.0 for k in range(6)]
 
 
 def write_deck(path, vdd):
@@ -43,7 +43,10 @@ def write_deck(path, vdd):
              f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {os.path.join(ROOT, 'cells', 'gostrim.spice')}",
              f"Vdd vdd 0 dc {vdd} pwl(0 0 100u {vdd})"]
-    lines += [f"Vb{k} b{k} 0 dc 0" for k in range(6)]
+    # code bits into the kit's inverters on vdl (vdd through the ammeter Vdl): byp follows vdd
+    lines += ["Vdl vdd vdl 0"]
+    lines += [f"Vc{k} c{k} 0 dc 0" for k in range(6)]
+    lines += [f"Xb{k} c{k} 0 0 vdl vdl b{k} sky130_fd_sc_hd__inv_1" for k in range(6)]
     lines += ["X1 vdd 0 vref b0 b1 b2 b3 b4 b5 gostrim",
               ".nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75",
               ".end"]
@@ -52,8 +55,10 @@ def write_deck(path, vdd):
     # .spiceinit in the run folder: one thread, and signoff's own lines for the kit but for
     # ngbehavior=hsa. With hsa every DC sweep point here restarted with gmin stepping (about ten
     # times slower); its operating points were the same to 1e-7 V at tt (doc/notes.md).
+    # GOSTRIM_HSA=1 (make hsa only) restores the mode, to record that the figures agree
+    hsa = "set ngbehavior=hsa\n" if os.environ.get("GOSTRIM_HSA") == "1" else ""
     with open(os.path.join(os.path.dirname(path), ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+        f.write(hsa + "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
 
 
 class Bench:
@@ -61,14 +66,15 @@ class Bench:
         self.ng, self.vdd = ng, vdd
 
     def set_code(self, code):
-        for k, v in enumerate(byp_of(code, self.vdd)):
-            self.ng.cmd(f"alter vb{k} dc={v}")
+        for k, v in enumerate(bits_of(code, self.vdd)):
+            self.ng.cmd(f"alter vc{k} dc={v}")
 
     def op_vref(self, code, temp):
         self.ng.cmd(f"option temp={temp}")
         self.set_code(code)
         self.ng.cmd("op")
-        ns, idd = self.ng.value("v(x1.ns)"), -self.ng.value("i(Vdd)")
+        ns = self.ng.value("v(x1.ns)")
+        idd = -self.ng.value("i(Vdd)") - self.ng.value("i(Vdl)")
         if ns < LOOP_NS_MIN or idd < LOOP_IDD_MIN:
             raise NgError(f"zero state at code {code}, {temp} C: ns = {ns:.3f} V, idd = {idd:.3g} A")
         return self.ng.value("v(vref)")
@@ -134,7 +140,8 @@ def main():
         ng.cmd(f"alter vdd dc={vdd}")
         ng.cmd("tran 2u 3m")
         ng.cmd("meas tran iavg avg i(Vdd) from=2m to=3m")
-        idd = -ng.value("iavg") * 1e9
+        ng.cmd("meas tran ilog avg i(Vdl) from=2m to=3m")
+        idd = -(ng.value("iavg") + ng.value("ilog")) * 1e9     # macro only, not the inverters
         ng.cmd("meas tran vend find v(vref) at=2.99m")
         vend = ng.value("vend")
         if not (tmap["vref_window_v"][0] < vend < tmap["vref_window_v"][1]):
