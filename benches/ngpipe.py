@@ -1,13 +1,7 @@
-"""One interactive ngspice session through a pipe (ngspice -p), so that a command bench can run a
-trim search in one run: a mismatch sample keeps its draw across every analysis of the session.
-
-    with NgPipe(deck_path, workdir) as ng:
-        ng.cmd("op")
-        v = ng.value("v(vref)")
-
-Any ngspice line with 'error' (but the benign ones listed) fails the bench: a check that can't run
-never passes.
-"""
+# ----------------------------------------------------------------------------------------------
+# ngpipe.py   one ngspice session through a pipe
+# ----------------------------------------------------------------------------------------------
+# Any ngspice line with 'error' but the benign ones below fails the bench.
 import os
 import re
 import subprocess

@@ -1,4 +1,7 @@
 * GOSTRIM ops bench (not a row; review R2): how many operating points the CIL loop has besides the
+*----------------------------------------------------------------------------------------------
+* ops.sp   broken-loop DC sweep, count of operating points
+*----------------------------------------------------------------------------------------------
 * zero state. The loop is broken at ng: a test current Iin (1 fA to 1 uA, 10 points a decade) is
 * forced into the core's ng (N1's diode, N2's gate, the pc sink), and the current that the mirror's
 * N1 output returns, into a copy of ng's voltage, is measured. Each sign change of Iret - Iin is an

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# spread.py   Monte Carlo of the zero-TC code
+# ----------------------------------------------------------------------------------------------
 """make spread: the spread of GOSTRIM's zero-TC code (review R3), from which N0 and the range are set.
 
 Cases: the five process corners tt ss ff sf fs at nominal (no mismatch), and SAMPLES fixed-seed

@@ -1,21 +1,11 @@
 #!/usr/bin/env python3
-"""trim bench: the emulated production test of GOSTRIM (command bench of signoff/gostrim.toml).
-
-One ngspice session a corner and sample (a mismatch sample keeps its draw across every analysis):
- 1. the tester's readings: VREF at READ_CODES at the map's two temperatures, each an .op with a
-    loop-on check (review R2: an operating point in the zero state voids the run);
- 2. the production procedure (trim/gostrim_trim.py, the tester's own code) picks the code;
- 3. the same run verifies that code: a -20..80 C sweep at 1.8 V gives the box-method TC (tc_ppm),
-    the signed end-point TC of each code within +/-2 of the pick gives step_ppm (review R6), a supply
-    sweep 1.4..1.95 V at the corner's temperature gives line_mv, and a transient from a 100 us ramp
-    gives the idle supply current idd_na, averaged over its last millisecond.
-Read path (second review, case 1): the tester reads VREF through the chip's read buffer, whose
-error budget between the two temperatures is READ_DRIFT_V (datasheet, "Reading VREF in test"); the
-bench applies the whole budget to every reading at 80 C, once reading low (the case's leaking pad)
-and once reading high, lets the procedure pick a code from each set, and judges the worse pick:
-tc_ppm is the larger box TC of the two codes, and step_ppm spans the neighbours of both.
-Uses $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_VDD, $SIGNOFF_TEMP.
-"""
+# ----------------------------------------------------------------------------------------------
+# trim_bench.py   emulated production test, one run a sample
+# ----------------------------------------------------------------------------------------------
+# One ngspice session a corner and sample, so a mismatch sample keeps its draw: the
+# tester's readings at two temperatures, the procedure's pick (trim/gostrim_trim.py), then that
+# code's box TC, the signed TC of its neighbours, a supply sweep and a transient's idle current.
+# The read path's error budget goes onto every 80 C reading, low and high; the worse pick counts.
 import json
 import os
 import sys

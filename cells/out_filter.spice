@@ -1,8 +1,10 @@
-* out_filter: cap_mim_m3_1 shunt on vref.
-* Ports: vref, vss.
-* 25 um x 25 um MIM, ~1.3 pF (~2 fF/um2): with the load string's ~3-4 pF of gates on vref this keeps
-* C_vref within the ~6 pF start-up budget (review R10) while adding a pole below the string's
-* r_out = 1/gm_load (~5 MOhm): ~6 kHz with both. Bottom plate (metal3) to vss.
+*-------------------------------------------------------------------------------
+* out_filter.spice   MIM shunt on vref
+*-------------------------------------------------------------------------------
 .subckt out_filter vref vss
-XC1 vref vss sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
+* 25 x 25 um, ~1.3 pF: with ~3.5 pF of load gates inside the 6 pF start-up
+* budget (R10); pole with the string's 1/gm (~5 MOhm) near 6 kHz
+XC1     vref  vss  sky130_fd_pr__cap_mim_m3_1 W=25 L=25 MF=1
+* wire load: MIM top plate to the array, ~40 um met3/met2
+Cw_vref vref  vss  3f
 .ends out_filter

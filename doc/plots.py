@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# plots.py   the datasheet plots from the last runs
+# ----------------------------------------------------------------------------------------------
 """make plots: the datasheet's PNG plots (doc/*.png), generated from the benches' own output.
 
 Runs `signoff sim signoff/gostrim.toml tempsweep --corner tt` and `... startup` (every corner of

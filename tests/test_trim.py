@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# test_trim.py   tests of the production trim procedure
+# ----------------------------------------------------------------------------------------------
 """Tests of the GOSTRIM production trim procedure (trim/gostrim_trim.py).
 
 Inputs are tests/cases/trim/*.csv, written by tests/cases/trim/make_cases.py from

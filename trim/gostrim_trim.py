@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# gostrim_trim.py   production trim procedure and tester command
+# ----------------------------------------------------------------------------------------------
 """GOSTRIM production trim: pick the TC trim code from readings at two temperatures.
 
 Usage:  python3 trim/gostrim_trim.py READINGS.csv [--map trim/map.json]

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# make_map.py   generator of the trim map
+# ----------------------------------------------------------------------------------------------
 """Write trim/map.json, the one code -> byp -> group map of GOSTRIM (review R7).
 
 Generator of trim/map.json (run by `make map`). The structure (N0, groups, order, byp polarity,

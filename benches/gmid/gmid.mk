@@ -1,3 +1,6 @@
+# ----------------------------------------------------------------------------------------------
+# gmid.mk   gm/ID runs of the two units
+# ----------------------------------------------------------------------------------------------
 # gm/ID tables and ACM parameters of the NMOS and PMOS units.
 # Run from the project root:  make -f benches/gmid/gmid.mk gmid
 # (or include this file from the top Makefile and run `make gmid`).

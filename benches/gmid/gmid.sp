@@ -1,4 +1,7 @@
 GOSTRIM gm/ID bench: NMOS and PMOS units, diode-connected and at |VDS| = 0.9 V
+*----------------------------------------------------------------------------------------------
+* gmid.sp   unit sweeps for the gm/ID tables
+*----------------------------------------------------------------------------------------------
 * One corner per run, temperatures -20, 27 and 80 C looped in .control.
 * The .lib section below is tt; the gmid make target copies this deck into
 * one run folder per corner and rewrites that section name (tt ss ff sf fs).

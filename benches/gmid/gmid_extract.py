@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# gmid_extract.py   gm/ID tables and ACM parameters of the units
+# ----------------------------------------------------------------------------------------------
 """gm/ID tables and ACM parameters of the GOSTRIM NMOS and PMOS units.
 
 Reads the wrdata output of benches/gmid/gmid.sp (one run folder per corner,

@@ -1,4 +1,7 @@
 #!/usr/bin/env python3
+# ----------------------------------------------------------------------------------------------
+# make_cases.py   generator of the trim procedure test inputs
+# ----------------------------------------------------------------------------------------------
 """Write the trim-procedure test inputs (tests/cases/trim/*.csv) from trim/map.json.
 
 Usage:  python3 tests/cases/trim/make_cases.py [OUTDIR] [--map MAP]

@@ -1,0 +1,153 @@
+=====================
+GOSTRIM design review
+=====================
+
+1. Scope
+========
+
+The table below holds every finding of the design reviews of GOSTRIM: R1 to R11 from the review
+of the plan, S1 and S2 from the second review of the plan, and R12 to R21 from the review of the
+first cut as built. For each finding it gives the failing case in short, its severity, the fix or
+the reason for none, and the test or run that covers it. "signoff run" means the CI run of
+``signoff run signoff/core_array.toml`` and ``signoff run signoff/gostrim.toml`` in ``make test``.
+A bench named alone is one of gostrim.toml's benches, and a row named alone is one of its rows.
+The severities of R1 to R11 were given in this table; those of R12 to R21 are the review's own.
+
+2. Findings
+===========
+
+The table is ordered by finding. Figures in it name their run in doc/design.md and the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 24 8 30 24
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 start-up current left in the loop
+     - 100 pA left in pg or ng at ff, 80 C bends the hot end by about 28 ppm/C after trim.
+     - serious
+     - Static start-up released by a copy of the loop current; its start devices sit at a few mV
+       once released.
+     - Row startup_residual (at most 8 pA at 80 C, every corner, codes 0 and 63).
+   * - R2 dead references pass; DC points in the zero state
+     - A reference that never starts settles "within 1 %" of a leakage level.
+     - serious
+     - The startup bench prints 99 ms unless VREF lies in the map's window with ns on; every DC
+       bench voids a run in the zero state; the ops bench counts operating points.
+     - Rows startup, startup_bare, startup_mismatch, ops_count; fault startup_disconnected.
+   * - R3 trim range sized from a KVT spread the kit does not model
+     - Mirror mismatch through the self-cascode moves delivered iF by 16 % (1 sigma).
+     - serious
+     - Range from a Monte Carlo of the zero-TC code; mirror devices of 128 um2.
+     - ``make spread`` (doc/design.md); rows coverage and zero_tc_code.
+   * - R4 N2's drain follows vdd
+     - 0.55 V on N2's drain moves VREF about 5 mV from 1.4 to 1.95 V.
+     - moderate
+     - NMOS cascodes NC1 and NC2, gate ns.
+     - Row line at every corner, on the extracted core.
+   * - R5 cascode-bias branch with no sink
+     - The bias current returns through ng, d2 or ns and doubles a CIL branch.
+     - serious
+     - A two-unit sink at gate ng on core_array's port db.
+     - By construction; inside the supply rows.
+   * - R6 box-method step blind at the optimum
+     - Codes at -15 and +15 ppm/C signed both show a box TC of 23 ppm/C.
+     - moderate
+     - step_ppm from the signed end-point TC within two codes of the pick.
+     - Row step.
+   * - R7 code to byp map and reset never meet the transistors
+     - An inverted or reversed byp passes every analog bench.
+     - serious
+     - One map, trim/map.json, feeds the procedure and every bench; byp through the kit's
+       inverters. The register and its reset come later.
+     - ``make fresh``; the register is pending (trim_register).
+   * - R8 a bad but finite reading becomes a shipped code
+     - A part dead at -20 C clamps to code 0 and ships.
+     - serious
+     - The procedure rejects out-of-window, not-rising, off-slope, high-residual and out-of-range
+       readings.
+     - tests/test_trim.py on tests/cases/trim.
+   * - R9 model and its fault circular
+     - A fitted model follows a unit slip in out_branch.
+     - moderate
+     - iF(code) from declared unit counts; parameters from the load alone.
+     - Pending (gostrim_model, row model).
+   * - R10 start-up budget ignored the load's gate capacitance
+     - 13 pF of load gates at L = 8 um miss 2 ms at ss_cold.
+     - moderate
+     - L = 4 um, about 3.5 pF of load gates, MIM 1.3 pF.
+     - Rows startup and startup_bare.
+   * - R11 hot-end junction leakage of the string
+     - About 155 contacted nodes leak 0.15 nA at 80 C, about 7 ppm/C after trim.
+     - moderate
+     - Junction areas by position, taken from the drawn segmentation; series units on shared
+       diffusion.
+     - Rows tc and line on the extracted core; signoff/core_array.toml lvs.
+   * - S1 no read path for the tester
+     - A read error at 80 C moves the pick by two codes and trips no rejection.
+     - moderate
+     - The datasheet's read-path rule (0.75 mV); the trim bench applies 0.8 mV low and high and
+       judges the worse pick.
+     - Row read_budget; the chip-level buffer is pending (read_buffer).
+   * - S2 no limit on the capacitance on vref
+     - An unbounded external load stretches the start-up.
+     - moderate
+     - The datasheet limits it to 5 pF; the startup bench carries 5 pF by default.
+     - Rows startup and startup_cext.
+   * - R12 start-up fails with no external capacitance on vref
+     - With 1 fF on vref at tt, 1.4 V, -20 C VREF parks at 0.445 V and never starts.
+     - serious
+     - New start-up: a 1/64 PMOS copy of the loop current against a 4x NMOS copy of N3's branch
+       on a sense node that the ramp lifts; nothing on vref.
+     - Rows startup_bare (1 fF) and startup_mismatch (30 samples, 1 fF and 5 pF); ``make
+       crossings``.
+   * - R13 poor supply rejection
+     - VREF/VDD -19.2 dB at 1 kHz; a 1.95 to 1.4 V step dips VREF by 99.6 mV.
+     - serious
+     - MIM from pg and pc to vdd so the mirror gates follow the supply.
+     - psrr bench and its own rows.
+   * - R14 start-up draws up to 44 % of the supply
+     - 37 nA of 85 nA at ff, 80 C, 1.95 V.
+     - moderate
+     - The new start-up's only steady current is its 1/64 copy, about 2.3 % of the supply.
+     - Rows startup_share (at most 5 %) and supply_corners.
+   * - R15 start-up gates on vref
+     - 32 PMOS gates add about 4 pF on vref.
+     - minor
+     - The start-up no longer touches vref.
+     - cells/startup.spice (ports vdd vss pg pc ns).
+   * - R16 no wire loads
+     - Every schematic net carries device capacitance only.
+     - moderate
+     - Estimated wire capacitance on every net of the schematic blocks and between blocks; the
+       drawn core takes its extraction instead.
+     - The cells; every row runs with them.
+   * - R17 the procedure rejects a good part for 0.3 mV on one reading
+     - +0.3 mV on one 80 C reading lifts the residual over its limit.
+     - moderate
+     - A per-reading error budget and seeded per-reading errors in the trim bench.
+     - Pending (trim_read_noise), with the noise run of the model issue.
+   * - R18 bench inputs do not follow the supply
+     - byp held at 1.8 V while vdd sweeps, and driven before vdd exists.
+     - minor
+     - byp through the kit's sky130_fd_sc_hd__inv_1 powered from vdd in every bench.
+     - benches/gen/map.spice, trim_bench.py, leak_bench.py, tempsweep.sp.
+   * - R19 a home-made judge beside signoff
+     - tests/bench_check.py judged zero-TC code, operating points and residual.
+     - moderate
+     - The script is gone; its checks are own rows.
+     - Rows zero_tc_code, ops_count, startup_residual.
+   * - R20 loop stability and crossings not shown
+     - No return-ratio run; no crossing of the corners.
+     - moderate
+     - A broken-loop .ac return ratio at every corner; the crossings run once.
+     - loop bench and its own row; ``make crossings`` (doc/design.md).
+   * - R21 trim bench without the kit's compatibility mode
+     - ngbehavior=hsa dropped with equality shown at tt only.
+     - minor
+     - Equality recorded at ss_cold, ff_hot and one mismatch sample.
+     - ``make hsa`` (doc/design.md).

@@ -107,3 +107,28 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   signed TC up by ~4-5 ppm/C at every code and the zero-TC code from 30.78 to 29.99 at tt (`make
   spread`, 2026-12-24, doc/design.md); the typical operating point is unchanged (41.9 nA, direct
   ngspice operating point at tt, 27 C, 1.8 V, code 32).
+
+## 12. The start-up needed the load on vref (review R12)
+- Seen: with 1 fF in place of the 5 pF external load, the startup bench at tt, 1.4 V, -20 C never
+  started: VREF parked at ~0.45 V with the loop off (design review, first cut as built, R12).
+- Cause: PU's 32 PMOS gates sat on vref and coupled the ramp onto it (~4 pF, R15); at 0.45 V the
+  release device MK held the start signal low. The bench had passed only because its 5 pF held vref
+  down.
+- Fix: see note 13, the start-up that replaced it.
+
+## 13. New start-up, cut 1: the sense node latched released during the ramp
+- Seen: a PMOS copy of the loop current (gate pg) against a four-unit sink at gate ng on node sn,
+  and an inverter from sn to the start devices: at tt with 1 fF and 5 pF, 1.4 and 1.95 V, -20 and
+  80 C, VREF stayed below 0.06 V in every run (`signoff sim signoff/gostrim.toml startup --corner tt
+  --at cext=1f,5p`, 2026-12-24). sn rose with the ramp to 0.9 V and the start devices never fired.
+- Cause: the inverter's PMOS gate (16 um2, channel at vdd) and the copy's drain junction coupled sn
+  to vdd, and the ng-gated sink carries no current while the loop is off, so a released sn is a
+  state of the zero loop too.
+- Fix: the sense node turned round. sp is pulled up by a 1/64 PMOS copy (gate pg) and pulled down
+  by a 4x NMOS copy of N3's branch (gate ns), and drives the start devices directly; two PMOS
+  units couple it to vdd on purpose, so the ramp lifts it while nothing sinks it, and the start
+  devices fire. Once the loop runs the NMOS copy wins and sp sits at a few mV. The start-up holds at
+  1 fF and 5 pF, both ramps and both temperature ends at tt, ss_cold and ff_hot (same command at
+  each corner, 2026-12-24: 0.24 to 0.39 ms), draws 2.3 % of the supply and leaves at most 2.7 pA in
+  pg and pc at ff_hot (leak bench, schematic core). Figures on the extracted core are in the
+  datasheet.
