@@ -53,6 +53,8 @@ crossings: layout
 	for c in $(XCORNERS); do \
 	  signoff sim benches/crossings.toml startup --corner $$c --at cext=1f,5p; \
 	  signoff sim benches/crossings.toml leak --corner $$c; \
+	  signoff sim benches/crossings.toml loop --corner $$c; \
+	  signoff sim benches/crossings.toml psrr --corner $$c --at cext=1f,5p; \
 	done 2>&1 | tee build/crossings/crossings.log
 
 # trim bench with and without ngbehavior=hsa (doc/design.md)

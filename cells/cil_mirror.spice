@@ -1,99 +1,130 @@
-* cil_mirror: the cascoded pfet_01v8 mirror that feeds the three CIL branches, and its cascode bias.
-*
-* Ports
-*   vdd  supply (1.4 to 1.95 V) and n-well (bulk of every PMOS)
-*   pg   mirror gate; the diode of the mirror is N2's branch: pg is tied to d2 at the top level
-*   pc   PMOS cascode gate, made here by a diode-connected string returned through the NMOS sink in
-*        core_array (port db there, gate ng), never through ng, d2 or ns (review R5)
-*   ng   output into N1's branch (1x)
-*   d2   N2's branch: the cascoded diode (1x)
-*   ns   output into N3's branch (1x)
-* No vss: the bias branch returns through core_array's sink, so this block holds PMOS only.
-*
-* Units: every PMOS is the PMOS unit, sky130_fd_pr__pfet_01v8 W = 2 um, L = 8 um (S_u = 0.25,
-* 16 um2), each its own instance. Junction areas: series units share an uncontacted diffusion
-* (0.15 um x 2 um = 0.30 um2 a side, 0.30 um); a contacted diffusion (0.29 um x 2 um = 0.58 um2,
-* 4.58 um) sits at each end of a string (mir_pd, mir_ps) and on both sides of a unit used in
-* parallel (mir_pc).
-* Mirror devices: 4 series x 2 parallel units = S 0.125, 128 um2 (review R3: >= ~100 um2 a mirror
-* device). At 6.5 nA that is ~52 nA/sq, the weak edge of moderate inversion: pfet_01v8's |VT| is
-* ~1.19 V at -20 C (gm/ID tables, doc/gmid.md), and a mirror deeper in inversion would leave too little of a 1.4 V
-* supply for N2's branch (pg = vdd - VSG must stay above nx + two VDSsat, ~0.3 V).
-* Cascodes: 4 parallel units (S 1.0): deep weak inversion, their VSG sits ~0.1 V below the mirror's
-* so that the mirror keeps VSD = VSG(pc diode) - VSG(cascode) ~ 0.2 V.
+*-----------------------------------------------------------------------------------------------
+* cil_mirror.spice   cascoded PMOS mirror of the CIL loop
+*-----------------------------------------------------------------------------------------------
+* pg joins d2 at the top: the mirror's diode is N2's branch
+* pc returns through core_array's sink (port db), never ng, d2 or ns (review R5)
+* no vss: PMOS only, the bias branch returns through core_array
 
 .subckt cil_mirror vdd pg pc ng d2 ns
-* N2's branch: cascoded diode; pg and d2 are joined at the top level
-XPM2 m2 pg vdd vdd mir_dev
-XPC2 d2 pc m2 vdd mir_p4
+*-----------------------------------------------------------------------------------------------
+* mirror and cascodes, one per branch
+*-----------------------------------------------------------------------------------------------
+* mirror: 4 series x 2 parallel units, 128 um2 (review R3); VSD ~0.2 V from the pc string
+* cascode: 4 parallel units, deep weak inversion
+* N2's branch, the diode
+XPM2   m2    pg    vdd   vdd   mir_dev
+XPC2   d2    pc    m2    vdd   mir_p4
 * N1's branch
-XPM1 m1 pg vdd vdd mir_dev
-XPC1 ng pc m1 vdd mir_p4
+XPM1   m1    pg    vdd   vdd   mir_dev
+XPC1   ng    pc    m1    vdd   mir_p4
 * N3's branch
-XPM3 m3 pg vdd vdd mir_dev
-XPC3 ns pc m3 vdd mir_p4
-* cascode bias: 16 series units, diode-connected, at ~7 nA from the sink (gate ng, 2 units) in
-* core_array: ~0.45 uA/sq, so VSG(pc diode) exceeds the cascodes' VSG by ~0.2 V, which is the
-* mirror devices' VSD (VDSsat ~0.1 V in weak-moderate inversion, plus margin), whatever vdd is
-XPB1 pc pc pb1 vdd mir_s4d
-XPB2 pb1 pc pb2 vdd mir_s4
-XPB3 pb2 pc pb3 vdd mir_s4
-XPB4 pb3 pc vdd vdd mir_s4s
+XPM3   m3    pg    vdd   vdd   mir_dev
+XPC3   ns    pc    m3    vdd   mir_p4
+
+*-----------------------------------------------------------------------------------------------
+* cascode bias: 16 series units, diode, ~7 nA from core_array's sink
+*-----------------------------------------------------------------------------------------------
+* ~0.45 uA/sq: VSG exceeds the cascodes' by ~0.2 V, the mirror's VSD, at any vdd
+XPB1   pc    pc    pb1   vdd   mir_s4d
+XPB2   pb1   pc    pb2   vdd   mir_s4
+XPB3   pb2   pc    pb3   vdd   mir_s4
+XPB4   pb3   pc    vdd   vdd   mir_s4s
+
+*-----------------------------------------------------------------------------------------------
+* supply tracking: MIM from pg to vdd, over the block's own rows
+*-----------------------------------------------------------------------------------------------
+* pg's ground capacitance (d2 in the array, routing) leaves pg behind vdd; ~5 pF against ~5 MOhm
+* (1/gm of the diode) puts the gate's pole near 6 kHz. 130 x 20 um, 2600 um2, fits over the
+* block's ~140 x 22 um; bottom plate (metal3) on vdd. None on pc: 30 or 60 um there moved nothing
+XCP    pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=130 L=20 MF=1
+
+*-----------------------------------------------------------------------------------------------
+* wire loads, estimated (block stays schematic)
+*-----------------------------------------------------------------------------------------------
+* floorplan: one n-well ~140 x 22 um, four rows: the bias string (one 133 um strip), two rows of
+* mirror strings (34 um each, a device's two strings end to end, drains meeting), 12 cascodes
+* met1 0.09 fF/um: 25.8 aF/um2 plus 2 x 40.6 aF/um fringe (the kit's Magic tech file), 0.14 to
+* 0.3 um wide, over well or field alike
+* to vdd: every wire here runs over the n-well, the block's only plate
+* none on vdd (the plate) or inside unit strings, pb1 to pb3 too (shared diffusion, no wire)
+* met1 ~225 um: 6 gate straps of 34 um, joins 20 um
+Cw_pg  pg    vdd   20f
+* met1 ~255 um: bias-string strap 133 um, cascode row 110 um, join 10 um
+Cw_pc  pc    vdd   23f
+* met1 ~50 um: drains to the row below, along 4 cascode sources
+Cw_m1  m1    vdd   4.5f
+* met1 ~50 um: as m1
+Cw_m2  m2    vdd   4.5f
+* met1 ~50 um: as m1
+Cw_m3  m3    vdd   4.5f
+* met1 ~60 um: 4 cascode drains, to the block's edge
+Cw_ng  ng    vdd   5.4f
+* met1 ~60 um: as ng
+Cw_d2  d2    vdd   5.4f
+* met1 ~60 um: as ng
+Cw_ns  ns    vdd   5.4f
 .ends cil_mirror
 
-* the PMOS unit: pfet_01v8 W = 2 um, L = 8 um, in four forms that differ only in junction areas:
-* shared (uncontacted) diffusion on both sides, inside a string
+*-----------------------------------------------------------------------------------------------
+* PMOS unit: pfet_01v8 W 2 L 8 (16 um2), in its junction forms
+*-----------------------------------------------------------------------------------------------
+* shared strip 0.15 x 2 um (0.30 um2, 0.30 um); contacted 0.29 x 2 um (0.58 um2, 4.58 um)
+* shared both sides, inside a string
 .subckt mir_pu d g s vdd
-XM d g s vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3 as=0.3 pd=0.3 ps=0.3
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3  as=0.3  pd=0.3  ps=0.3
 .ends mir_pu
-* contacted drain, shared source: the drain end of a string
+* contacted drain: a string's drain end
 .subckt mir_pd d g s vdd
-XM d g s vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.3 pd=4.58 ps=0.3
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.3  pd=4.58 ps=0.3
 .ends mir_pd
-* shared drain, contacted source: the source end of a string
+* contacted source: a string's source end
 .subckt mir_ps d g s vdd
-XM d g s vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3 as=0.58 pd=0.3 ps=4.58
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3  as=0.58 pd=0.3  ps=4.58
 .ends mir_ps
-* contacted both sides: a unit used in parallel
+* contacted both sides: a parallel unit
 .subckt mir_pc d g s vdd
-XM d g s vdd sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends mir_pc
-* a mirror device: two strings of four series units, contacted at d and s
+
+*-----------------------------------------------------------------------------------------------
+* groups of units
+*-----------------------------------------------------------------------------------------------
+* mirror device: two strings of four
 .subckt mir_dev d g s vdd
-XA1 d g a1 vdd mir_pd
-XA2 a1 g a2 vdd mir_pu
-XA3 a2 g a3 vdd mir_pu
-XA4 a3 g s vdd mir_ps
-XB1 d g b1 vdd mir_pd
-XB2 b1 g b2 vdd mir_pu
-XB3 b2 g b3 vdd mir_pu
-XB4 b3 g s vdd mir_ps
+XA1    d     g     a1    vdd   mir_pd
+XA2    a1    g     a2    vdd   mir_pu
+XA3    a2    g     a3    vdd   mir_pu
+XA4    a3    g     s     vdd   mir_ps
+XB1    d     g     b1    vdd   mir_pd
+XB2    b1    g     b2    vdd   mir_pu
+XB3    b2    g     b3    vdd   mir_pu
+XB4    b3    g     s     vdd   mir_ps
 .ends mir_dev
-* four units in parallel (a cascode)
+* cascode: four in parallel
 .subckt mir_p4 d g s vdd
-XU1 d g s vdd mir_pc
-XU2 d g s vdd mir_pc
-XU3 d g s vdd mir_pc
-XU4 d g s vdd mir_pc
+XU1    d     g     s     vdd   mir_pc
+XU2    d     g     s     vdd   mir_pc
+XU3    d     g     s     vdd   mir_pc
+XU4    d     g     s     vdd   mir_pc
 .ends mir_p4
-* four series units inside the cascode-bias string (contacted only at pc and vdd, below)
+* bias string, middle four: uncontacted
 .subckt mir_s4 d g s vdd
-XU1 d g a1 vdd mir_pu
-XU2 a1 g a2 vdd mir_pu
-XU3 a2 g a3 vdd mir_pu
-XU4 a3 g s vdd mir_pu
+XU1    d     g     a1    vdd   mir_pu
+XU2    a1    g     a2    vdd   mir_pu
+XU3    a2    g     a3    vdd   mir_pu
+XU4    a3    g     s     vdd   mir_pu
 .ends mir_s4
-* the string's top four, contacted at the drain (pc)
+* bias string, top four: contacted at pc
 .subckt mir_s4d d g s vdd
-XU1 d g a1 vdd mir_pd
-XU2 a1 g a2 vdd mir_pu
-XU3 a2 g a3 vdd mir_pu
-XU4 a3 g s vdd mir_pu
+XU1    d     g     a1    vdd   mir_pd
+XU2    a1    g     a2    vdd   mir_pu
+XU3    a2    g     a3    vdd   mir_pu
+XU4    a3    g     s     vdd   mir_pu
 .ends mir_s4d
-* the string's bottom four, contacted at the source (vdd)
+* bias string, bottom four: contacted at vdd
 .subckt mir_s4s d g s vdd
-XU1 d g a1 vdd mir_pu
-XU2 a1 g a2 vdd mir_pu
-XU3 a2 g a3 vdd mir_pu
-XU4 a3 g s vdd mir_ps
+XU1    d     g     a1    vdd   mir_pu
+XU2    a1    g     a2    vdd   mir_pu
+XU3    a2    g     a3    vdd   mir_pu
+XU4    a3    g     s     vdd   mir_ps
 .ends mir_s4s
