@@ -64,8 +64,8 @@ hsa: layout
 	  signoff sim $(CONFIG) trim --corner $$c --samples 0; \
 	  GOSTRIM_HSA=1 signoff sim $(CONFIG) trim --corner $$c --samples 0; \
 	done 2>&1 | tee build/hsa/hsa.log
-	signoff sim $(CONFIG) trim --corner tt --samples 1 2>&1 | tee -a build/hsa/hsa.log
-	GOSTRIM_HSA=1 signoff sim $(CONFIG) trim --corner tt --samples 1 2>&1 | tee -a build/hsa/hsa.log
+	signoff sim $(CONFIG) trim --corner tt --samples 2 2>&1 | tee -a build/hsa/hsa.log
+	GOSTRIM_HSA=1 signoff sim $(CONFIG) trim --corner tt --samples 2 2>&1 | tee -a build/hsa/hsa.log
 
 plots:
 	$(PY) doc/plots.py

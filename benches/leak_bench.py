@@ -12,7 +12,7 @@ import sys
 
 ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "benches"))
-from ngpipe import NgError, NgPipe  # noqa: E402
+from ngpipe import NgError, NgPipe, run_bench  # noqa: E402
 
 # ---- limits of a valid run ---------------------------------------------------
 LOOP_NS_MIN = 0.45        # V, ns with the loop on (~0.75 V); ~0 in the zero state
@@ -103,8 +103,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (NgError, OSError, KeyError, ValueError) as e:
-        print(f"leak bench failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "leak")

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 
 MARK = "@@GOSTRIM-END@@"
 BENIGN = ("no compatibility mode", "warning: eta0", "eta0 =")
@@ -93,3 +94,12 @@ class NgPipe:
 
     def path(self, fname):
         return os.path.join(self.cwd, fname)
+
+
+def run_bench(main, name):
+    """Run a command bench's main; a failed simulation or a missing input exits non-zero."""
+    try:
+        main()
+    except (NgError, OSError, KeyError, ValueError) as e:
+        print(f"{name} bench failed: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -14,7 +14,7 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "trim"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from gostrim_trim import TrimError, load_map, pick  # noqa: E402
-from ngpipe import NgError, NgPipe  # noqa: E402
+from ngpipe import NgError, NgPipe, run_bench  # noqa: E402
 
 READ_CODES = [0, 16, 32, 48, 63]     # a few codes across the range, as a two-point tester reads
 READ_DRIFT_V = 0.8e-3                # read-path error between -20 and 80 C: above the datasheet's 0.75 mV
@@ -152,8 +152,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (NgError, OSError, KeyError, ValueError) as e:
-        print(f"trim bench failed: {e}", file=sys.stderr)
-        sys.exit(1)
+    run_bench(main, "trim")

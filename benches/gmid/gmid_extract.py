@@ -479,9 +479,8 @@ def write_doc(path, points, tcs, corners):
     lines = [
         "# gm/ID tables and ACM parameters of the NMOS and PMOS units",
         "",
-        "Generated file: written by `benches/gmid/gmid_extract.py` when "
-        "`make gmid` writes it to build/gmid/gmid.md, and `make fresh` compares this "
-        "committed copy with it "
+        "Generated file: `make gmid` runs `benches/gmid/gmid_extract.py`, which writes it to "
+        "build/gmid/gmid.md; `make fresh` compares this committed copy with that one "
         f"(ngspice {ngspice_version()}, sky130A combined models under "
         f"`$PDK_ROOT/sky130A/libs.tech/combined`, corners {' '.join(corners)}, "
         f"temperatures {', '.join(str(t) for t in TEMPS)} C). Do not edit by hand; "

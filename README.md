@@ -8,9 +8,11 @@ in F(iF). A 6-bit binary group of bypass switches trims the load's unit count, a
 in production. It runs from 1.4 to 1.95 V, -20 to 80 C, on ~42 nA. The technique is that of "Sub-1 V,
 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient" (sections II-IV).
 
-This is the first cut: the whole reference on transistors (schematic), its benches, the production
-trim procedure and the sign-off configuration. Layout, the Verilog-A model and the trim register
-come next; what is not built yet is listed in `signoff/pending`.
+The core array (every NMOS unit of the CIL source and the trim load) is drawn as one common-centroid
+unit array from a gdstk script, clean in Magic's and KLayout's DRC, matched by netgen, and every row
+runs on its extracted netlist; the mirror, output branch, start-up and filter stay schematics with
+estimated wire loads. The Verilog-A model, the trim register and its flow come next; what is not
+built yet is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -18,8 +20,8 @@ come next; what is not built yet is listed in `signoff/pending`.
           │               │                         │
     ┌─────┴──────┐ pg,pc ┌┴────────────────┐ pg,pc ┌─┴────────────┐
     │ startup    ├──────►│ cil_mirror      ├──────►│ out_branch   │
-    │ inverter on│ pulls │ cascoded pfet   │       │ cascoded,    │
-    │ vref       │ down  │ mirror, pc diode│       │ gain a = 2   │
+    │ copies of  │ pulls │ cascoded pfet   │       │ cascoded,    │
+    │ the loop   │ down  │ mirror, MIM pg  │       │ gain a = 2   │
     └─────┬──────┘       └┬───┬───┬───┬────┘       └──────┬───────┘
           │ vref       ng │ d2│ ns│ db│(=pc)              │ vref
     ┌─────┴───────────────┴───┴───┴───┴───────────────────┴──────┐
@@ -38,46 +40,56 @@ byp0..byp5). `trim/map.json` is the one code -> byp -> group map.
 
 ## Results
 
-Schematic, from the sign-off run `signoff run signoff/gostrim.toml` that `.ci/run` made on a fresh
-clone (its `build/signoff/gostrim/spec/table.md`), 2026-12-24; corners tt (1.8 V, 27 C), ss_cold (1.4 V, -20 C),
-ff_hot (1.95 V, 80 C); rows that sweep temperature or supply do so inside their bench.
+The table gives each row of the specification and the project's main own rows, from the CI run
+(`.ci/run` on a fresh clone, 2026-12-24, its build/signoff/gostrim/spec/table.md) on the extracted
+core, beside the same trim bench on the schematic core (`signoff sim signoff/gostrim.toml trim
+--corner C --samples 0 --schematic`, same day). Corners are tt (1.8 V, 27 C), ss_cold (1.4 V, -20 C)
+and ff_hot (1.95 V, 80 C).
 
-| row | limit | result | where |
-|---|---|---|---|
-| TC at the procedure's code, -20 to 80 C, 1.8 V, worse of the codes picked with a +/-0.8 mV read error at 80 C | <= 60 ppm/C | 20.6 to 24.5 ppm/C | tt, ss_cold, ff_hot |
-| coverage: TC at the procedure's code, 30 mismatch samples | <= 80 ppm/C | 19.6 to 25.3 ppm/C | tt |
-| step near the optimum (signed end-point TC) | <= 25 ppm/C | 10.1 ppm/C | tt |
-| line, 1.4 to 1.95 V | <= 5 mV | 0.25 to 0.30 mV | all three |
-| start-up from a 100 us ramp, 5 pF on vref | <= 2 ms | 0.36 to 0.46 ms | all three, 1.4/1.95 V, -20/80 C |
-| supply current | <= 160 nA (stretch 60) | 42.0 nA | tt |
-| switch off-current at 80 C | < 1 % | 0.018 % | ff_hot (worst) |
-| model agreement | <= 2 mV | not built yet | pending |
-| stretch: TC at typical | <= 30 ppm/C | 20.6 ppm/C | tt |
+| row | limit | extracted core | schematic core | where |
+|---|---|---|---|---|
+| TC at the procedure's code, worse pick under +/-0.8 mV read error | <= 60 ppm/C | 22.0 to 25.7 ppm/C | 22.0 to 25.7 ppm/C | tt, ss_cold, ff_hot |
+| coverage: TC in 30 mismatch samples | <= 80 ppm/C | 20.2 to 26.7 ppm/C | | tt |
+| step near the optimum | <= 25 ppm/C | 10.8 ppm/C | 10.8 ppm/C | tt |
+| line, 1.4 to 1.95 V | <= 5 mV | 0.17 to 0.28 mV | 0.17 to 0.28 mV | all three |
+| start-up, 100 us ramp, 5 pF on vref | <= 2 ms | 0.64 to 0.80 ms | | all three, 1.4/1.95 V, -20/80 C |
+| start-up, bare vref (own row) | <= 2 ms | 0.59 to 0.75 ms | | as above, 1 fF |
+| start-up, 30 mismatch samples (own row) | <= 2 ms | 0.61 to 0.83 ms | | tt, 1.4 V, -20 C, 1 fF and 5 pF |
+| supply current | <= 160 nA (stretch 60) | 40.1 nA | 40.1 nA | tt |
+| supply current at every corner (own row) | <= 160 nA | 32.1 to 49.1 nA | | all three, -20/80 C, codes 0/63 |
+| switch off-current at 80 C | < 1 % | 0.018 % | | ff_hot (worst) |
+| VREF/VDD at 1 kHz (own row) | <= -40 dB | -45.1 to -46.6 dB | | all three, 1 fF and 5 pF |
+| rail step 1.95 to 1.4 V in 1 us (own row) | <= 5 mV | 2.2 to 3.5 mV | | all three, 1 fF and 5 pF |
+| loop return ratio (own row) | <= 0.8 | 0.632 to 0.655 | | all three, -20/27/80 C |
+| zero-TC code (own row) | 8 to 55 | 28.2 to 30.9 | | all three |
+| model agreement | <= 2 mV | not built yet | | pending |
+| stretch: TC at typical | <= 30 ppm/C | 25.7 ppm/C | 25.7 ppm/C | tt |
 
-The project's own rows from the second review hold in the same run: the trim bench applies the read
-path's error, 0.8 mV, above the datasheet's 0.75 mV rule (read_budget), and the startup bench carries 5 pF on vref (startup_cext).
+signoff prints these rows as "met on the schematic": it says so for every row whose bench holds any
+block without a layout, and the mirror, output branch, start-up and filter stay schematics by the
+specification. Only the core array is drawn, and its extracted netlist is what the rows simulate.
+The core array's own configuration, `signoff run signoff/core_array.toml`, ends in SIGNOFF PASS:
+DRC clean in Magic and KLayout, LVS matched (270 devices), 6251.9 um2, its row (VREF of the load
+string at the map's current, 0.647 to 0.827 V at codes 0 and 63) met on the extracted layout, and
+the planted wrong-tap fault caught by LVS.
 
-Benches that are not rows (`tests/bench_check.py` in `make test`, same day): the zero-TC code is
-30.0 at tt, 28.6 at ss_cold and 31.1 at ff_hot (tempsweep); the broken CIL loop has one operating
-point at every corner (ops); the released start-up leaves at most 2.8 pA in pg and pc at 80 C (leak).
-The zero-TC code moves +/-2 codes over tt ss ff sf fs and 30 mismatch samples (`make spread`,
-doc/design.md).
-
-Typical characterisation (`make`, the trim and tempsweep benches at tt): the procedure picks code 31
-(code 28 when the 80 C readings carry the read path's +0.8 mV instead of -0.8 mV; code 29 from
-the mean of the two reading files, a separate run of trim/gostrim_trim.py outside CI);
-VREF = 0.748 V (mean over -20..80 C); the zero-TC code is 30.0 and the signed TC runs from -247 ppm/C at
-code 0 to +186 ppm/C at code 63. All on the schematic: the core is not drawn or extracted yet.
+The datasheet (doc/datasheet.md) has the rest: supply rejection before and after the repair, the
+supply current at every corner, and the start-up at 0 and 5 pF. The crossings of the corners and the
+equality of the trim bench with and without the kit's hsa mode are in doc/design.md.
 
 ## Commands
 
     make          the typical characterisation: the emulated production test at tt (VREF, the picked
                   code, TC, step, line, current) and VREF against temperature at every code
     make test     all the tests: the trim procedure's unit tests, the freshness of generated files,
-                  the benches that are not rows, then the whole sign-off run
+                  then the whole sign-off run of both configurations (core_array, then gostrim)
 
-Other targets: `make gmid` (unit tables, doc/gmid.md), `make map` (trim/map.json from a typical
-simulation), `make spread` (Monte Carlo of the zero-TC code, doc/design.md).
+Other targets: `make layout` (build/gds/core_array.gds from layout/core_array.py), `make layout-png`
+(doc/core_array.png), `make gmid` (unit tables, build/gmid/gmid.md; `make gmid-doc` renews
+doc/gmid.md), `make map` (trim/map.json from a typical simulation), `make spread` (Monte Carlo of the
+zero-TC code), `make crossings` (each block's benches at the crossings of the corners) and `make hsa`
+(the trim bench with and without the kit's compatibility mode); the last three are records in
+doc/design.md, not run in CI.
 
 The production trim procedure is also the tester's command:
 `python3 trim/gostrim_trim.py READINGS.csv` reads `code,temp_c,vref_v` rows at two temperatures and
@@ -85,15 +97,20 @@ prints `code = N` and `tc_ppm = X`, or one `error: ...` line and a non-zero exit
 
 ## Tools this project needs
 
-ngspice, Python 3 with numpy and pytest (matplotlib for `make plots`), the SKY130 kit (sky130A under `$PDK_ROOT`), and `signoff`,
-the machine's sign-off command: `signoff run signoff/gostrim.toml` judges every row of the
-specification, whose limits are locked in `signoff/gostrim.limits.toml`. Only `SIGNOFF PASS` on the
-last line of a run is signed off. Today the run ends in SIGNOFF OPEN: every row that fails is one
-of `signoff/pending` (the model, logic and flow rows, not built yet), so this is not signed off.
+ngspice, Python 3 with numpy, pytest and gdstk (matplotlib for `make plots`, KLayout's Python module
+in `$PYTHON_EXE` for `make layout-png`), the SKY130 kit (sky130A under `$PDK_ROOT`), Magic, netgen and
+KLayout (which signoff drives), and `signoff`, the machine's sign-off command. `signoff run
+signoff/core_array.toml` judges the drawn array (DRC, LVS, extraction, its row, its fault) and
+`signoff run signoff/gostrim.toml` every row of the specification, whose limits are locked in
+`signoff/gostrim.limits.toml` and `signoff/core_array.limits.toml`. Only `SIGNOFF PASS` on the last
+line of a run is signed off. Today core_array ends in SIGNOFF PASS and gostrim in SIGNOFF OPEN: every
+row that fails is one of `signoff/pending` (the model, logic and flow rows, not built yet), so the
+macro is not signed off.
 
 ## Where things are
 
-`cells/` blocks · `benches/` decks and command benches (`trim_bench.py`, `gmid/`, `spread.py`) ·
-`trim/` procedure, map and its generator · `signoff/` configuration, locked limits, `pending` ·
-`tests/` unit tests, bench checks, `cases/`, `faults/` · `doc/` design, datasheet, notes, review
-table, gm/ID tables · `.ci/run`.
+`cells/` blocks · `layout/` the array's gdstk script, its picture and make fragment · `benches/`
+decks and command benches (`trim_bench.py`, `leak_bench.py`, `gmid/`, `spread.py`,
+`crossings.toml`) · `trim/` procedure, map and its generator · `signoff/` configurations, locked
+limits, `pending` · `tests/` unit tests, `cases/`, `faults/` · `doc/` datasheet, design, notes,
+review table (design_review.rst), gm/ID tables · `.ci/run`.

@@ -1,53 +1,100 @@
-# GOSTRIM datasheet (first cut, schematic)
+# GOSTRIM datasheet
 
-Resistorless MOS-only trimmable voltage reference, SKY130, for an always-on domain. Every figure is a
-schematic simulation and names its run; the core array is not drawn or extracted yet. Figures over
-mismatch, the sf/fs corners, noise and area come in later issues (signoff/pending).
+Resistorless MOS-only trimmable voltage reference, SKY130, for an always-on domain. The core array
+is drawn and its extracted netlist is simulated; cil_mirror, out_branch, startup and out_filter are
+schematics with estimated wire loads. Every figure names its run and says which netlist made it.
+"CI run" is `.ci/run` on a fresh clone of the commit that added this page, 2026-12-24 (`signoff run
+signoff/gostrim.toml`, its build/signoff/gostrim/spec). Figures over mismatch before and after trim,
+noise and the model's yield record come later (signoff/pending).
 
-## Pins
+## 1. Pins
+
+The macro has nine pins.
 
 | pin | direction | description |
 |---|---|---|
 | vdd | supply | 1.4 to 1.95 V |
 | vss | ground | |
-| vref | output | the reference; high impedance (r_out ~ 1/gm of the load string, ~5 MOhm): gates only |
+| vref | output | the reference; high impedance (about 5 MOhm, 1/gm of the load string): gates only |
 | byp0..byp5 | input | bypass switch gates, byp[k] = NOT code[k]; full-swing logic levels from vdd |
 
-## Operating conditions and figures
+## 2. Operating conditions and main figures
 
-| parameter | condition | min | typ | max | unit | run |
+The table gives the main figures at the three sign-off corners: tt (1.8 V, 27 C), ss_cold (1.4 V,
+-20 C) and ff_hot (1.95 V, 80 C). Rows that sweep temperature or supply do so inside their bench.
+
+| parameter | condition | min | typ (tt) | max | unit | netlist, run |
 |---|---|---|---|---|---|---|
 | supply | | 1.4 | 1.8 | 1.95 | V | |
 | temperature | | -20 | | 80 | C | |
-| VREF, trimmed | tt, 1.8 V, mean over -20..80 C, code 31 | | 0.748 | | V | trim bench, tt |
-| VREF, untrimmed, codes 0 / 63 | tt, 1.8 V, 27 C | | 0.693 / 0.790 | | V | direct sweep of the schematic (doc/design.md) |
-| TC before trim, codes 0 / 63 | tt, 1.8 V, signed end-point | | -247 / +186 | | ppm/C | tempsweep, tt |
-| TC after trim | box method, -20..80 C, 1.8 V, worse code under a +/-0.8 mV read error | | 20.6 (tt) | 24.5 | ppm/C | signoff run, tt ss_cold ff_hot |
-| line | 1.4 to 1.95 V, trimmed code | | 0.27 | 0.30 | mV | signoff run |
-| supply current | tt, 27 C, 1.8 V, trimmed code | | 42.0 | | nA | signoff run (trim bench transient) |
-| start-up to 1 % | 100 us ramp, 5 pF external on vref | | 0.42 | 0.46 | ms | signoff run (startup bench) |
+| VREF, trimmed | 1.8 V, mean over -20..80 C, picked code | 0.729 | 0.746 | 0.766 | V | extracted core, CI run (trim) |
+| VREF, untrimmed, codes 0 / 63 | 27 C, map's load current, array alone | | 0.693 / 0.790 | | V | extracted core, signoff run of core_array.toml |
+| TC before trim, codes 0 / 63 | 1.8 V, signed end-point, -20..80 C | | -244 / +188 | | ppm/C | schematic core, tempsweep at tt |
+| TC after trim | box, -20..80 C, 1.8 V, worse pick under +/-0.8 mV read error | 22.0 | 25.7 | 25.7 | ppm/C | extracted core, CI run |
+| TC after trim, 30 mismatch samples | as above, tt | 20.2 | | 26.7 | ppm/C | extracted core, CI run |
+| step near the pick | signed end-point TC, adjacent codes | | 10.8 | | ppm/C | extracted core, CI run |
+| line | 1.4 to 1.95 V, picked code | 0.17 | 0.20 | 0.28 | mV | extracted core, CI run |
+| supply current | 27 C, 1.8 V, picked code | | 40.1 | | nA | extracted core, CI run (transient) |
+| start-up to 1 % | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C, 5 pF | 0.64 | 0.70 | 0.80 | ms | extracted core, CI run |
+| start-up to 1 %, bare vref | as above, 1 fF | 0.59 | 0.65 | 0.75 | ms | extracted core, CI run |
+| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.61 | | 0.83 | ms | extracted core, CI run |
+| switch off-current | 80 C, all open, share of the load | | 0.011 | 0.018 | % | extracted core, CI run |
+| area | core array | | 6252 | | um2 | layout, signoff run of core_array.toml |
 
-## Curves
+## 3. Supply current at every corner
+
+The leak bench's operating points give the macro's current without the byp inverters, at codes 0
+and 63 and both temperature ends (extracted core, CI run). The start-up's steady share stays between
+2.2 and 2.4 % of it.
+
+| corner | -20 C, code 0 / 63 (nA) | 80 C, code 0 / 63 (nA) |
+|---|---|---|
+| tt, 1.8 V | 34.3 / 34.3 | 46.4 / 46.4 |
+| ss_cold, 1.4 V | 32.1 / 32.1 | 43.4 / 43.4 |
+| ff_hot, 1.95 V | 36.2 / 36.2 | 49.1 / 49.1 |
+
+## 4. Supply rejection
+
+The table gives VREF/VDD from .ac at code 32, and the peak deviation of VREF while the rail steps
+from 1.95 to 1.4 V in 1 us and back 1 ms later. Before the repair the old start-up coupled vdd into
+vref; after it, a 5 pF MIM holds the mirror gate pg to vdd (doc/design.md, section 6). The first
+four rows are the first cut's schematic (`signoff sim signoff/gostrim.toml psrr`, run on a copy of
+the first cut with the psrr bench added, 2026-12-24); the rest are the extracted core in the CI run.
+
+| circuit, corner, load on vref | 100 Hz (dB) | 1 kHz (dB) | 10 kHz (dB) | step (mV) |
+|---|---|---|---|---|
+| before, tt, 5 pF | -38.7 | -19.9 | -15.8 | 57.1 |
+| before, tt, 1 fF | -38.7 | -19.2 | -10.4 | 99.8 |
+| before, ss_cold, 5 pF | -60.9 | -49.3 | -47.2 | 32.3 |
+| before, ff_hot, 5 pF | -38.5 | -19.5 | -13.1 | 79.7 |
+| after, tt, 1 fF / 5 pF | -59.9 / -59.9 | -45.5 / -46.1 | -45.8 / -52.6 | 3.35 / 2.27 |
+| after, ss_cold, 1 fF / 5 pF | -59.2 / -59.2 | -45.9 / -46.6 | -46.0 / -52.8 | 3.24 / 2.19 |
+| after, ff_hot, 1 fF / 5 pF | -60.5 / -60.5 | -45.1 / -45.6 | -45.2 / -52.1 | 3.45 / 2.42 |
+
+## 5. Loop stability
+
+The CIL loop's return ratio, broken at N2's drain, stays between 0.632 and 0.655 at every corner and
+at -20, 27 and 80 C, flat down to 0.01 Hz (loop bench, extracted core, CI run). Below 1 at every
+frequency the loop cannot oscillate; doc/design.md, section 7, gives the analysis.
+
+## 6. Curves
 
 Generated by `make plots` (doc/plots.py) from the tempsweep bench at tt and the startup bench at
-every corner, schematic, 2026-12-24.
+every corner, first cut's schematic, 2026-12-24; not yet redrawn for the present start-up. The
+layout picture is `make layout-png`.
 
 ![VREF against temperature](vref_vs_temp.png)
 ![signed TC against code](tc_vs_code.png)
 ![start-up](startup.png)
+![core array, 113.3 um by 55.2 um](core_array.png)
 
-During start-up VREF overshoots before it settles: up to ~1.1 V at ff, 1.95 V, when the start-up
-pulls the mirror fully on (startup bench, plot above). A load that must not see more than VREF's
-final value plus a few percent during power-up needs its own hold-off until ~0.5 ms after the ramp.
+## 7. Loading vref
 
-## Loading vref
+vref takes gates only, with at most 10 pA of leakage in total at 80 C. The external capacitance on
+vref may be anything from none to 5 pF (second review, case 2); the start-up rows hold at 1 fF and
+at 5 pF.
 
-- DC: gates only, at most 10 pA of leakage in total at 80 C.
-- Capacitance: at most 5 pF external on vref (second review, case 2). The start-up time above is with
-  that 5 pF; more capacitance slows the settling by ~8.5 C n UT (sqrt(1 + iF) + 1) / 2 / I_load,
-  ~0.1 ms a 5 pF at ~13 nA.
-
-## Reading VREF in test (trim)
+## 8. Reading VREF in test (trim)
 
 The production tester reads VREF at a few codes at -20 and 80 C (trim/gostrim_trim.py). vref cannot
 drive a pad or an instrument: 0.5 nA of pad leakage at 80 C reads ~5 mV low, ~67 ppm/C, and would
@@ -57,13 +104,13 @@ gate input in the chip's analog test mux (not part of this macro), whose error, 
 offset drift together, differs by at most 0.75 mV between -20 and 80 C: the procedure's 10 ppm/C
 share at VREF = 0.75 V. The trim bench applies a little more, 0.8 mV (~11 ppm/C), to every 80 C
 reading, once low and once high, and judges the worse of the two codes picked. From the readings of
-the CI run at tt (`.ci/run` on a fresh clone, 2026-12-24) the procedure picks codes 31 and 28 with
+the CI run at tt (`.ci/run` on a fresh clone, 2026-12-24) the procedure picks codes 30 and 27 with
 the error low and high, and 29 from the mean of the two reading files, i.e. with no read error (a
-separate run of trim/gostrim_trim.py outside CI): +2/-1 codes, since the signed TC moves only ~6 ppm/C
+separate run of trim/gostrim_trim.py outside CI): +1/-2 codes, since the signed TC moves only ~6 ppm/C
 a code near the optimum. TC after trim is the worse code's. The project's own row read_budget keeps
 the 0.8 mV in the bench.
 
-## Trim
+## 9. Trim
 
 Code 0..63 inserts N0 + code = 38..101 series units (bit k: 2^k units); the TC rises with the code.
 The reset code is 32. Procedure: `python3 trim/gostrim_trim.py READINGS.csv` (rows

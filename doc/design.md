@@ -1,6 +1,6 @@
 # GOSTRIM design: sizing data and choices
 
-The first cut of the whole reference on transistors, sized from the gm/ID tables of its two unit
+The whole reference on transistors, with the core array drawn and extracted, sized from the gm/ID tables of its two unit
 transistors and from the spread of its zero-TC code. Every number below names the run that made it.
 The technique is that of "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature
 Coefficient" (sections II-IV); equation numbers are that paper's.
@@ -28,9 +28,10 @@ weak inversion, so the PMOS ACM numbers are not physical; only its tables are us
 | core_array: sink | 2 units at gate ng, returns the pc diode (review R5) | 6.89 nA |
 | cil_mirror | mirror devices 4 series x 2 parallel PMOS units (128 um2), cascodes 4 parallel units, pc diode 16 series units | (the branches above) |
 | out_branch | mirror 4 series x 4 parallel (gain a = 2), cascode 8 parallel units | = load |
-| startup | PU 32 series PMOS units (own wells) gate vref, MK one NMOS unit gate vref, MSP/MSC one NMOS unit each pulling pg, pc | 2.73 nA |
+| startup | PMOS copy 16 series units (gate pg, 1/64 of a branch) against an NMOS copy of N3, 10 series units (gate ns), on sense node sp; two PMOS units couple sp to vdd; MSP/MSC one NMOS unit each pulling pg, pc | ~0.8 nA (2.3 % of the supply, leak bench) |
 | out_filter | cap_mim_m3_1 25 um x 25 um, ~1.3 pF | - |
-| total | | 41.9 nA (operating point; 42.0 nA from the trim bench's transient at code 31, signoff run, tt) |
+| cil_mirror: supply tracking | cap_mim_m3_1 130 um x 20 um, ~5 pF, pg to vdd (section 6) | - |
+| total | | see the datasheet (supply at every corner, leak bench) |
 
 Branch currents: operating point of the whole macro at tt, 27 C, 1.8 V, code 32, device current
 probes (direct ngspice run of the schematic).
@@ -42,9 +43,10 @@ devices' VSD >= 0.170 V, N2's VDS (n2d - nx) >= 0.143 V, NC2's VDS >= 0.166 V.
 
 iF(code) = I_load (N0 + code) / (ISQ S_u) = 5.79 .. 15.38 over codes 0..63 (trim/map.json, `make
 map`). The TC rises with the code; its step per code ~ (n UTR / (TR VREF)) (sqrt(1 + iF) + 1) / 2 /
-N_load. The tempsweep bench at tt gives a signed end-point TC of -247 ppm/C at code 0 and +186 ppm/C at
-code 63, zero at code 30.0; the trim bench at tt gives a largest step of 10.1 ppm/C near the pick
-(limit 25).
+N_load. The tempsweep bench at tt on the schematic core gives a signed end-point TC of -244 ppm/C at code 0
+and +188 ppm/C at code 63 (`signoff sim signoff/gostrim.toml tempsweep --corner tt`, 2026-12-24);
+the CI run on the extracted core gives the zero-TC code at 29.7 (tt), 28.2 (ss_cold) and 30.9
+(ff_hot), and a largest step of 10.8 ppm/C near the pick at tt (limit 25).
 
 The zero-TC code's spread (`make spread`, benches/spread.py; seeds 1..30 of the kit's tt_mm
 mismatch section, and tt ss ff sf fs at nominal, 1.8 V):
@@ -74,7 +76,147 @@ N0 = 38 the range spans iF x 2.66 (ln +/-0.49 about the typical optimum) and the
 ~6-10 ppm/C, under half the 25 ppm/C limit. A later cut with measured KVT dispersion can raise N0 for
 finer steps.
 
-## 4. What is not done in this cut
+## 4. Topology of the core
 
-Layout, extraction, the sf/fs corners of every row, the Verilog-A model, the trim register and its
-flow are later issues; their rows stand in signoff/pending.
+The CIL source follows "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable
+Temperature Coefficient", section III and its Fig. 3. N1 (2 units in parallel) and N2 (16 units,
+8x N1) share the gate ng and run in weak inversion at equal currents, so N2's source sits UT ln 8
+above ground, at nx. That voltage lies across N4 (35 series units), the lower device of the
+self-cascode N3/N4 (N3 is 40 series units and diode-connected), which carries I3 + I2. The
+self-cascode solves F(iF4) - F(iF3) = F(iF1) - F(iF2) and so fixes iF3 near 3, about 6.5 nA in 40
+series units: every branch current is ISQ S times a constant, a constant inversion level. The plan's
+iF3 of about 10 would need about 130 series units for N3 at this current.
+
+N1 and N2 are cascoded on the NMOS side (NC1, NC2) so that N2's drain does not follow vdd (review
+R4). The cascode gate is ns, about 0.75 V, one moderate-inversion VGS above ground, which places N2's
+drain about 0.2 V above nx with no extra branch; the architecture's separate node nc is therefore ns.
+The load is a string of N0 + code series units, all gates at vref and the top drain at vref, so that
+iF_load = I_load (N0 + code) / (ISQ S_u): trimming the unit count trims iF and so the TC, the
+variable-load form of that paper's Fig. 2b. Every group of the string sits where the string's
+channel potential is below about 0.1 V, so a closed switch has VGS of at least 1.3 V at 1.4 V and an
+open one leaks little at 80 C.
+
+The PMOS mirror devices are 4 series by 2 parallel units (S = 0.125, 128 um2, review R3). At 6.5 nA
+that is about 52 nA a square, the weak edge of moderate inversion: pfet_01v8's |VT| is about 1.19 V
+at -20 C, and a mirror deeper in inversion would leave too little of 1.4 V for N2's branch. The
+cascodes are 4 parallel units in deep weak inversion; the cascode bias is a 16-unit diode string at
+about 7 nA from core_array's sink (gate ng), so that its VSG exceeds the cascodes' by about 0.2 V,
+the mirrors' VSD, at any supply. out_branch is twice a CIL branch (gain a = 2), so the load runs at
+about 13 nA.
+
+## 5. Start-up
+
+The start-up senses the loop current, not vref (review R12). Its sense node sp is pulled up by a PMOS
+copy of the loop current, 16 series units at gate pg (1/64 against a mirror device's 1/8, about
+0.8 nA), and pulled down by an NMOS copy of N3's branch, 10 series units at gate ns (4x N3's S). sp
+drives the start devices MSP and MSC, one NMOS unit each, which pull pg and pc to vss. With the
+loop off nothing sinks sp, and two PMOS units used as gate capacitors to vdd make the ramp lift it,
+so the start devices fire during the ramp. Once the loop runs the NMOS copy wins and sp sits at a
+few mV; the only steady current is the PMOS copy's, and nothing of the start-up touches vref. The
+first attempt, a copy against an ng-gated sink with an inverter, latched released during the ramp
+(doc/notes.md, 13).
+
+## 6. Supply rejection
+
+In the first cut the dominant path from vdd to vref was the old start-up's pull-up: 32 PMOS gates on
+vref, inverted with the loop on, coupled about 3 pF from vdd into vref's 5 MOhm. With that start-up
+removed, what remains is pg lagging vdd. pg's capacitance to ground (d2 and its routing in the drawn
+array, and the top-level wire) draws a current through the mirror diode's 1/gm, about 5 MOhm at
+6.5 nA, so vdd - VSG moves in every mirror output. A MIM of 130 um by 20 um (about 5 pF) from pg to
+vdd puts pg's pole near 6 kHz and divides the ground capacitance down above it. It fits over
+cil_mirror's own footprint of about 140 um by 22 um. A MIM on pc moved nothing (30 and 60 um square,
+tried at tt on the extracted core).
+
+The sweep below was made at tt on the extracted core with `signoff sim signoff/gostrim.toml psrr
+--corner tt --at cext=1f,5p`, code 32, 2026-12-24. It gives VREF/VDD at 1 kHz and the peak deviation
+of a 1.95 to 1.4 V rail step in 1 us, with 1 fF and with 5 pF on vref.
+
+| MIM from pg to vdd | 1 kHz, 1 fF / 5 pF (dB) | step, 1 fF / 5 pF (mV) |
+|---|---|---|
+| none | -41.8 / -42.4 | 5.50 / 3.91 |
+| 30 um x 30 um | -43.1 / -43.7 | 4.13 / 3.11 |
+| 60 um x 60 um | -46.8 / -47.4 | 3.35 / 1.96 |
+| 130 um x 20 um (chosen) | -45.5 / -46.1 | 3.35 / 2.27 |
+
+The MIM slows the start-up, since the start devices discharge it: the worst start-up went from
+0.44 ms to 0.91 ms (ss_cold, mismatch sample 19), inside the 2 ms limit.
+
+## 7. Loop stability
+
+The loop bench breaks the CIL loop at N2's drain, the only device that returns the loop's current
+into the mirror's diode. Every loop that sets the current passes it (through ng: PM1, N1, N2;
+through ns: PM3, N3/N4, nx, N2; through pc: the sink and the cascodes). What stays closed are the
+diode connections that set node impedances, local loads rather than part of the positive loop. A
+1e12 H inductor closes the DC loop, so the operating point is the circuit's own; at AC a 1 F
+capacitor ties the core's d2 to a replica of pg, and the current returned per unit of test current
+is the return ratio T. The cascoded N2 is far stiffer than the diode, so the break loads nothing.
+
+The opened loop has no right-half-plane pole and the self-biased loop closes with positive feedback
+as 1/(1 - T). By Nyquist's criterion it is stable unless T(jw) encircles +1, and |T(jw)| < 1 at every
+frequency rules that out. The row loop_rr bounds the largest |T| at 0.8, which keeps |1 - T| at 0.2
+or more, at most a fivefold gain on any disturbance of the loop current. The same break with the DC
+loop open and a forced current gives 0.639 at 6.5 nA, against 0.641 from the bench at tt, and 1.33
+at 1 nA and 1.78 at 100 pA: a loop that slid towards its zero state reads above 1.
+
+## 8. Wire loads
+
+Every net of the schematic blocks carries an estimated wire capacitance, named Cw_ and the net, with
+its length and layer from a sketch of the block's floorplan beside it. The per-length figures are
+the kit's Magic extraction values: met1 25.8 aF/um2 of area and 40.6 aF/um of fringe a side, about
+0.09 fF/um for a minimum line; met2 about 0.08 fF/um. cil_mirror and out_branch sit in one n-well
+each, so their wires run over the well and their Cw go to vdd; the start-up's and the top level's go
+to vss. The drawn core array has none: its extraction carries its wiring (698.7 fF in all).
+
+## 9. The drawn core array
+
+layout/core_array.py (gdstk) draws every NMOS unit of core_array on one pitch, 20 by 10 unit slots
+inside a ring of dummy units and a substrate tap ring, with a tap strip above every row (Magic's
+LU.2 rule wanted a p-tap within 15 um of every n-diffusion). The placement is point-symmetric about
+the centre. N1 sits at the centre inside N2's 16 units, with the sink and cascodes at the ends of the
+two centre rows. N3 (four segments of 10) and N4 (9, 9, 8 and 9) form a checkerboard on four rows.
+The load string takes the outer rows and the sides. N4 (35 units) and the load (101) cannot be
+exactly symmetric: computed from the placement, N4's centroid is 0.07 um and 0.19 um off centre and
+the load's 0.02 um and 0.07 um. The six switches stand in a column at the right edge, each in the row
+where its tap ends. The array is 113.30 um by 55.18 um, 6251.9 um2 (signoff's core_array.area_um2),
+larger than the plan's 5000 um2 because the busiest rows need ten met2 tracks. The schematic takes
+the drawn segmentation and Magic's split of shared diffusion: a shared strip of 0.85 um gives
+0.425 um2 and 1.85 um a side (with the gate edge), a contacted end 0.29 um2 and 2.58 um.
+
+![core array](core_array.png)
+
+## 10. Crossings
+
+Each block's shortest benches ran once, outside CI, at the crossings of the specification's ranges,
+with the passives at the opposite corner to the transistors (capacitance low with slow transistors,
+high with fast). The command was `make crossings` (benches/crossings.toml, `signoff sim` of the
+startup, leak, loop and psrr benches at each corner), on the schematic blocks with the extracted core
+array, code 32 except where a bench sweeps the code, 2026-12-24. Every block kept working at every
+crossing and no own or locked bound was missed, so no crossing became a row.
+
+| crossing | start-up, 1 fF / 5 pF (ms) | supply (nA) | start-up share (%) | residual (pA) | off-current (%) | return ratio | 1 kHz, 1 fF (dB) | step, 1 fF (mV) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 80 C, 1.4 V | 0.66 / 0.71 | 43.4 | 2.27 | 1.04 | 0.0070 | 0.633 | -45.0 | 3.66 |
+| ff, -20 C, 1.4 V | 0.69 / 0.73 | 35.6 | 2.33 | 0.004 | 0.00003 | 0.655 | -46.3 | 3.06 |
+| ff, 80 C, 1.4 V | 0.68 / 0.73 | 48.5 | 2.27 | 2.58 | 0.018 | 0.633 | -46.3 | 3.13 |
+| ss, -20 C, 1.95 V | 0.64 / 0.69 | 32.6 | 2.31 | 0.001 | 0.00001 | 0.654 | -45.0 | 3.56 |
+| fs, -20 C, 1.4 V | 0.70 / 0.75 | 33.8 | 2.33 | 0.0007 | 0.000003 | 0.655 | -46.3 | 3.04 |
+| sf, 80 C, 1.95 V | 0.62 / 0.67 | 46.7 | 2.25 | 3.68 | 0.037 | 0.632 | -44.9 | 3.67 |
+
+The start-up times are at the corner's supply and temperature, with the 100 us ramp. Supply current
+is the worse of codes 0 and 63 and the off-current is at code 63, all switches open.
+
+## 11. The kit's compatibility mode
+
+The trim bench runs its ngspice session without ngbehavior=hsa, which made every DC sweep point of
+this circuit restart with gmin stepping (doc/notes.md, 8). `make hsa` ran the trim bench with and
+without the mode (GOSTRIM_HSA=1 writes it into the run's .spiceinit, as the run folder showed) at
+ss_cold, ff_hot and at tt with two mismatch samples, on the extracted core, 2026-12-24. Every figure
+that the bench prints was equal in both modes: the picks (31 and 28 at ss_cold, 30 and 27 at ff_hot
+and tt), TC 21.98, 24.411 and 25.721 ppm/C, step, line, supply current and VREF to the printed digits,
+and the two samples' TC of 25.472 and 25.599 ppm/C. The bench keeps the faster mode.
+
+## 12. What is not done
+
+The Verilog-A model, the trim register with its flow, the per-reading error budget of the procedure
+(review R17), the rows at sf and fs, noise and the mismatch histograms of the datasheet are later
+work; their entries stand in signoff/pending. The datasheet's curves still show the first cut.

@@ -1,6 +1,6 @@
 # gm/ID tables and ACM parameters of the NMOS and PMOS units
 
-Generated file: written by `benches/gmid/gmid_extract.py` when `make gmid` writes it to build/gmid/gmid.md, and `make fresh` compares this committed copy with it (ngspice 45, sky130A combined models under `$PDK_ROOT/sky130A/libs.tech/combined`, corners tt ss ff sf fs, temperatures -20, 27, 80 C). Do not edit by hand; rerun the target.
+Generated file: `make gmid` runs `benches/gmid/gmid_extract.py`, which writes it to build/gmid/gmid.md; `make fresh` compares this committed copy with that one (ngspice 45, sky130A combined models under `$PDK_ROOT/sky130A/libs.tech/combined`, corners tt ss ff sf fs, temperatures -20, 27, 80 C). Do not edit by hand; rerun the target.
 
 ## Units and bench
 
