@@ -46,6 +46,8 @@ XCC1   vdd   sp  vdd   vdd   su_pc
 XCC2   vdd   sp  vdd   vdd   su_pc
 
 *--- start devices: pull pg and pc to vss while sp is high ---------------------
+* one unit each: ~uA at VGS = vdd, pulls pg's 5 pF MIM down within the ramp;
+* released at VGS of a few mV, leakage only (R1)
 XMSP   pg    sp  vss   vss   su_nc
 XMSC   pc    sp  vss   vss   su_nc
 
