@@ -57,8 +57,10 @@ def write_deck(path, vdd):
               "Xout vdd pg pc vro out_branch",
               "Vil vro vref 0",
               "Vsu vdd vsu 0",
-              "Xsu vsu 0 pg pc ns startup",
+              "Xsu vsu 0 pg pc ns pd pdn startup",
               "Xflt vref 0 out_filter",
+              "Xpd vdl 0 0 vdl vdl pd sky130_fd_sc_hd__inv_1",
+              "Xpdn vdd 0 pd pdn pg pc ng ns vref pdown",
               ".nodeset v(ng)=0.43 v(ns)=0.75 v(pg)=0.75 v(vref)=0.75",
               ".end"]
     with open(path, "w") as f:
@@ -69,13 +71,20 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     work = os.environ["SIGNOFF_DIR"]
     sw = switches(os.environ["SIGNOFF_NETLIST"])
-    start = [f"@m.xsu.xmsp.xm.msky130_fd_pr__nfet_01v8[id]",
-             f"@m.xsu.xmsc.xm.msky130_fd_pr__nfet_01v8[id]"]
+    # start devices' drain ends on pg and pc
+    start = ["@m.xsu.xmsp1.xm.msky130_fd_pr__nfet_01v8[id]",
+             "@m.xsu.xmsc1.xm.msky130_fd_pr__nfet_01v8[id]"]
+    # power-down clamps on the loop's gates (off), and on vref
+    clamps = ["@m.xpdn.xug.xm.msky130_fd_pr__pfet_01v8[id]",
+              "@m.xpdn.xuc.xm.msky130_fd_pr__pfet_01v8[id]",
+              "@m.xpdn.xdg.xm.msky130_fd_pr__nfet_01v8[id]",
+              "@m.xpdn.xds.xm.msky130_fd_pr__nfet_01v8[id]"]
+    vclamp = "@m.xpdn.xdv.msky130_fd_pr__nfet_01v8[id]"
     deck = os.path.join(work, "leak_run.sp")
     write_deck(deck, vdd)
     out = {}
     with NgPipe(deck, work, os.path.join(work, "ngspice.log")) as ng:
-        ng.cmd("save all " + " ".join(sw + start))
+        ng.cmd("save all " + " ".join(sw + start + clamps + [vclamp]))
         for code in (0, 63):
             for k in range(6):
                 ng.cmd(f"alter vc{k} dc={vdd if (code >> k) & 1 else 0}")
@@ -88,14 +97,19 @@ def main():
             out[f"idd_code{code}_na"] = idd * 1e9
             out[f"su_pct_code{code}"] = 100 * isu / idd
             out[f"su_residual_code{code}_pa"] = sum(abs(ng.value(d)) for d in start) * 1e12
+            out[f"pd_residual_code{code}_pa"] = sum(abs(ng.value(d)) for d in clamps) * 1e12
             if code == 63:
-                # every switch open: the largest off-state share
-                ioff = sum(abs(ng.value(d)) for d in sw)
+                # every switch open: the largest off-state share; the vref clamp leaks
+                # from the same load
+                ivc = abs(ng.value(vclamp))
+                ioff = sum(abs(ng.value(d)) for d in sw) + ivc
                 out["off_pct"] = 100 * ioff / il
                 out["switch_off_pa"] = ioff * 1e12
+                out["vref_clamp_pa"] = ivc * 1e12
                 out["load_na"] = il * 1e9
     out["su_residual_pa"] = max(out["su_residual_code0_pa"], out["su_residual_code63_pa"])
     out["su_pct"] = max(out["su_pct_code0"], out["su_pct_code63"])
+    out["pd_residual_pa"] = max(out["pd_residual_code0_pa"], out["pd_residual_code63_pa"])
     out["idd_max_na"] = max(out["idd_code0_na"], out["idd_code63_na"])
     for k, v in out.items():
         print(f"{k} = {v:.6g}")

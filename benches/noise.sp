@@ -8,7 +8,7 @@
 .include $ROOT/benches/gen/map.spice
 .param cext=5p
 Vdd    vdd   0     dc {vdd} ac 1
-X1     vdd   0     vref b0 b1 b2 b3 b4 b5 gostrim
+X1     vdd   0     vref b0 b1 b2 b3 b4 b5 pd gostrim
 Cext   vref  0     {cext}
 .nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75
 .control

@@ -6,7 +6,7 @@
 .param cext=5p
 * .ac at the corner's vdd; the step always spans the rail's two ends, whatever the corner's vdd
 Vdd    vdd   0     dc {vdd} ac 1 pwl(0 1.95 100u 1.95 101u 1.4 1.1m 1.4 1.101m 1.95)
-X1     vdd   0     vref b0 b1 b2 b3 b4 b5 gostrim
+X1     vdd   0     vref b0 b1 b2 b3 b4 b5 pd gostrim
 Cext   vref  0     {cext}
 .nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75
 .control

@@ -32,14 +32,14 @@ WORKERS = 2
 def deck(lib, seed):
     pdk = os.environ["PDK_ROOT"]
     cells = "".join(f".include {ROOT}/cells/{c}.spice\n" for c in
-                    ("core_array", "cil_mirror", "out_branch", "startup", "out_filter", "gostrim"))
+                    ("core_array", "cil_mirror", "out_branch", "startup", "out_filter", "pdown", "gostrim"))
     dec = "".join(f"Bc{k} c{k} 0 v = 1.8*(1 - (floor(v(code)/{2**k}+0.5/{2**k}) - "
                   f"2*floor(v(code)/{2**(k+1)}+0.5/{2**(k+1)})))\n" for k in range(6))
     return f"""* GOSTRIM zero-TC code spread: {lib} seed {seed}
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {lib}
 .option seed={seed}
 {cells}Vdd vdd 0 1.8
-X1 vdd 0 vref c0 c1 c2 c3 c4 c5 gostrim
+X1 vdd 0 vref c0 c1 c2 c3 c4 c5 0 gostrim
 Vcode code 0 0
 {dec}.nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75
 .control

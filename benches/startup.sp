@@ -8,7 +8,7 @@
 .include $ROOT/benches/gen/window.spice
 .param cext=5p
 Vdd    vdd    0      pwl(0 0 100u {vdd})
-X1     vdd    0      vref b0 b1 b2 b3 b4 b5 gostrim
+X1     vdd    0      vref b0 b1 b2 b3 b4 b5 pd gostrim
 * external load on vref: 5 pF datasheet maximum by default
 Cext   vref   0      {cext}
 
@@ -49,10 +49,12 @@ Xb2    n2     0      0      vdl    vdl    b2     sky130_fd_sc_hd__inv_1
 Xb3    n3     0      0      vdl    vdl    b3     sky130_fd_sc_hd__inv_1
 Xb4    n4     0      0      vdl    vdl    b4     sky130_fd_sc_hd__inv_1
 Xb5    n5     0      0      vdl    vdl    b5     sky130_fd_sc_hd__inv_1
+* pd low (CTRL.pd = 0): one kit inverter, input high
+Xpd    vdl    0      0      vdl    vdl    pd     sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-save v(vref) v(x1.ns) i(Vdd) i(Vdl) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5)
+save v(vref) v(x1.ns) i(Vdd) i(Vdl) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(x1.xsu.sp)
 tran 2u 6m
 meas tran vfinal find v(vref) at=5.99m
 meas tran iavg avg i(Vdd) from=5m to=6m
@@ -74,6 +76,16 @@ echo "vref_final_v = $&vf"
 let idd_na = idd*1e9
 echo "idd_final_na = $&idd_na"
 echo "started = $&ok"
+* overshoot: peak VREF above the final value; a run that has not started prints 999 %
+meas tran vpeak max v(vref)
+meas tran sppeak max v(x1.xsu.sp)
+if ok
+  let ospct = 100*(vpeak - vf)/vf
+else
+  let ospct = 999
+end
+echo "overshoot_pct = $&ospct"
+echo "sp_peak_v = $&sppeak"
 * the load this run carried, read from the element
 let cext_pf = @cext[capacitance]*1e12
 echo "cext_pf = $&cext_pf"

@@ -8,7 +8,7 @@
 * solution. A point with ns below 0.45 V voids the run (R2).
 .include $ROOT/cells/gostrim.spice
 Vdd vdd 0 {vdd}
-X1 vdd 0 vref b0 b1 b2 b3 b4 b5 gostrim
+X1 vdd 0 vref b0 b1 b2 b3 b4 b5 pd gostrim
 Vcode code 0 0
 * code bits (bench only) into the kit's inverters on vdl: byp = NOT code
 Vdl vdd vdl 0
@@ -18,6 +18,8 @@ Xb2 c2 0 0 vdl vdl b2 sky130_fd_sc_hd__inv_1
 Xb3 c3 0 0 vdl vdl b3 sky130_fd_sc_hd__inv_1
 Xb4 c4 0 0 vdl vdl b4 sky130_fd_sc_hd__inv_1
 Xb5 c5 0 0 vdl vdl b5 sky130_fd_sc_hd__inv_1
+* pd low: the register's output stage, input high
+Xpd vdl 0 0 vdl vdl pd sky130_fd_sc_hd__inv_1
 Bc0 c0 0 v = {vdd}*(floor(v(code)/1+0.5/1) - 2*floor(v(code)/2+0.5/2))
 Bc1 c1 0 v = {vdd}*(floor(v(code)/2+0.5/2) - 2*floor(v(code)/4+0.5/4))
 Bc2 c2 0 v = {vdd}*(floor(v(code)/4+0.5/4) - 2*floor(v(code)/8+0.5/8))

@@ -41,7 +41,8 @@ def write_deck(path, vdd):
     lines += ["Vdl vdd vdl 0"]
     lines += [f"Vc{k} c{k} 0 dc 0" for k in range(6)]
     lines += [f"Xb{k} c{k} 0 0 vdl vdl b{k} sky130_fd_sc_hd__inv_1" for k in range(6)]
-    lines += ["X1 vdd 0 vref b0 b1 b2 b3 b4 b5 gostrim",
+    lines += ["Xpd vdl 0 0 vdl vdl pd sky130_fd_sc_hd__inv_1",   # pd low through the output stage
+              "X1 vdd 0 vref b0 b1 b2 b3 b4 b5 pd gostrim",
               ".nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75",
               ".end"]
     # no .spiceinit here: ngspice takes signoff's (one thread, the kit's mode hsa)

@@ -34,9 +34,14 @@ XPB4   pb3   pc    vdd   vdd   mir_s4s
 * supply tracking: MIM from pg to vdd, over the block's own rows
 *-----------------------------------------------------------------------------------------------
 * pg's ground capacitance (d2 in the array, routing) leaves pg behind vdd; ~5 pF against ~5 MOhm
-* (1/gm of the diode) puts the gate's pole near 6 kHz. 130 x 20 um, 2600 um2, fits over the
-* block's ~140 x 22 um; bottom plate (metal3) on vdd. None on pc: 30 or 60 um there moved nothing
-XCP    pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=130 L=20 MF=1
+* (1/gm of the diode) puts the gate's pole near 6 kHz. 2600 um2 over the block's ~140 x 22 um;
+* bottom plate (metal3) on vdd. None on pc: 30 or 60 um there moved nothing
+* five equal units of 26 x 20 um: one cap_mim_m3_1 is at most 30 um a side in the kit
+XCP1   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
+XCP2   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
+XCP3   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
+XCP4   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
+XCP5   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
 
 *-----------------------------------------------------------------------------------------------
 * wire loads, estimated (block stays schematic)

@@ -3,14 +3,15 @@
 // ---------------------------------------------------------------------------------------------
 // "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient",
 // sections II-III: VREF = VT + n*UT*F(iF) (eqs. 2, 5), VT = VT0 + KVT*T/TR (eq. 7), iF of the
-// load from the CIL current (eq. 4). Continuous-time only: no cross, timer or transition.
+// load from the CIL current (eq. 4). Power-down (pd high): vref at vss, the supply at the
+// fitted leakage IPD. Continuous-time only: no cross, timer or transition.
 `include "constants.vams"
 `include "disciplines.vams"
 
-module gostrim_va(vdd, vss, vref, byp0, byp1, byp2, byp3, byp4, byp5);
+module gostrim_va(vdd, vss, vref, byp0, byp1, byp2, byp3, byp4, byp5, pd);
   inout vdd, vss, vref;
-  input byp0, byp1, byp2, byp3, byp4, byp5;
-  electrical vdd, vss, vref, byp0, byp1, byp2, byp3, byp4, byp5;
+  input byp0, byp1, byp2, byp3, byp4, byp5, pd;
+  electrical vdd, vss, vref, byp0, byp1, byp2, byp3, byp4, byp5, pd;
 
   //---- load unit: threshold, slope factor, sheet current --------------------------------------
   parameter real TR    = 300.0     from (0:inf);    // K
@@ -33,9 +34,12 @@ module gostrim_va(vdd, vss, vref, byp0, byp1, byp2, byp3, byp4, byp5);
   parameter real N0    = 38.0      from (0:inf);
   parameter real SU    = 0.25      from (0:inf);    // unit W/L
   parameter real COUT  = 5.3e-12   from [0:inf);    // F, load gates and filter MIM
-  parameter real VSW   = 0.02      from (0:inf);    // V, byp decision width
+  parameter real VSW   = 0.02      from (0:inf);    // V, byp and pd decision width
+  //---- power-down ---------------------------------------------------------------------------
+  parameter real IPD   = 44e-12    from [0:inf);    // A, supply current with pd high (fitted)
+  parameter real RPD   = 1e6       from (0:inf);    // Ohm, vref to vss with pd high (pdown)
 
-  real x, ut, vt, n, isq, icil, iload, code, s, iff, sq, fif, dfdi, vm, rout, vd;
+  real x, ut, vt, n, isq, icil, iload, code, s, iff, sq, fif, dfdi, vm, rout, vd, on;
 
   analog begin
     x  = $temperature / TR;
@@ -49,6 +53,9 @@ module gostrim_va(vdd, vss, vref, byp0, byp1, byp2, byp3, byp4, byp5);
          +  8 * 0.5 * (1 - tanh((V(byp3, vss) - vd / 2) / VSW))
          + 16 * 0.5 * (1 - tanh((V(byp4, vss) - vd / 2) / VSW))
          + 32 * 0.5 * (1 - tanh((V(byp5, vss) - vd / 2) / VSW));
+
+    // on = 1 where pd is low, 0 where it is high
+    on = 0.5 * (1 - tanh((V(pd, vss) - vd / 2) / VSW));
 
     // CIL current and the load's inversion level
     icil  = ICIL * pow(x, XCIL) * exp(KCIL * (x - 1) * (x - 1) + LCIL * (vd - VDDR));
@@ -68,7 +75,9 @@ module gostrim_va(vdd, vss, vref, byp0, byp1, byp2, byp3, byp4, byp5);
     dfdi = 1 / (2 * sq) + 1 / (2 * sq * (sq - 1));
     rout = n * ut * iff * dfdi / iload;
 
-    I(vref, vss) <+ (V(vref, vss) - vm) / rout + COUT * ddt(V(vref, vss));
-    I(vdd, vss)  <+ (KIDD + AGAIN) * icil;
+    // on: the load's Norton source; power-down: vref to vss through RPD, the supply at IPD
+    I(vref, vss) <+ on * (V(vref, vss) - vm) / rout + (1 - on) * V(vref, vss) / RPD
+                  + COUT * ddt(V(vref, vss));
+    I(vdd, vss)  <+ on * (KIDD + AGAIN) * icil + (1 - on) * IPD;
   end
 endmodule

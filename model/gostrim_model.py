@@ -3,13 +3,17 @@
 # ----------------------------------------------------------------------------------------------
 # "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient",
 # sections II-III. Same names and equations as model/gostrim.va; a change goes into both.
+# Power-down (pd high): vref at vss, the supply at the fitted leakage IPD.
 import numpy as np
 
 KB, QE = 1.380649e-23, 1.602176634e-19
 TR = 300.0                                   # K
 LOAD_PARAMS = ("VT0", "KVT", "KCV", "NS", "NT", "ISQ", "XISQ")
 CIL_PARAMS = ("ICIL", "XCIL", "KCIL", "LCIL", "KIDD")
+PD_PARAMS = ("IPD",)
 DECLARED = {"TR": TR, "VDDR": 1.8, "AGAIN": 2.0, "N0": 38.0, "SU": 0.25}
+VSW = 0.02                                   # V, byp and pd decision width (gostrim.va)
+RPD = 1e6                                    # Ohm, vref to vss with pd high (gostrim.va)
 
 
 def F(i):
@@ -36,9 +40,37 @@ def cil_current(p, t_c, vdd):
     return p["ICIL"] * x ** p["XCIL"] * np.exp(p["KCIL"] * (x - 1) ** 2 + p["LCIL"] * (vdd - p["VDDR"]))
 
 
-def vref_model(p, code, t_c, vdd):
-    """The macro: load of N0 + code units at AGAIN * ICIL."""
-    return load_vref(p, t_c, p["AGAIN"] * cil_current(p, t_c, vdd), p["N0"] + np.asarray(code, float))
+def pd_on(vpd, vdd):
+    """on = (1 - tanh((V(pd) - vdd/2)/VSW))/2: 1 where pd is low, 0 where it is high."""
+    return 0.5 * (1 - np.tanh((np.asarray(vpd, float) - vdd / 2) / VSW))
+
+
+def load_rout(p, t_c, i_load, n_units):
+    """The diode load's resistance n*UT*iF*dF/diF / I, as vref's Norton source in gostrim.va."""
+    T = np.asarray(t_c, float) + 273.15
+    x = T / TR
+    ut = KB * T / QE
+    n = p["NS"] + p["NT"] * (x - 1)
+    iff = i_load / (p["SU"] / n_units * p["ISQ"] * x ** p["XISQ"])
+    sq = np.sqrt(1 + iff)
+    return n * ut * iff * (1 / (2 * sq) + 1 / (2 * sq * (sq - 1))) / i_load
+
+
+def vref_model(p, code, t_c, vdd, vpd=0.0):
+    """The macro: load of N0 + code units at AGAIN * ICIL; power-down: vref to vss through RPD."""
+    iload = p["AGAIN"] * cil_current(p, t_c, vdd)
+    n_units = p["N0"] + np.asarray(code, float)
+    vm = load_vref(p, t_c, iload, n_units)
+    # DC of I(vref) = on*(V - vm)/rout + (1 - on)*V/RPD = 0
+    on = pd_on(vpd, vdd)
+    g = 1 / load_rout(p, t_c, iload, n_units)
+    return on * vm * g / (on * g + (1 - on) / RPD)
+
+
+def idd_model(p, t_c, vdd, vpd=0.0):
+    """Supply current: (KIDD + AGAIN) * ICIL when on, IPD in power-down."""
+    on = pd_on(vpd, vdd)
+    return on * (p["KIDD"] + p["AGAIN"]) * cil_current(p, t_c, vdd) + (1 - on) * p["IPD"]
 
 
 #---- fits ----------------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------------------------
 # Reads model_params.json of each corner's model run (make model-params) and writes
 # model/gostrim_params.spice (.model cards) and model/gostrim_params_tt.svh (the Icarus bench).
+# IPD (power-down supply) goes into the cards only: the Icarus model has VREF and no supply.
 import json
 import os
 import sys
@@ -11,14 +12,16 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ff_hot")
 KEYS = ("VT0", "KVT", "KCV", "NS", "NT", "ISQ", "XISQ", "ICIL", "XCIL", "KCIL", "LCIL", "KIDD",
-        "TR", "VDDR", "AGAIN", "N0", "SU")
+        "IPD", "TR", "VDDR", "AGAIN", "N0", "SU")
+SV_KEYS = tuple(k for k in KEYS if k != "IPD")
 NOTE = {"TR": "K, reference temperature", "VT0": "V, VT at 0 K, load unit",
         "KVT": "V, TR*dVT/dT", "KCV": "V, VT curvature in (T/TR-1)^2",
         "NS": "slope factor at TR", "NT": "slope factor per (T/TR-1)",
         "ISQ": "A, sheet current at TR", "XISQ": "ISQ ~ (T/TR)^XISQ",
         "ICIL": "A, CIL current at TR and VDDR", "XCIL": "ICIL ~ (T/TR)^XCIL",
         "KCIL": "curvature of ln ICIL", "LCIL": "1/V, d ln ICIL/dVDD",
-        "KIDD": "supply less the load, in ICIL", "VDDR": "V, supply of ICIL",
+        "KIDD": "supply less the load, in ICIL", "IPD": "A, supply with pd high",
+        "VDDR": "V, supply of ICIL",
         "AGAIN": "out_branch gain, declared", "N0": "fixed load units (trim/map.json)",
         "SU": "unit W/L"}
 
@@ -46,7 +49,7 @@ def main():
     with open(os.path.join(ROOT, "model", "gostrim_params.spice"), "w") as f:
         f.write("\n".join(spice) + "\n")
     sv = [f"// {head}", "// tt corner, for the trim register's bench (tb/gostrim_vref.sv)"]
-    sv += [f"localparam real {k:5s} = {params['tt'][k]:<16.8g};  // {NOTE[k]}" for k in KEYS]
+    sv += [f"localparam real {k:5s} = {params['tt'][k]:<16.8g};  // {NOTE[k]}" for k in SV_KEYS]
     with open(os.path.join(ROOT, "model", "gostrim_params_tt.svh"), "w") as f:
         f.write("\n".join(sv) + "\n")
     print("model params: " + ", ".join(f"{c} VT0 {params[c]['VT0']:.4f} KVT {params[c]['KVT']:.4f}"

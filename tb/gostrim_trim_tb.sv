@@ -44,6 +44,7 @@ module gostrim_trim_tb;
 
   gostrim_vref u_vref (
     .byp    (byp),
+    .pd     (1'b0),                           // the register has no pd output yet
     .temp_c (temp_c),
     .vdd    (vdd),
     .vref   (vref)

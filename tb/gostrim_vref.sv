@@ -3,11 +3,12 @@
 // ---------------------------------------------------------------------------------------------
 // "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature Coefficient",
 // sections II-III, eqs. (1)-(8), with curvature and supply terms. Parameters from the model's
-// fitter (compile with -I model).
+// fitter (compile with -I model). Power-down (pd high): vref at vss.
 `timescale 1ns / 1ps
 
 module gostrim_vref (
   input  logic [5:0] byp,
+  input  logic       pd,
   input  real        temp_c,
   input  real        vdd,
   output real        vref
@@ -36,6 +37,8 @@ module gostrim_vref (
   logic [5:0] code;
   assign code = ~byp;                              // a set code bit opens switch k
 
-  // an unknown switch gives no reference (NaN)
-  assign vref = $isunknown(code) ? 0.0 / 0.0 : vref_of(code, temp_c, vdd);
+  // power-down holds vref at vss; an unknown pd or switch gives no reference (NaN)
+  assign vref = $isunknown(pd)   ? 0.0 / 0.0 :
+                pd               ? 0.0 :
+                $isunknown(code) ? 0.0 / 0.0 : vref_of(code, temp_c, vdd);
 endmodule
