@@ -8,7 +8,7 @@ PY     ?= python3
 CONFIG := signoff/gostrim.toml
 ARRAY  := signoff/core_array.toml
 
-.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim clean
+.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps clean
 all: typical
 
 include benches/gmid/gmid.mk
@@ -61,6 +61,20 @@ crossings: layout cosim
 	  signoff sim benches/crossings.toml loop --corner $$c; \
 	  signoff sim benches/crossings.toml psrr --corner $$c --at cext=1f,5p; \
 	done 2>&1 | tee build/crossings/crossings.log
+
+# the power-down bench's five mode cases at the same crossings (doc/design.md)
+crossings-pd: layout
+	mkdir -p build/crossings
+	for c in $(XCORNERS); do \
+	  signoff sim benches/crossings.toml pdown --corner $$c --at case=1,2,3,4,5; \
+	  signoff sim benches/crossings.toml pdown --corner $$c --at case=2 --at cext=1f; \
+	done 2>&1 | tee build/crossings/crossings_pd.log
+
+# start-up from 10 ms and 100 ms supply ramps at the three corners (doc/design.md)
+ramps: layout
+	mkdir -p build/ramps
+	signoff sim benches/records.toml ramp --at tramp=10m,100m --at cext=1f,5p \
+	  2>&1 | tee build/ramps/ramps.log
 
 # the emulated production test at the same crossings, at their own supply (doc/design.md)
 crossings-trim: layout

@@ -7,6 +7,7 @@
 # out_branch's declared gain. IPD, the supply in power-down, is the whole macro's average over
 # a window of a transient with pd high. Nothing fitted is cached: every run fits anew at its corner.
 import json
+from concurrent.futures import ThreadPoolExecutor
 import math
 import os
 import sys
@@ -24,7 +25,8 @@ OSDI = os.path.join(ROOT, "build", "model", "gostrim.osdi")   # loaded by signof
 AGAIN = 2.0                    # out_branch: 4 strings against cil_mirror's 2 (declared)
 S_U = 0.25                     # unit W/L
 TEMPS = (-20, 80, 10)          # fits, C
-TEMPS_WHOLE = (-20, 80, 20)    # the whole circuit against the model, C (hsa: ~30 s a temperature)
+TEMPS_WHOLE = (-20, 80, 20)    # the whole circuit against the model, C (hsa: ~45 s a temperature)
+SPLIT_BELOW_C = 0              # at or below: the code sweep in two sessions (slow DC points)
 LOAD_I = (7e-9, 19e-9, 2e-9)   # forced load current, A: the loop's 2*ICIL from -20 to 80 C and beyond
 LOAD_CODES = list(range(0, 64, 7))   # every seventh code: N0 to N0 + 63 units
 VDDS = (1.4, 1.6, 1.8, 1.95)   # CIL supply points, V
@@ -205,8 +207,8 @@ def model_card(p):
     return ".model gostrim_m gostrim_va " + " ".join(f"{k.lower()}={p[k]:.8g}" for k in keys)
 
 
-def run_whole(work, vdd, p):
-    deck = os.path.join(work, "model_whole.sp")
+def whole_deck(work, vdd, p, tag):
+    deck = os.path.join(work, f"model_whole_{tag}.sp")
     lines = head("GOSTRIM model against the transistors") + [
         f".include {os.path.join(ROOT, 'cells', 'gostrim.spice')}",
         f"Vdd vdd 0 dc {vdd}",
@@ -224,23 +226,42 @@ def run_whole(work, vdd, p):
               ".nodeset v(x1.ng)=0.43 v(x1.ns)=0.75 v(x1.pg)=0.75 v(vref)=0.75 v(vrefm)=0.75",
               ".end"]
     open(deck, "w").write("\n".join(lines) + "\n")
-    out = []
-    with NgPipe(deck, work, os.path.join(work, "model_whole.log")) as ng:
+    return deck
+
+
+def run_whole_part(work, vdd, p, t, c0, c1, tag):
+    """The sweep of codes c0..c1 at temperature t, in one ngspice session of its own."""
+    deck = whole_deck(work, vdd, p, tag)
+    n = c1 - c0 + 1
+    with NgPipe(deck, work, os.path.join(work, f"model_whole_{tag}.log")) as ng:
         ng.cmd("save v(vref) v(vrefm) v(x1.ns)")
-        for t in np.arange(TEMPS_WHOLE[0], TEMPS_WHOLE[1] + TEMPS_WHOLE[2] / 2, TEMPS_WHOLE[2]):
-            ng.cmd(f"option temp={t:g}")
-            ng.cmd("dc vcode 0 63 1")
-            codes, v = ng.vector("v(vref)", "whole.txt")
-            _, vm = ng.vector("v(vrefm)", "wholem.txt")
-            _, ns = ng.vector("v(x1.ns)", "wholens.txt")
-            if len(v) != 64 or len(vm) != 64:
-                raise NgError(f"code sweep at {t:g} C: {len(v)} points")
-            if min(ns) < LOOP_NS_MIN:
-                raise NgError(f"zero state in the code sweep at {t:g} C")
-            # the equations in Python on the same points: the compiled model must agree
-            vp = vref_model(p, np.arange(64), t, vdd)
-            out += [(c, t, a, b, c2) for c, a, b, c2 in zip(range(64), v, vm, vp)]
-    return np.array(out)
+        ng.cmd(f"option temp={t:g}")
+        ng.cmd(f"dc vcode {c0} {c1} 1")
+        _, v = ng.vector("v(vref)", f"whole_{tag}.txt")
+        _, vm = ng.vector("v(vrefm)", f"wholem_{tag}.txt")
+        _, ns = ng.vector("v(x1.ns)", f"wholens_{tag}.txt")
+        if len(v) != n or len(vm) != n:
+            raise NgError(f"code sweep {c0}..{c1} at {t:g} C: {len(v)} points")
+        if min(ns) < LOOP_NS_MIN:
+            raise NgError(f"zero state in the code sweep at {t:g} C")
+    # the equations in Python on the same points: the compiled model must agree
+    codes = np.arange(c0, c1 + 1)
+    vp = vref_model(p, codes, t, vdd)
+    return [(c, t, a, b, c2) for c, a, b, c2 in zip(codes, v, vm, vp)]
+
+
+def run_whole(work, vdd, p):
+    """The whole macro against the model, one single-threaded session a piece: the cold
+    temperatures, whose DC points converge slowly in hsa, in two halves of the codes."""
+    temps = list(np.arange(TEMPS_WHOLE[0], TEMPS_WHOLE[1] + TEMPS_WHOLE[2] / 2, TEMPS_WHOLE[2]))
+    pieces = []
+    for t in temps:
+        pieces += [(t, 0, 31), (t, 32, 63)] if t <= SPLIT_BELOW_C else [(t, 0, 63)]
+    with ThreadPoolExecutor(max_workers=len(pieces)) as pool:
+        jobs = [pool.submit(run_whole_part, work, vdd, p, t, c0, c1, f"s{k}")
+                for k, (t, c0, c1) in enumerate(pieces)]
+        out = [row for job in jobs for row in job.result()]
+    return np.array(sorted(out, key=lambda r: (r[1], r[0])))
 
 
 def main():
@@ -250,9 +271,12 @@ def main():
         raise OSError(f"{os.path.relpath(OSDI, ROOT)} is missing: make model")
     tmap = json.load(open(os.path.join(ROOT, "trim", "map.json")))
     declared = {"TR": TR, "VDDR": 1.8, "AGAIN": AGAIN, "N0": float(tmap["n0"]), "SU": S_U}
-    load = run_load(work, vdd, tmap)
+    # the two block runs are independent: one session each, side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        load_job = pool.submit(run_load, work, vdd, tmap)
+        cil_job = pool.submit(run_cil, work, vdd)
+        load, cil = load_job.result(), cil_job.result()
     pl, load_err = fit_load(load, declared)
-    cil = run_cil(work, vdd)
     pc, cil_err = fit_cil(cil, declared)
     p = dict(declared, **pl, **pc)
     p["IPD"], pd = run_pd(work, vdd, float(os.environ["SIGNOFF_TEMP"]), tmap["reset_code"], p)

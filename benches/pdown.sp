@@ -213,6 +213,9 @@ if (mode = 2) | (mode = 3) | (mode = 5)
     let sp_peak_v = vecmax(v(x1.xsu.sp)*aft)
     echo "sp_peak_v = $&sp_peak_v"
     echo "vref_final_v = $&vf"
+    * the datasheet's wake-up curve (doc/plots.py)
+    set wr_singlescale
+    wrdata pdown_wave.txt v(vref) v(pd)
   end
 end
 .endc

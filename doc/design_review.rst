@@ -6,12 +6,13 @@ GOSTRIM design review
 ========
 
 The table below holds every finding of the design reviews of GOSTRIM: R1 to R11 from the review
-of the plan, S1 and S2 from the second review of the plan, and R12 to R21 from the review of the
-first cut as built. For each finding it gives the failing case in short, its severity, the fix or
+of the plan, S1 and S2 from the second review of the plan, R12 to R21 from the review of the
+first cut as built, and R22 to R25 from the review of the modes plan (power-down and the OTP-backed
+register). For each finding it gives the failing case in short, its severity, the fix or
 the reason for none, and the test or run that covers it. "signoff run" means the CI run of
 ``signoff run signoff/core_array.toml`` and ``signoff run signoff/gostrim.toml`` in ``make test``.
 A bench named alone is one of gostrim.toml's benches, and a row named alone is one of its rows.
-The severities of R1 to R11 were given in this table; those of R12 to R21 are the review's own.
+The severities of R1 to R11 were given in this table; those of R12 to R25 are the review's own.
 
 2. Findings
 ===========
@@ -119,13 +120,14 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
    * - R14 start-up draws up to 44 % of the supply
      - 37 nA of 85 nA at ff, 80 C, 1.95 V.
      - moderate
-     - The new start-up's only steady current is its 1/64 copy, about 2.3 % of the supply.
+     - The new start-up's only steady current was its 1/64 copy, about 2.3 % of the supply; since
+       the latched release of R23 it draws leakage only, about 0.02 %.
      - Rows startup_share (at most 5 %) and supply_corners.
    * - R15 start-up gates on vref
      - 32 PMOS gates add about 4 pF on vref.
      - minor
      - The start-up no longer touches vref.
-     - cells/startup.spice (ports vdd vss pg pc ns).
+     - cells/startup.spice (ports vdd vss pg pc ns pd pdn).
    * - R16 no wire loads
      - Every schematic net carries device capacitance only.
      - moderate
@@ -161,3 +163,37 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - minor
      - Equality recorded at ss_cold, ff_hot and one mismatch sample.
      - ``make hsa`` (doc/design.md).
+   * - R22 the wake-up may not fire at a steady supply
+     - PMOS gate capacitors with their well on vdd and channel on pdn stay depleted until
+       pdn - sp > abs(VT); sp near 0.14 V at ss, -20 C, 1.4 V. Not borne out by the review's probe
+       (10 ns edge).
+     - serious
+     - Borne out here with the unit inverter's slower edge: sp peaked at 0.28 V and the macro did
+       not wake at ss, -20 C, 1.4 V (doc/notes.md, 17). The kick is a MIM from pdn to sp.
+     - Row wake and wake_kick (ss_cold, 1.4 V, -20 C, 1 fF); the fault wake_kick_removed; the run
+       kept: sp's peak after the pd edge beside its power-up peak at ss_cold, 1.4 V, 1 fF, and the
+       10 ms and 100 ms ramps (``make ramps``; doc/design.md, section 15). The ramps run found that
+       the new release does not start from 10 ms and 100 ms ramps (doc/notes.md, 19): open, in
+       signoff/pending as startup_slow_ramp.
+   * - R23 the start-up overshoots
+     - VREF peaks about 0.15 V (20 %) above its final value; a wake-up at full supply at least as
+       much.
+     - serious
+     - Release from a PMOS copy at pg, latched, before pg passes its operating point; two series
+       units a start device (doc/notes.md, 18). The wake-up at 1.4 V is slower than the 1 ms bound
+       by up to 0.07 ms; it stands in signoff/pending.
+     - Rows startup_overshoot(_bare, _mismatch), wake_overshoot(_mismatch), pd_pulse_overshoot,
+       pd_ramp_overshoot; rows wake and wake_mismatch (pending).
+   * - R24 the start-up run never clocks the OTP load
+     - A blank OTP passes without a load and a programmed one reads 32; a free-running 50 MHz
+       clock would multiply the run's time points by about 400.
+     - moderate
+     - Not yet fixed: the OTP-backed register is the next piece of work; the start-up run keeps
+       today's register, which has no OTP port.
+     - None yet.
+   * - R25 the power-down figure leaves out the cells that drive pd and byp
+     - The kit inverters leak about 13 nA at ff_hot against a 1 nA bound on the macro alone.
+     - moderate
+     - The macro has its own ammeter in the pdown bench; the driving cells' current is printed
+       apart (ilog_pd_na), and the datasheet gives both.
+     - Rows pd_current and pd_step_current (macro alone); the pdown bench's ilog_pd_na.

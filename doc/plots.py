@@ -9,10 +9,13 @@ signoff/gostrim.toml` (its build/signoff/gostrim/spec) and the yield record (bui
   doc/trim_hist.png     TC and VREF before and after trim over the 30 mismatch samples, tt
   doc/vref_vs_vdd.png   VREF against supply at the picked code, each corner
   doc/startup.png       VREF from a 100 us ramp, 5 pF on vref, each corner
+  doc/wakeup.png        VREF after pd falls, 5 pF on vref, each corner (pdown bench, case 2)
   doc/noise.png         VREF noise density from .noise, each corner (an estimate)
   doc/tc_vs_code.png    signed end-point TC against code, each corner
   doc/yield_tc.png      TC before and after trim over 1000 parts of the model (make yield)
 Generated files: rerun after a change of the circuit, and name the run in doc/datasheet.md.
+`python3 doc/plots.py --modes SPEC [PDOWN_SPEC]` draws startup.png and wakeup.png alone, the
+wake-up from PDOWN_SPEC where given (a `signoff sim ... pdown` run's spec folder), else from SPEC.
 """
 import glob
 import json
@@ -69,7 +72,55 @@ def save(fig, name):
     plt.close(fig)
 
 
+def modes(spec, pdown_spec):
+    """startup.png and wakeup.png: VREF from the ramp and after pd falls, 5 pF, each run."""
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for path in sorted(glob.glob(os.path.join(spec, "startup", "*", "startup_wave.txt"))):
+        run = os.path.basename(os.path.dirname(path))
+        if "sample" in run or "cext" in run:
+            continue
+        w = table(path)
+        ax.plot([r[0] * 1e3 for r in w], [r[1] for r in w], lw=0.8, label=run.replace("_", " "))
+    ax.set_xlabel("time (ms)")
+    ax.set_ylabel("VREF (V)")
+    ax.set_xlim(0, 1.5)
+    ax.set_title("start-up from a 100 us ramp, 5 pF on vref (startup bench, extracted core)",
+                 fontsize=8)
+    ax.legend(fontsize=5, ncol=2)
+    ax.grid(alpha=0.3)
+    save(fig, "startup.png")
+
+    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    paths = sorted(glob.glob(os.path.join(pdown_spec, "pdown", "*case_2*cext_5p*", "pdown_wave.txt")))
+    if not paths:
+        sys.exit(f"plots: no wake-up waves under {pdown_spec}/pdown")
+    for path in paths:
+        run = os.path.basename(os.path.dirname(path))
+        if "sample" in run or "vdd_" not in run:
+            continue
+        w = table(path)
+        # time from pd's falling edge through half the supply
+        vdd = float(re.search(r"vdd_([0-9.]+)", run).group(1))
+        t0 = next(r[0] for k, r in enumerate(w) if k and w[k - 1][2] > vdd / 2 >= r[2]
+                  and r[0] > 1e-3)
+        ax.plot([(r[0] - t0) * 1e3 for r in w if r[0] >= t0 - 0.1e-3],
+                [r[1] for r in w if r[0] >= t0 - 0.1e-3], lw=0.8,
+                label=re.sub(r"_case_2(\.0)?", "", run).replace("_cext_5p", "").replace("_", " "))
+    ax.set_xlabel("time after pd falls (ms)")
+    ax.set_ylabel("VREF (V)")
+    ax.set_xlim(-0.1, 1.5)
+    ax.set_title("wake-up after 2 ms in power-down, 5 pF on vref (pdown bench, extracted core)",
+                 fontsize=8)
+    ax.legend(fontsize=5, ncol=2)
+    ax.grid(alpha=0.3)
+    save(fig, "wakeup.png")
+
+
 def main():
+    if len(sys.argv) >= 3 and sys.argv[1] == "--modes":
+        modes(sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else sys.argv[2])
+        print("plots: doc/startup.png wakeup.png")
+        return
     if len(sys.argv) != 3:
         sys.exit("usage: plots.py RUN_SPEC_FOLDER YIELD.json")
     spec, yfile = sys.argv[1:]
@@ -117,21 +168,7 @@ def main():
     ax.grid(alpha=0.3)
     save(fig, "vref_vs_vdd.png")
 
-    fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
-    for path in sorted(glob.glob(os.path.join(spec, "startup", "*", "startup_wave.txt"))):
-        run = os.path.basename(os.path.dirname(path))
-        if "sample" in run or "cext" in run:
-            continue
-        w = table(path)
-        ax.plot([r[0] * 1e3 for r in w], [r[1] for r in w], lw=0.8, label=run.replace("_", " "))
-    ax.set_xlabel("time (ms)")
-    ax.set_ylabel("VREF (V)")
-    ax.set_xlim(0, 1.5)
-    ax.set_title("start-up from a 100 us ramp, 5 pF on vref (startup bench, extracted core)",
-                 fontsize=8)
-    ax.legend(fontsize=5, ncol=2)
-    ax.grid(alpha=0.3)
-    save(fig, "startup.png")
+    modes(spec, spec)
 
     fig, ax = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for c in CORNERS:

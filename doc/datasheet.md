@@ -2,24 +2,24 @@
 
 Resistorless MOS-only trimmable voltage reference, SKY130, for an always-on domain, with its 6-bit
 trim register. The core array is drawn and its extracted netlist is simulated; cil_mirror,
-out_branch, startup and out_filter are schematics with estimated wire loads. Every figure names its
-run and says whether it comes from the extracted core (with the schematic blocks), the schematic
-core, the model or the layout. "CI run" is `.ci/run` on a fresh clone of commit 17f5376,
-2026-12-24 (`signoff run signoff/gostrim.toml`, its build/signoff/gostrim/spec). The later commits
-change documents and one planted fault's build line; `.ci/run` on a fresh clone of the
-last of them gave the same spec/values.csv.
+out_branch, startup, pdown and out_filter are schematics with estimated wire loads. Every figure
+names its run and says whether it comes from the extracted core (with the schematic blocks), the
+schematic core, the model or the layout. "CI run" is `.ci/run` on a fresh clone of commit d99dc08,
+2026-12-25 (`signoff run signoff/gostrim.toml`, its build/signoff/gostrim/spec), the first commit
+with the power-down pin; README names the later CI run of the last commit.
 
 ## 1. Pins
 
-The macro has nine pins. The trim register is a separate digital block (section 2) whose byp
-outputs drive the macro's byp pins.
+The macro has ten pins, in the order of its subcircuit and of both models. The trim register is a
+separate digital block (section 2) whose byp outputs drive the macro's byp pins.
 
 | pin | direction | description |
 |---|---|---|
 | vdd | supply | 1.4 to 1.95 V |
 | vss | ground | |
-| vref | output | the reference; high impedance (about 5 MOhm, the load string's 1/gm), gates only |
+| vref | output | the reference; high impedance (about 5 MOhm, the load string's 1/gm), gates only; held at vss in power-down |
 | byp0..byp5 | input | bypass switch gates, byp[k] = NOT code[k]; full-swing logic levels from vdd |
+| pd | input | power-down, active high, a full-swing logic level from vdd; its falling edge wakes the macro (section 9) |
 
 ## 2. Trim register
 
@@ -55,46 +55,52 @@ supply, and rows that sweep temperature or supply do so inside their bench.
 | supply | | 1.4 | 1.8 | 1.95 | V | |
 | temperature | | -20 | | 80 | C | |
 | VREF, trimmed | 1.8 V, mean over -20..80 C, first pick | 0.731 | 0.748 | 0.764 | V | extracted core, CI run (trim) |
-| TC after trim | box, -20..80 C, 1.8 V, worst of eight read cases | 23.7 | 25.7 | 26.1 | ppm/C | extracted core, CI run |
-| TC after trim, 30 mismatch samples | as above, tt | 21.2 | 25.5 | 30.8 | ppm/C | extracted core, CI run |
+| TC after trim | box, -20..80 C, 1.8 V, worst of eight read cases | 23.6 | 25.7 | 26.2 | ppm/C | extracted core, CI run |
+| TC after trim, 30 mismatch samples | as above, tt | 22.5 | 25.2 | 29.6 | ppm/C | extracted core, CI run |
 | step near the pick | signed end-point TC, adjacent codes | 7.5 | 10.8 | 10.8 | ppm/C | extracted core, CI run |
 | line | 1.4 to 1.95 V, first pick | 0.14 | 0.24 | 0.24 | mV | extracted core, CI run |
-| supply current | 27 C, 1.8 V, first pick | | 40.1 | | nA | extracted core, CI run (transient) |
-| start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.64 | 0.71 | 0.80 | ms | extracted core, CI run |
-| start-up to 1 %, bare vref | as above, 1 fF | 0.59 | 0.66 | 0.75 | ms | extracted core, CI run |
-| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.59 | | 0.87 | ms | extracted core, CI run |
-| switch off-current | 80 C, all open, share of the load | | 0.011 | 0.018 | % | extracted core, CI run |
-| model against transistors | 64 codes, -20..80 C, 1.8 V | | 0.69 | 0.91 | mV | model, CI run (tt), `make model-params` (ss_cold, ff_hot) |
-| noise, 0.5 to 150 Hz | reset code, 5 pF | 94.2 | 95.8 | 99.3 | uV rms | extracted core, CI run, .noise estimate |
+| supply current | 27 C, 1.8 V, first pick | | 39.2 | | nA | extracted core, CI run (transient) |
+| supply current, power-down | pd high, -20 and 80 C, every corner, macro alone | 0.037 | 0.048 | 0.071 | nA | extracted core, CI run (pdown, transient) |
+| start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.84 | 1.06 | 1.38 | ms | extracted core, CI run |
+| start-up to 1 %, bare vref | as above, 1 fF | 0.62 | 1.00 | 1.32 | ms | extracted core, CI run |
+| start-up overshoot | as above, 1 fF and 5 pF | | 0 | 0 | % | extracted core, CI run |
+| wake-up to 1 % | pd falls after 2 ms, 1.4 or 1.95 V, -20 and 80 C, 1 fF and 5 pF | 0.10 | 0.79 | 1.07 | ms | extracted core, CI run (pdown); over 1 ms: section 9 |
+| wake-up overshoot | as above | 0 | 0 | 9.0 | % | extracted core, CI run (pdown) |
+| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.92 | | 1.15 | ms | extracted core, CI run |
+| wake-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.57 | | 1.01 | ms | extracted core, CI run (pdown) |
+| switch off-current | 80 C, all open, with the vref clamp, share of the load | | 0.014 | 0.023 | % | extracted core, CI run |
+| model against transistors | 64 codes, -20..80 C, 1.8 V | | 0.67 | 0.89 | mV | model, CI run (tt), `make model-params` (ss_cold, ff_hot) |
+| noise, 0.5 to 150 Hz | reset code, 5 pF | 94.4 | 95.9 | 99.5 | uV rms | extracted core, CI run, .noise estimate |
 | area | core array, drawn | | 6252 | | um2 | layout, signoff run of core_array.toml |
 
 ## 4. Supply current at every corner
 
-The leak bench's operating points give the macro's current without the byp inverters, at codes 0
-and 63 and both temperature ends (extracted core, CI run). The start-up's steady share stays
-between 2.2 and 2.4 % of it.
+The leak bench's operating points give the macro's current without the byp and pd inverters, at
+codes 0 and 63 and both temperature ends (extracted core, CI run). The start-up draws leakage only,
+0.015 to 0.022 % of it; the first cut's start-up drew 2.2 to 2.4 %. Section 9 gives the current in
+power-down.
 
 | corner | -20 C, code 0 / 63 (nA) | 80 C, code 0 / 63 (nA) |
 |---|---|---|
-| tt, 1.8 V | 34.3 / 34.3 | 46.4 / 46.4 |
-| ss_cold, 1.4 V | 31.9 / 31.9 | 43.5 / 43.5 |
-| ff_hot, 1.95 V | 36.5 / 36.5 | 49.0 / 49.0 |
+| tt, 1.8 V | 33.5 / 33.5 | 45.3 / 45.3 |
+| ss_cold, 1.4 V | 31.1 / 31.1 | 42.5 / 42.5 |
+| ff_hot, 1.95 V | 35.6 / 35.6 | 47.8 / 47.8 |
 
 ## 5. VREF before and after trim
 
 Before trim the register holds its reset code, 32; after trim it holds the procedure's code. The
 trim bench emulates the production test: it reads five codes at -20 and 80 C, adds the read path's
 error of +/-0.8 mV to the 80 C readings and four seeded patterns of +/-0.30 mV to every reading
-(section 10), lets trim/gostrim_trim.py pick a code in each of the eight cases, and reports the box
+(section 11), lets trim/gostrim_trim.py pick a code in each of the eight cases, and reports the box
 TC of the worst pick from a temperature sweep of the whole macro. The table gives the three corners
 at 1.8 V and the slow corner at 1.4 V (extracted core, CI run).
 
 | corner | VREF before (V) | TC before (ppm/C) | first pick, worst pick | VREF after (V) | TC after, worst pick (ppm/C) |
 |---|---|---|---|---|---|
-| tt, 1.8 V | 0.7499 | 25.9 | 31, 27 | 0.7480 | 25.7 |
-| ss_cold, 1.8 V | 0.7689 | 31.1 | 29, 26 | 0.7640 | 23.7 |
-| ff_hot, 1.8 V | 0.7309 | 21.6 | 32, 28 | 0.7309 | 26.1 |
-| ss_cold, 1.4 V | 0.7689 | 32.4 | 29, 25 | 0.7638 | 27.6 |
+| tt, 1.8 V | 0.7498 | 25.0 | 31, 27 | 0.7479 | 25.7 |
+| ss_cold, 1.8 V | 0.7688 | 30.4 | 29, 26 | 0.7639 | 23.6 |
+| ff_hot, 1.8 V | 0.7308 | 20.3 | 32, 28 | 0.7308 | 26.2 |
+| ss_cold, 1.4 V | 0.7688 | 31.7 | 29, 25 | 0.7638 | 27.6 |
 
 The reset code sits within three codes of every corner's optimum, so the untrimmed part is already
 near its curvature limit; trim takes the worst case down and holds it there over the read errors.
@@ -103,12 +109,12 @@ spread, and the histograms below show it.
 
 | figure, 30 samples, tt, 1.8 V | min | median | max |
 |---|---|---|---|
-| VREF before, code 32 (V) | 0.7376 | 0.7503 | 0.7596 |
-| TC before, code 32 (ppm/C) | 20.1 | 25.9 | 34.3 |
-| first pick | 29 | 30.5 | 32 |
-| VREF after, first pick (V) | 0.7341 | 0.7469 | 0.7596 |
-| TC after, worst pick (ppm/C) | 21.2 | 25.5 | 30.8 |
-| distinct picks over the eight read cases | 2 | 3.5 | 6 |
+| VREF before, code 32 (V) | 0.7314 | 0.7450 | 0.7610 |
+| TC before, code 32 (ppm/C) | 18.3 | 25.8 | 33.1 |
+| first pick | 29 | 30 | 33 |
+| VREF after, first pick (V) | 0.7283 | 0.7417 | 0.7610 |
+| TC after, worst pick (ppm/C) | 22.5 | 25.2 | 29.6 |
+| distinct picks over the eight read cases | 2 | 4 | 6 |
 
 ![TC and VREF before and after trim, 30 mismatch samples](trim_hist.png)
 
@@ -132,9 +138,9 @@ noise of the load string and mirrors dominates below 100 Hz.
 
 | corner | 0.1 Hz (uV/rtHz) | 1 Hz (uV/rtHz) | 10 Hz (uV/rtHz) | 1 kHz (uV/rtHz) | 0.5 to 150 Hz (uV rms) | 0.1 to 10 Hz (uV rms) | 0.1 to 25 Hz (uV rms) |
 |---|---|---|---|---|---|---|---|
-| tt, 1.8 V | 85.2 | 31.9 | 12.3 | 1.70 | 95.8 | 69.5 | 78.4 |
-| ss_cold, 1.4 V | 84.1 | 31.5 | 12.1 | 1.40 | 94.2 | 68.6 | 77.4 |
-| ff_hot, 1.95 V | 87.9 | 32.9 | 12.7 | 2.03 | 99.3 | 71.7 | 81.0 |
+| tt, 1.8 V | 85.2 | 31.9 | 12.3 | 1.79 | 95.9 | 69.5 | 78.4 |
+| ss_cold, 1.4 V | 84.1 | 31.5 | 12.1 | 1.48 | 94.4 | 68.6 | 77.4 |
+| ff_hot, 1.95 V | 88.0 | 33.0 | 12.7 | 2.14 | 99.5 | 71.8 | 81.1 |
 
 ![VREF noise density](noise.png)
 
@@ -152,9 +158,9 @@ the first cut with the psrr bench added, 2026-12-24); the rest are the extracted
 | before, tt, 1 fF | -38.7 | -19.2 | -10.4 | 99.8 |
 | before, ss_cold, 5 pF | -60.9 | -49.3 | -47.2 | 32.3 |
 | before, ff_hot, 5 pF | -38.5 | -19.5 | -13.1 | 79.7 |
-| after, tt, 1 fF / 5 pF | -59.9 / -59.9 | -45.5 / -46.1 | -45.8 / -52.6 | 3.35 / 2.27 |
-| after, ss_cold, 1 fF / 5 pF | -59.2 / -59.2 | -45.9 / -46.6 | -46.0 / -52.8 | 3.24 / 2.19 |
-| after, ff_hot, 1 fF / 5 pF | -60.5 / -60.5 | -45.1 / -45.6 | -45.2 / -52.1 | 3.45 / 2.42 |
+| after, tt, 1 fF / 5 pF | -59.9 / -59.9 | -45.1 / -45.7 | -45.3 / -52.2 | 3.22 / 2.38 |
+| after, ss_cold, 1 fF / 5 pF | -59.1 / -59.1 | -45.4 / -46.1 | -45.7 / -52.4 | 3.11 / 2.30 |
+| after, ff_hot, 1 fF / 5 pF | -60.5 / -60.5 | -44.7 / -45.2 | -44.7 / -51.6 | 3.32 / 2.55 |
 
 From 1.4 to 1.95 V VREF moves by 0.14 to 0.24 mV at the picked code (trim bench, extracted core,
 CI run), against the 5 mV limit.
@@ -164,25 +170,84 @@ CI run), against the 5 mV limit.
 ## 8. Start-up
 
 From a 100 us ramp to 1.4 or 1.95 V at -20 and 80 C, VREF stays within 1 % of its final value
-after 0.64 to 0.80 ms with 5 pF on vref and 0.59 to 0.75 ms with 1 fF (startup bench, extracted
-core, CI run). In the run the trim register runs in Icarus through ngspice's d_cosim with a power-on
+after 0.84 to 1.38 ms with 5 pF on vref and 0.62 to 1.32 ms with 1 fF, and never rises above its
+final value: the overshoot is 0 % in every run (startup bench, extracted core, CI run). The first
+cut peaked 8 to 14 % above its final value with 5 pF and 37 to 53 % with 1 fF (startup bench at tt,
+2026-12-24); its start-up let go only when the loop's own nodes had charged, and the mirrors ran at
+tens of times their current meanwhile (doc/notes.md, 18). The start-up now lets go as soon as the
+mirrors conduct, which costs about half a millisecond of settling against the first cut's 0.59 to
+0.80 ms. In the run the trim register runs in Icarus through ngspice's d_cosim with a power-on
 reset released 50 us after the ramp, and its byp outputs reach the macro through two of the kit's
-inverters a bit, powered from vdd. Every run reads code 32 back from the byp nets, and VREF at the
-end of the run equals that of a static drive of code 32 to the seventh digit (tt, 1 fF, both
-supplies and temperatures, `signoff sim` of both decks, 2026-12-24). It also agrees with the trim bench's
-temperature sweep at code 32 and 1.8 V, 0.7499 V at -20 C and 0.7513 V at 80 C, to within 0.1 mV
-at 1.4 and 1.95 V, the line's share (both in the CI run, extracted core). Over 30 mismatch samples at
-tt, 1.4 V and -20 C the start-up takes 0.59 to 0.82 ms bare and 0.63 to 0.87 ms with 5 pF.
+inverters a bit, powered from vdd. Every run reads code 32 back from the byp nets. Over 30 mismatch
+samples at tt, 1.4 V and -20 C the start-up takes 0.92 to 1.06 ms bare and 1.00 to 1.15 ms with
+5 pF, with at most 0.00001 % of overshoot (CI run).
+
+The macro does not start from supply ramps of 10 ms or 100 ms: at tt, ss_cold and ff_hot VREF
+ends between 0.03 and 0.52 V (`make ramps`, extracted core, 2026-12-25; doc/design.md, section 15).
+The supply must rise within about 100 us, or pd must be held high until the supply is up and then
+released, which wakes the macro as in section 9. The first cut started from such ramps; the fix of
+the start-up's release for slow ramps is open (signoff/pending).
 
 ![start-up](startup.png)
 
-## 9. Loop stability
+## 9. Power-down and wake-up
 
-The CIL loop's return ratio, broken at N2's drain, stays between 0.632 and 0.655 at every corner and
+pd high turns every branch off and holds vref at vss through a long nfet_01v8; pd low runs the
+macro. pd is a logic level from vdd, driven in the benches from a source with 5 ns edges through
+two of the kit's sky130_fd_sc_hd__inv_1 powered from vdd, the register's output stage. The falling
+edge of pd fires the start-up at a steady supply; a supply ramp with pd low still starts the macro
+(section 8). The first table gives the macro's own current in power-down, averaged over 1 ms of a
+transient after 1 ms of settling with pd held high through power-up, and apart from it the current
+of the cells that drive pd and byp, which belong to the always-on logic and stay powered (pdown
+bench, extracted core, CI run).
+
+| corner | macro, -20 C (pA) | macro, 80 C (pA) | pd and byp drivers, -20 C (pA) | pd and byp drivers, 80 C (pA) | vref, largest (uV) |
+|---|---|---|---|---|---|
+| tt, 1.8 V | 48.0 | 62.9 | 17.5 | 39.0 | 13.0 |
+| ss_cold, 1.4 V | 36.6 | 50.0 | 11.4 | 16.5 | 18.7 |
+| ff_hot, 1.95 V | 53.5 | 70.9 | 25.5 | 207.7 | 10.9 |
+
+The wake-up is the time from pd's falling edge at the pin until VREF stays within 1 % of its final
+value, after 2 ms in power-down. The next table gives it at every corner, at both ends of the
+supply and temperature ranges, with 1 fF and 5 pF on vref (pdown bench, extracted core, CI run).
+At 1.4 V the wake-up reaches the 1 ms bound and, at tt, -20 C with 1 fF, passes it: 1.07 ms. Once
+the start-up lets go, the loop climbs its last percent at the pace of the 5 pF MIM on pg, and a
+stronger kick that would hurry it overshoots at 1.95 V (doc/notes.md, 18). The two rows stand in
+signoff/pending with their figures.
+
+| corner | 1.4 V, -20 C (ms) | 1.4 V, 80 C (ms) | 1.95 V, -20 C (ms) | 1.95 V, 80 C (ms) | overshoot, largest (%) |
+|---|---|---|---|---|---|
+| tt, 1 fF / 5 pF | 1.07 / 0.79 | 0.75 / 0.89 | 0.46 / 0.37 | 0.44 / 0.34 | 5.1 |
+| ss_cold, 1 fF / 5 pF | 0.58 / 0.73 | 0.77 / 0.75 | 0.57 / 0.38 | 0.56 / 0.56 | 9.0 |
+| ff_hot, 1 fF / 5 pF | 0.86 / 0.99 | 0.88 / 0.97 | 0.41 / 0.46 | 0.10 / 0.33 | 5.3 |
+
+Over 30 fixed-seed mismatch samples at tt, 1.4 V and -20 C the wake-up takes 0.57 to 1.01 ms bare
+(one sample over 1 ms) and 0.75 to 0.97 ms with 5 pF, with at most 0.014 % of overshoot (CI run).
+The mode cases of the pdown bench give the figures below at the three corners, each at its own
+supply and temperature (extracted core, CI run).
+
+| case | figure | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| power-up with pd held high | macro current (pA), largest vref (uV) | 48.0 to 62.9, 13.0 | 36.6 to 50.0, 18.7 | 53.5 to 70.9, 10.9 |
+| 10 us pd pulse while running, 1 fF / 5 pF | back within 1 % (ms) | 0.48 / 0.33 | 0.45 / 0.57 | 0.35 / 0.32 |
+| 10 us pd pulse while running, 1 fF / 5 pF | overshoot (%) | 6.4 / 0.9 | 2.5 / 0.2 | 3.2 / 0.6 |
+| rail 1.95 to 1.4 V and back in 1 us, in power-down | largest vref (mV), current after (pA) | 0.84, 53.8 | 0.76, 53.7 | 0.95, 70.8 |
+| pd released at 50 us of the 100 us ramp, 1 fF / 5 pF | settled from the ramp's start (ms) | 0.75 / 0.94 | 1.05 / 1.13 | 1.02 / 1.06 |
+
+With the macro running, the power-down clamps leak at most 2.6 pA into pg, pc, ng and ns together
+at 80 C, and the vref clamp 0.86 pA, counted in the switch off-current of 0.023 % at ff_hot (leak
+bench, extracted core, CI run). The start-up's sense node peaks at 0.88 V after the pd edge and at
+0.85 V during power-up, at ss_cold, 1.4 V, -20 C, 1 fF (same run).
+
+![wake-up](wakeup.png)
+
+## 10. Loop stability
+
+The CIL loop's return ratio, broken at N2's drain, stays between 0.633 and 0.656 at every corner and
 at -20, 27 and 80 C, flat down to 0.01 Hz (loop bench, extracted core, CI run). Below 1 at every
 frequency the loop cannot oscillate; doc/design.md, section 7, gives the analysis.
 
-## 10. Trim procedure and reading VREF in test
+## 11. Trim procedure and reading VREF in test
 
 The production tester reads VREF at codes 0, 16, 32, 48 and 63 at -20 and 80 C and runs
 `python3 trim/gostrim_trim.py READINGS.csv` (rows `code,temp_c,vref_v`), which prints the code and
@@ -201,15 +266,17 @@ give, 9.57 uV/K for the five codes, plus 4.0 uV/K for the first-order law's own 
 whose readings stay within the budget is never rejected; a single reading off by more than 1.7 to
 4.1 mV, depending on the code, always is (doc/design.md, section 13).
 
-## 11. Model
+## 12. Model
 
 model/gostrim.va (compiled with OpenVAF by `make model`) gives VREF against temperature, supply and
-code from the constant-inversion-level equations, and the supply current; model/gostrim_params.spice
-holds its parameters at the three corners (`make model-params`, 2026-12-24). The model bench fits
-them from the load string alone and from the CIL source without out_branch at the corner of the run,
-then compares the model with the whole macro over the 64 codes at six temperatures from -20 to 80 C.
-The largest difference is 0.69 mV at tt (CI run), 0.91 mV at ss_cold and 0.61 mV at ff_hot
-(`make model-params`). The table gives the fitted parameters.
+code from the constant-inversion-level equations, and the supply current; its last pin, pd, pulls
+vref to vss and sets the supply to IPD, the macro's power-down current. model/gostrim_params.spice
+holds its parameters at the three corners (`make model-params`, 2026-12-25, commit d99dc08 with the
+model bench split over parallel sessions). The model bench fits them from the load string alone and
+from the CIL source without out_branch at the corner of the run, IPD from a power-down transient of
+the whole macro, then compares the model with the whole macro over the 64 codes at six temperatures
+from -20 to 80 C. The largest difference is 0.67 mV at tt (CI run), 0.89 mV at ss_cold and 0.58 mV
+at ff_hot (`make model-params`). The table gives the fitted parameters.
 
 | parameter | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
@@ -220,32 +287,39 @@ The largest difference is 0.69 mV at tt (CI run), 0.91 mV at ss_cold and 0.61 mV
 | NT | 0.039 | 0.033 | 0.042 | |
 | ISQ at 300 K | 163.7 | 148.4 | 180.8 | nA |
 | XISQ | 1.021 | 1.017 | 1.023 | |
-| ICIL at 300 K, 1.8 V | 6.456 | 6.100 | 6.814 | nA |
-| XCIL | 0.911 | 0.928 | 0.896 | |
-| KCIL | -0.104 | -0.101 | -0.102 | |
+| ICIL at 300 K, 1.8 V | 6.452 | 6.097 | 6.810 | nA |
+| XCIL | 0.911 | 0.928 | 0.895 | |
+| KCIL | -0.113 | -0.110 | -0.115 | |
+| KIDD | 4.053 | 4.052 | 4.055 | |
+| IPD | 48.0 | 36.4 | 71.0 | pA |
 | LCIL | 0.0041 | 0.0043 | 0.0040 | 1/V |
 
-## 12. Loading vref
+## 13. Loading vref
 
-vref takes gates only, with at most 10 pA of leakage in total at 80 C. The external capacitance on
-vref may be anything from none to 5 pF (second review, case 2); the start-up rows hold at 1 fF and
-at 5 pF.
+vref takes gates only, with at most 10 pA of leakage in total at 80 C; the power-down clamp on vref
+adds 0.86 pA at ff_hot, 80 C (leak bench, extracted core, CI run). The external capacitance on vref
+may be anything from none to 5 pF (second review, case 2); the start-up, wake-up and mode rows hold
+at 1 fF and at 5 pF.
 
-## 13. Area
+## 14. Area
 
 The drawn core array is 113.3 um by 55.2 um, 6252 um2 (layout, signoff run of core_array.toml). The
 other blocks are not drawn; from the floorplans in their files' comments the macro comes to about
-12,400 um2 before routing (cil_mirror 140 x 22 um with its MIM above, out_branch 140 x 12 um,
-startup 30 x 25 um, out_filter 25 x 25 um), an estimate. The trim register's die in the flow is
+12,800 um2 before routing (cil_mirror 140 x 22 um with its five MIM units above, out_branch
+140 x 12 um, startup 30 x 25 um, pdown 25 x 15 um, out_filter 25 x 25 um), an estimate. The trim register's die in the flow is
 60 um by 60 um.
 
-## 14. Curves
+## 15. Curves
 
 `make plots RUN=...` (doc/plots.py) draws them from a sign-off run's folder and the yield record.
-The curves here come from `signoff run signoff/gostrim.toml --release` on the CI clone (commit
-17f5376 with the start-up fault's build line added), 2026-12-24, whose figures equal the CI run's;
-the histograms of section 5 come from the same run and from `make yield`. The layout picture is
-`make layout-png`.
+The curves of VREF against temperature, against supply, the signed TC, the noise and the histograms
+of section 5 come from `signoff run signoff/gostrim.toml --release` on the CI clone of commit
+17f5376 with the start-up fault's build line added, 2026-12-24: the circuit before the power-down
+pin, with the first cut's start-up and the pg MIM as one device (its box TC lies within 1.3 ppm/C
+of the CI run's in every corner and sample), and from `make yield`. The start-up curve (section 8)
+is the CI run's, and the wake-up curve (section 9) comes from `signoff sim signoff/gostrim.toml pdown --samples 0 --at case=2 --at
+cext=5p` on commit d99dc08 with the deck's wave output, 2026-12-25, whose wake-up times equal the CI
+run's; both are drawn by `python3 doc/plots.py --modes`. The layout picture is `make layout-png`.
 
 ![VREF against temperature before and after trim](vref_trim.png)
 ![signed TC against code](tc_vs_code.png)

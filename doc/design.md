@@ -28,9 +28,10 @@ weak inversion, so the PMOS ACM numbers are not physical; only its tables are us
 | core_array: sink | 2 units at gate ng, returns the pc diode (review R5) | 6.89 nA |
 | cil_mirror | mirror devices 4 series x 2 parallel PMOS units (128 um2), cascodes 4 parallel units, pc diode 16 series units | (the branches above) |
 | out_branch | mirror 4 series x 4 parallel (gain a = 2), cascode 8 parallel units | = load |
-| startup | PMOS copy 16 series units (gate pg, 1/64 of a branch) against an NMOS copy of N3, 10 series units (gate ns), on sense node sp; two PMOS units couple sp to vdd; MSP/MSC one NMOS unit each pulling pg, pc | ~0.8 nA (2.3 % of the supply, leak bench) |
+| startup | MIM 8.5 x 8.5 um from pdn to sp; MSP/MSC two series NMOS units each pulling pg, pc; release: PMOS copy 3 parallel units at pg into r, diode unit, MR 8 units at r (latched); NMOS copy of N3, 10 series units at ns; pd holds sp and resets r (section 5) | leakage only, 0.02 % of the supply (leak bench) |
+| pdown | inverter pd to pdn (one PMOS and one NMOS unit); PMOS units pulling pg and pc to vdd (gate pdn); NMOS units pulling ng and ns to vss (gate pd); nfet_01v8 W 1 L 8 pulling vref to vss (section 15) | leakage only; power-down 37 to 71 pA (pdown bench) |
 | out_filter | cap_mim_m3_1 25 um x 25 um, ~1.3 pF | - |
-| cil_mirror: supply tracking | cap_mim_m3_1 130 um x 20 um, ~5 pF, pg to vdd (section 6) | - |
+| cil_mirror: supply tracking | five cap_mim_m3_1 of 26 um x 20 um, ~5 pF, pg to vdd (section 6); one MIM is at most 30 um a side in the kit | - |
 | total | | see the datasheet (supply at every corner, leak bench) |
 
 Branch currents: operating point of the whole macro at tt, 27 C, 1.8 V, code 32, device current
@@ -107,15 +108,29 @@ about 13 nA.
 
 ## 5. Start-up
 
-The start-up senses the loop current, not vref (review R12). Its sense node sp is pulled up by a PMOS
-copy of the loop current, 16 series units at gate pg (1/64 against a mirror device's 1/8, about
-0.8 nA), and pulled down by an NMOS copy of N3's branch, 10 series units at gate ns (4x N3's S). sp
-drives the start devices MSP and MSC, one NMOS unit each, which pull pg and pc to vss. With the
-loop off nothing sinks sp, and two PMOS units used as gate capacitors to vdd make the ramp lift it,
-so the start devices fire during the ramp. Once the loop runs the NMOS copy wins and sp sits at a
-few mV; the only steady current is the PMOS copy's, and nothing of the start-up touches vref. The
-first attempt, a copy against an ng-gated sink with an inverter, latched released during the ramp
-(doc/notes.md, 13).
+The start-up senses the loop, not vref (review R12). Its sense node sp drives the start devices MSP
+and MSC, two series NMOS units each, which pull pg and pc to vss while sp is high. A MIM of 8.5 um
+by 8.5 um (about 0.15 pF) from pdn to sp lifts sp to about half the supply: pdn follows vdd through
+the supply ramp with pd low, and steps from vss to vdd when pd falls at a steady supply, so the same
+kick serves power-up and wake-up. The first cut's PMOS gate capacitors could not serve the wake-up
+(doc/notes.md, 17). pd holds sp at vss through one unit.
+
+The release comes from pg itself, so that it acts as soon as the mirrors conduct and before pg
+passes its operating point (review R23). A PMOS copy at pg (three parallel units, S = 0.75 against a
+mirror device's 0.125) charges node r into a diode-connected unit, which MR, eight units at r,
+mirrors onto sp. The diode returns through a unit whose gate is sp, so once sp falls r has no path
+to vss but through leakage, rises to vdd through the copy, and MR then holds sp at vss with its
+gate at vdd and no steady current: the release is latched. pd resets r through one unit, so the next
+wake-up starts unlatched. The NMOS copy of N3 (10 series units at ns) still pulls sp down whenever
+the loop runs. The first cut's PMOS copy that pulled sp up is gone: it held the start on while the
+mirrors ran hard (doc/notes.md, 18), and it was the start-up's only steady current.
+
+The kick's size is a compromise. sp's peak scales with the supply while the start devices' threshold
+falls with temperature and process, so a larger MIM overshoots at 1.95 V and a smaller one wakes
+late at 1.4 V. With 8.5 um the overshoot stays below 10 % everywhere, but the wake-up at 1.4 V
+takes up to 1.07 ms against the 1 ms bound: once released, the loop climbs its last percent at the
+pace of the pg MIM, (1 - T) of the loop current into 5 pF (section 7), 0.1 to 0.3 ms (doc/notes.md,
+18; signoff/pending).
 
 ## 6. Supply rejection
 
@@ -247,19 +262,29 @@ KCV and NT carry the curvature, LCIL the line; AGAIN = 2, N0 = 38 and SU = 0.25 
 (trim/map.json and out_branch's unit counts), never fitted. The code is read from the byp pins
 (bit k set where byp_k is below vdd/2, through a 20 mV tanh), vref is a Norton source with the
 diode load's resistance n UT iF F'(iF)/I and 5.3 pF, and the supply draws (KIDD + AGAIN) ICIL.
+pd, the last pin, is read through the same kind of tanh: high, the model pulls vref to vss through
+1 MOhm (RPD, declared, for pdown's clamp) and draws IPD, the macro's power-down current; low, it is
+the model above, unchanged.
 
 The model bench (benches/model_bench.py, review R9) fits its parameters at the run's corner from
-two block simulations and never reads a fitted number back. The load string alone, the array's CIL
+block simulations and never reads a fitted number back. The load string alone, the array's CIL
 devices off, under a forced current of 7 to 19 nA at every seventh code from -20 to 80 C, gives
-VT0, KVT, KCV, NS, NT, ISQ and XISQ by Levenberg-Marquardt (largest residual 0.68 mV at tt, CI run). The
-core, mirror and start-up without out_branch, an ammeter in N2's branch, at 1.4 to 1.95 V and -20
-to 80 C, give the CIL terms by least squares on ln ICIL (0.18 % at tt, CI run). The bench then sweeps the
-whole macro over the 64 codes at six temperatures from -20 to 80 C with the compiled model on the
-same byp nets, checks that the compiled model and its Python twin agree to 10 uV, and prints the
-largest difference, err_mv. At tt it is 0.69 mV (limit 2 mV; CI run, `.ci/run` on a fresh clone,
-2026-12-24, extracted core); `make model-params` (2026-12-24) gives 0.91 mV at ss_cold and 0.61 mV
-at ff_hot, and writes the three corners' parameters to model/gostrim_params.spice and
-model/gostrim_params_tt.svh.
+VT0, KVT, KCV, NS, NT, ISQ and XISQ by Levenberg-Marquardt (largest residual 0.68 mV at tt, CI run
+of commit d99dc08). The core, mirror, start-up and power-down clamps without out_branch, an ammeter
+in N2's branch, at 1.4 to 1.95 V and -20 to 80 C, give the CIL terms by least squares on ln ICIL
+(0.17 % at tt, same run). IPD comes from a third run: the whole macro with pd high through two kit
+inverters, on its own ammeter, averaged over the last 2 ms of a 10 ms transient (Gear integration:
+the trapezoidal rule rang by tenths of a microampere around a 40 pA current); the same session runs
+the model with pd high and checks its current and vref against the equations. The bench then
+sweeps the whole macro over the 64 codes at six temperatures from -20 to 80 C with the compiled
+model on the same byp and pd nets, checks that the compiled model and its Python twin agree to
+10 uV, and prints the largest difference, err_mv. At tt it is 0.67 mV (limit 2 mV; CI run of commit
+d99dc08, 2026-12-25, extracted core); `make model-params` (2026-12-25) gives 0.89 mV at ss_cold and
+0.58 mV at ff_hot, and writes the three corners' parameters, IPD among them, to
+model/gostrim_params.spice and model/gostrim_params_tt.svh. The whole sweep runs in eight
+single-threaded sessions side by side, the -20 and 0 C sweeps in two halves of the codes each, whose
+DC points converge slowly in hsa: about 2 minutes in place of 5.5, which set the tail of CI when the
+bench ran again for its fault.
 
 The planted fault tests/faults/out_branch_unit_slip.patch adds a fifth mirror string to out_branch.
 The model does not follow it, since its iF comes from the declared gain: err_mv reached 33.7 mV at
@@ -295,11 +320,70 @@ starts from unknown registers and an unknown bus and counts X or Z outputs. The 
 (flow/run.sh, sky130hd) routes it with no violation and times it at ss_100C_1v40 and ff_n40C_1v95
 with a 5 % derate.
 
-## 15. What is not done
+## 15. Power-down and wake-up
+
+pd, the macro's tenth pin, drives pdown (cells/pdown.spice): an inverter of one PMOS and one NMOS
+unit gives pdn; PMOS units pull pg and pc to vdd (gate pdn), so every mirror, cascode and
+out_branch is off; NMOS units pull ng and ns to vss (gate pd), so the CIL pair, the self-cascode
+and the sink are off; a nfet_01v8 of W 1 L 8 pulls vref to vss. The clamps sit in a block of their
+own rather than in core_array and cil_mirror as the plan had them: the array is drawn and matched,
+and none of the clamps is a matched device. In the start-up, pd holds sp at vss and resets the
+release latch (section 5). The units are the off devices: a kit inverter leaks nanoamperes at
+80 C (review R25), a unit picoamperes.
+
+The pdown bench (benches/pdown.sp) drives pd from a source with 5 ns edges through two kit
+inverters on their own ammeter, and reads the macro's current on an ammeter of its own. Its five
+mode cases and their rows are in the datasheet, section 9. In the CI run the macro draws 37 to
+71 pA in power-down and the driving cells 11 to 208 pA; the clamps leak 2.6 pA at most into the
+loop when running (extracted core, CI run of commit d99dc08). The review's figure for the kit
+inverter, 7.5 nA with its input high in the ff_100C_1v95 Liberty, is far above what the kit's SPICE
+cells draw in the bench (0.21 nA for all seven at ff_hot, 80 C, same run); the Liberty's table is
+at 100 C and was not compared further here. The bench prints what the cells draw in the run.
+
+Records outside CI, as the review asked (R22, R23), with failures too:
+
+The supply ramps ran with `make ramps` (benches/ramp.sp through benches/records.toml, byp at code
+32, pd low, 3 ms after the ramp's end, 2026-12-25). The 100 us ramp is the CI run's startup bench
+(section 5, datasheet section 8). From 10 ms and 100 ms ramps the macro does not start, at any of
+the three corners, with 1 fF or 5 pF: VREF ends between 0.03 and 0.52 V with ns at 0.08 to 0.55 V
+(settling printed as 99 ms). The first cut started from the same ramps (review run before the
+modes). The cause is the latched release (doc/notes.md, 19): in a slow ramp the kick fires at about
+0.7 V of supply, the copy at pg latches the release at once, and as the supply goes on rising the
+loop is left in a starved state, pc following vdd down a weak bias branch with the cascodes nearly
+off, which no part of the start-up can leave once r is latched. It stands in signoff/pending
+(startup_slow_ramp); the fix is a release that re-arms while the loop is not healthy.
+
+| corner | 10 ms, 1 fF / 5 pF: VREF at the end (V) | 100 ms, 1 fF / 5 pF: VREF at the end (V) | sp's peak, 10 ms / 100 ms (V) |
+|---|---|---|---|
+| tt, 1.8 V | 0.44 / 0.17 | 0.30 / 0.12 | 0.51 / 0.03 |
+| ss_cold, 1.4 V | 0.52 / 0.19 | 0.25 / 0.09 | 0.59 / 0.07 |
+| ff_hot, 1.95 V | 0.08 / 0.03 | 0.26 / 0.16 | 0.22 / 0.02 |
+
+The wake-up at ss_cold, 1.4 V, -20 C, 1 fF (review R22) woke in 0.58 ms; sp peaked at 0.88 V after
+the pd edge against 0.85 V during the power-up of the startup bench at the same corner, supply,
+temperature and load (CI run of commit d99dc08). The MIM kick lifts sp as far at a steady supply as
+the ramp does; the PMOS gate capacitors first tried did not (doc/notes.md, 17).
+
+The pdown bench ran at the six crossings of section 10 (`make crossings-pd`, every mode case at the
+crossing's own supply and temperature, 5 pF, and the wake-up again at 1 fF, 2026-12-25). Every
+macro stayed off in power-down and woke; the slow process at 80 C and 1.4 V misses the 1 ms bound.
+
+| crossing | power-down, macro / drivers (pA) | wake-up, 1 fF / 5 pF (ms) | overshoot, largest (%) | pulse (ms) | step: vref (mV), current (pA) | released in the ramp (ms) |
+|---|---|---|---|---|---|---|
+| ss, 80 C, 1.4 V | 50.0 / 16.5 | 1.17 / 1.21 | 0.0 | 1.12 | 1.09, 67.2 | 1.49 |
+| ff, -20 C, 1.4 V | 36.7 / 11.5 | 0.25 / 0.78 | 0.1 | 0.52 | 0.65, 53.5 | 0.78 |
+| ff, 80 C, 1.4 V | 53.8 / 109.3 | 0.56 / 0.60 | 0.0 | 0.56 | 0.94, 70.8 | 1.29 |
+| ss, -20 C, 1.95 V | 53.8 / 21.1 | 0.39 / 0.46 | 3.1 | 0.33 | 0.76, 53.7 | 1.05 |
+| fs, -20 C, 1.4 V | 36.6 / 11.4 | 0.66 / 0.78 | 0.0 | 0.77 | 0.70, 53.6 | 0.99 |
+| sf, 80 C, 1.95 V | 73.0 / 151.4 | 0.37 / 0.38 | 3.5 | 0.45 | 1.02, 73.0 | 1.00 |
+
+## 16. What is not done
 
 The read buffer of the chip's test mux (second review, case 1) is outside this macro and stands in
-signoff/pending. The mirror, output branch, start-up and filter stay schematics with estimated wire
-loads, as the specification asks, so signoff prints the macro's rows as met on the schematic; the
-130 x 20 um MIM in cil_mirror is one device and has not been checked against the kit's MIM rules.
+signoff/pending, and so do the two wake-up rows, unmet at 1.4 V by up to 0.07 ms (section 5). The
+mirror, output branch, start-up, power-down clamps and filter stay schematics with estimated wire
+loads, as the specification asks, so signoff prints the macro's rows as met on the schematic. The
+pg MIM is five units of 26 um by 20 um, within the kit's 30 um; the start-up's 8.5 um MIM and the
+filter's 25 um MIM are single units. The OTP-backed register is the next piece of work.
 The sf and fs corners run as crossings (section 10, `make crossings` and `make crossings-trim`),
 not as rows.

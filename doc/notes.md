@@ -170,3 +170,59 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Fix: the fault's entry runs `make cosim` in the copy (build key), which recompiles the newer RTL.
   In `signoff run signoff/gostrim.toml --release` on the same clone the start-up run then read
   code 31 in all twelve runs and the fault was caught.
+
+## 17. The wake-up did not fire at ss, -20 C, 1.4 V through PMOS gate capacitors
+- Seen: with the start-up's two PMOS gate capacitors moved from vdd to pdn (their n-well on vdd),
+  the wake-up at ss, -20 C, 1.4 V never started: sp peaked at 0.28 V after pd fell and VREF stayed
+  at 2 mV (probe of the schematic blocks with the extracted core, 1 fF, 2026-12-25). The same
+  circuit started from the supply ramp, and at tt and ff_hot it woke.
+- Cause: at wake-up the well sits at vdd while the channel side starts at 0 V, so the devices stay
+  depleted, with the body effect on top, until pdn - sp exceeds |VT| (about 1.2 V cold); pdn comes
+  from a unit inverter and rises over microseconds, not the 10 ns of the review's probe. During a
+  ramp the well and the channel rise together, which is why power-up still worked.
+- Fix: a MIM from pdn to sp, linear at every corner and temperature (review R22 kept as its run).
+
+## 18. VREF overshot by up to 156 % at wake-up; three attempts at the start-up's release
+- Seen: with the first cut's start-up and the MIM kick, VREF peaked 37 to 55 % above its final value
+  at start-up with 1 fF on vref and 66 to 156 % at wake-up (probe runs at ss, tt and ff, 1.4 and
+  1.95 V, -20 and 80 C, 2026-12-25); the first cut itself overshot 8 to 14 % with 5 pF and 37 to
+  53 % with 1 fF (startup bench at tt, 2026-12-24).
+- Cause: the start devices pull pg at microamps (sp near vdd), and the release only came through the
+  NMOS copy of N3, which waits until ns, about 3 pF, has charged: by then pg sat 0.4 to 0.5 V past
+  its operating point, every mirror ran at tens of times its current, and pg's 5 pF MIM let the
+  loop come back only over tens of microseconds while vref integrated the excess. The PMOS copy
+  held sp up while the mirrors ran hard, which made it worse.
+- Attempt 1: weaker start devices (2 to 4 series units) and a stronger NMOS copy: overshoot still
+  40 to 140 % at 1 fF (the series units add gate charge on sp as fast as they cut the current).
+- Attempt 2: a release from pg itself: a PMOS copy at pg into an NMOS diode, mirrored onto sp
+  (8 to 32 units), the PMOS copy of the loop removed. Ramps fell to 1 to 6 %, but wake-ups stayed
+  at 5 to 150 % and the copy drew 6.5 nA for good, 16 % of the supply (startup_share, 5 %).
+- Attempt 3, kept: the same release latched. The diode conducts only while sp is high, so once sp
+  falls r rises to vdd through the copy and holds sp at vss with no steady current; pd resets r.
+  Two series start units and an 8.5 um MIM kick. Overshoot 0 to 8.6 % at every corner, supply,
+  temperature and load (probe and pdown bench), start-up 0.6 to 1.4 ms (was 0.6 to 0.8 ms), the
+  start-up's steady share 0.02 % (was 2.3 %).
+- Still missed: the wake-up at 1.4 V takes 0.7 to 1.07 ms against the 1 ms bound. Once the start-up
+  lets go the loop climbs to its operating point at the pace of pg's MIM, (1 - T) of the loop
+  current into 5 pF, and the last 1 % takes 0.1 to 0.3 ms. A larger kick overshoots at 1.95 V, a
+  smaller one wakes later at 1.4 V (MIM 6 to 12 um, start strings of 1 to 4 units, release copies
+  of 1 to 4 units); a MOS varactor on sp to flatten the kick against vdd moved nothing (probe runs,
+  2026-12-25). The worst figure moved between 0.69 and 1.07 ms at tt, 1.4 V, -20 C, 1 fF with only
+  the order of the deck's lines changed, a sign of how flat the last approach is. The rows wake and
+  wake_mismatch stand in signoff/pending with their figures.
+
+## 19. The latched release does not start the macro from slow supply ramps
+- Seen: `make ramps` (10 ms and 100 ms ramps at tt, ss_cold and ff_hot, 1 fF and 5 pF,
+  2026-12-25): no run starts; VREF ends between 0.03 and 0.52 V. The first cut started from the same
+  ramps.
+- Cause: in a 10 ms ramp the MIM kick lifts sp to the start devices' threshold at about 0.7 V of
+  supply; the mirrors conduct, the copy at pg charges r and the release latches at once. The loop is
+  too weak to hold at that supply, and as the supply rises pc follows it down a weak bias branch:
+  the cascodes starve and the loop settles in a low state (ns 0.41 V, pg 0.69 V below vdd at 1.8 V,
+  probe of the schematic blocks with the extracted core). Once r is latched nothing can lift sp
+  again. In a 100 ms ramp the kick (C dV/dt of about 3 pA) never lifts sp at all, and the loop
+  creeps up from leakage into the same low state. Removing MR (probe) makes the 10 ms ramp start at
+  tt and ss_cold, as the first cut did, which puts the fault on the latch.
+- Fix: not found in this session. A release that re-arms while the loop is not healthy (ns well
+  below its operating point) is the direction; it must not bring back a steady current or the late
+  release of note 18. The item stands in signoff/pending (startup_slow_ramp).
