@@ -188,9 +188,15 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - A blank OTP passes without a load and a programmed one reads 32; a free-running 50 MHz
        clock would multiply the run's time points by about 400.
      - moderate
-     - Not yet fixed: the OTP-backed register is the next piece of work; the start-up run keeps
-       today's register, which has no OTP port.
-     - None yet.
+     - The start-up benches clock the register with a burst of real 50 MHz edges after por_n: 16
+       cycles where the OTP answers (its read latency is 8), 1100 for the OTP that never answers
+       (the 1024-cycle time-out and margin). BUSY leaves the cosim through STATUS, and a run that
+       ends busy prints no start. The bench's OTP model sits beside the register in the cosim.
+     - Rows startup_reset_code (blank OTP, every corner), startup_otp_code, startup_otp_static and
+       startup_otp_settle (code 20 programmed, every corner, against a second macro tied to
+       code 20), startup_otp_silent and startup_otp_silent_settle (tt); pdown_ctrl bench (CTRL.pd
+       over the bus); the logic bench's OTP cases and the faults otp_complement_removed and
+       trim_write_when_locked.
    * - R25 the power-down figure leaves out the cells that drive pd and byp
      - The kit inverters leak about 13 nA at ff_hot against a 1 nA bound on the macro alone.
      - moderate

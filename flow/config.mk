@@ -12,6 +12,8 @@ export PLATFORM             = sky130hd
 export VERILOG_FILES        = $(GOSTRIM_ROOT)/rtl/gostrim_trim.sv
 export VERILOG_INCLUDE_DIRS = $(GOSTRIM_ROOT)/rtl
 export SDC_FILE             = $(GOSTRIM_FLOW)/constraint.sdc
+# Yosys's own Verilog reader rejects return in a function (complement_ok)
+export SYNTH_HDL_FRONTEND   = slang
 
 #---- corners -----------------------------------------------------------------------------------
 # the flow repairs both, not only its typical Liberty
@@ -22,11 +24,12 @@ export FAST_LIB_FILES       = $(SC_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN    = 0.15
 
 #---- floorplan ---------------------------------------------------------------------------------
-# 19 cells and 21 pins with room for the grid's straps, edges on the site grid
-export DIE_AREA             = 0 0 60 60
-export CORE_AREA            = 5.52 5.44 54.28 54.4
+# 202 cells from synthesis (28 flops), 328 with taps, port buffers and repairs, and 55 pins,
+# with room for the grid's straps, edges on the site grid
+export DIE_AREA             = 0 0 90 90
+export CORE_AREA            = 5.52 5.44 84.64 84.32
 # spread cells, easy routing
-export PLACE_DENSITY        = 0.35
+export PLACE_DENSITY        = 0.50
 
 #---- run ---------------------------------------------------------------------------------------
 # fixed seed, two cores

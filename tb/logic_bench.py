@@ -15,8 +15,8 @@ RTL      = ["rtl/gostrim_trim.sv"]
 SHOWN    = 20                 # failed checks echoed to stderr, the rest in the log
 
 #---- benches ------------------------------------------------------------------------------------
-TRIM_TB  = ["tb/gostrim_trim_tb.sv", "tb/gostrim_vref.sv"]
-RESET_TB = ["tb/gostrim_trim_reset_tb.sv"]
+TRIM_TB  = ["tb/gostrim_trim_tb.sv", "tb/gostrim_vref.sv", "tb/otp_model.sv"]
+RESET_TB = ["tb/gostrim_trim_reset_tb.sv", "tb/otp_model.sv"]
 # top, sources, figure, a count that must be above zero
 BENCHES = [
     ("gostrim_trim_tb",       TRIM_TB,  "failures", "checks"),

@@ -7,7 +7,8 @@ Inputs are tests/cases/trim/*.csv, written by tests/cases/trim/make_cases.py fro
 trim/map.json; nothing here hard-codes the map's numbers, so the suite holds after
 the map changes once the generator is rerun. Model: "Sub-1 V, 4 nA CMOS Voltage
 References with Digitally-Trimmable Temperature Coefficient", sections III-IV:
-dVREF/dT = A*F(iF(c)) + B, optimum F* = -B/A.
+dVREF/dT = A*F(iF(c)) + B, optimum F* = -B/A. The OTP programming sequences are
+typed in from the register map, not built with the procedure's constants.
 """
 import json
 import math
@@ -21,6 +22,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "trim" / "gostrim_trim.py"
+RTL = ROOT / "rtl" / "gostrim_trim.sv"
 CASES = ROOT / "tests" / "cases" / "trim"
 sys.path.insert(0, str(ROOT / "trim"))
 sys.path.insert(0, str(CASES))
@@ -273,3 +275,81 @@ def test_unreadable_map(tmp_path):
     junk = tmp_path / "junk.json"
     junk.write_text("{not json")
     assert_rejected(run_cli(CASES / "nominal.csv", "--map", junk), "not valid JSON")
+
+
+# --- OTP programming sequence -----------------------------------------------------
+
+def typed_sequence(code_hex):
+    return ["poll 2 bit 4 clear max 1032",     # power-on load over
+            "expect 2 0x02",                   # BLANK alone
+            f"write 0 {code_hex}",
+            f"expect 0 {code_hex}",
+            "write 3 0xa5",
+            "poll 2 bit 4 clear max 5128",     # 4096 + 1024 + 8 reads
+            "expect 2 0x09"]                   # VALID | LOCK
+
+
+@pytest.mark.parametrize("code, code_hex", [(0, "0x00"), (63, "0x3f"), (30, "0x1e"),
+                                            (np.int64(45), "0x2d")])
+def test_sequence_typed_in(code, code_hex):
+    assert gt.program_sequence(code) == typed_sequence(code_hex)
+
+
+def test_sequence_at_reset_code():
+    # the read-back cannot tell an ignored write here: the closing STATUS check must stay
+    r = MAP["reset_code"]
+    seq = gt.program_sequence(r)
+    assert seq == typed_sequence(f"0x{r:02x}")
+    assert seq[-1] == "expect 2 0x09"
+
+
+@pytest.mark.parametrize("bad", [-1, 64, 255, 30.0, True, "30", None])
+def test_sequence_rejects_bad_code(bad):
+    with pytest.raises(gt.TrimError, match=re.escape("not an integer in 0..63")):
+        gt.program_sequence(bad)
+
+
+def _rtl_value(pattern):
+    m = re.search(pattern, RTL.read_text())
+    assert m, f"{pattern!r} not found in {RTL.name}"
+    return m.group(1)
+
+
+def test_sequence_matches_register():
+    # addresses, key, STATUS bit order and time-outs as the register holds them
+    for name, addr in [("A_TRIM", gt.REG_TRIM), ("A_CTRL", gt.REG_CTRL),
+                       ("A_STATUS", gt.REG_STATUS), ("A_PROG", gt.REG_PROG)]:
+        assert int(_rtl_value(rf"localparam logic \[1:0\] {name}\s*=\s*2'd(\d+);")) == addr
+    assert int(_rtl_value(r"localparam logic \[7:0\] KEY\s*=\s*8'h([0-9A-Fa-f]+);"), 16) \
+        == gt.PROG_KEY
+    rd = int(_rtl_value(r"localparam int unsigned RD_CYCLES\s*=\s*(\d+);"))
+    pgm = int(_rtl_value(r"localparam int unsigned PGM_CYCLES\s*=\s*(\d+);"))
+    assert gt.LOAD_POLL_MAX > rd and gt.PROG_POLL_MAX > pgm + rd
+    fields = _rtl_value(r"A_STATUS:\s*rdata\s*=\s*\{([^}]*)\};").split(",")
+    bits = [f.strip() for f in reversed(fields)][:6]           # bit 0 first
+    assert bits == ["valid", "blank", "corrupt", "lock", "busy", "prog_fail"]
+    assert (gt.ST_VALID, gt.ST_BLANK, gt.ST_CORRUPT, gt.ST_LOCK, 1 << gt.ST_BUSY_BIT,
+            gt.ST_PROG_FAIL) == (1, 2, 4, 8, 16, 32)
+
+
+@pytest.mark.parametrize("name", sorted(GOOD))
+def test_cli_program_flag(name, tmp_path):
+    plain = run_cli(CASES / name, cwd=tmp_path)
+    r = run_cli(CASES / name, "--program", cwd=tmp_path)
+    assert r.returncode == 0 and r.stderr == ""
+    lines = r.stdout.splitlines()
+    assert r.stdout.startswith(plain.stdout) and len(lines) == 2 + 7
+    assert lines[0] == f"code = {GOOD[name]}"
+    assert lines[2:] == typed_sequence(f"0x{GOOD[name]:02x}")
+
+
+@pytest.mark.parametrize("name", ["slope_low.csv", "optimum_above.csv", "bad_header.csv",
+                                  "missing_reading.csv"])
+def test_cli_program_flag_rejected(name):
+    fragment = {**SEMANTIC_BAD, **SYNTAX_BAD}[name]
+    assert_rejected(run_cli(CASES / name, "--program"), fragment)
+    assert_rejected(run_cli("--program", CASES / name), fragment)
+
+
+def test_cli_program_flag_usage_error():
+    assert_rejected(run_cli("--program"), "usage")

@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------------------------
 """GOSTRIM production trim: pick the TC trim code from readings at two temperatures.
 
-Usage:  python3 trim/gostrim_trim.py READINGS.csv [--map trim/map.json]
+Usage:  python3 trim/gostrim_trim.py READINGS.csv [--map trim/map.json] [--program]
 
 READINGS.csv has one header line `code,temp_c,vref_v`, then one reading a row
 (three or more codes, each at the same two temperatures, rows in any order).
@@ -12,10 +12,33 @@ On success it prints exactly
     code = N
     tc_ppm = X
 and exits 0. On a rejected input it prints one line `error: ...` to stdout and
-exits 2 (design review R8: a bad but finite reading must never become a code).
+exits 2 (design review R8: a bad but finite reading must never become a code);
+a rejected part gets no bus sequence, with or without --program.
 
-Bench use:  from gostrim_trim import load_map, pick, TrimError
+With --program the two lines are followed by the register-bus sequence that
+programs code N into the OTP word, one bus operation a line, run in order:
+    write A 0xDD                  write byte DD to address A
+    expect A 0xDD                 read address A; the part fails unless all 8 bits read DD
+    poll A bit B clear max K      read address A until bit B reads 0; the part fails
+                                  if it still reads 1 at the K-th read
+A is decimal (0 TRIM, 1 CTRL, 2 STATUS, 3 PROG), DD two lower-case hex digits,
+B and K decimal. For code 30:
+    poll 2 bit 4 clear max 1032   the power-on load ends
+    expect 2 0x02                 BLANK alone: an unprogrammed part
+    write 0 0x1e                  TRIM = code
+    expect 0 0x1e                 read back
+    write 3 0xa5                  PROG key
+    poll 2 bit 4 clear max 5128   programming and its read-back end
+    expect 2 0x09                 VALID | LOCK, PROG_FAIL clear
+K counts reads, not time: a read takes at least one bus clk cycle, and BUSY is
+high for at most 1024 cycles of the load, or 4096 + 1024 cycles of programming
+and its read-back (rtl/gostrim_trim.sv, RD_CYCLES and PGM_CYCLES), plus
+POLL_SLACK reads for the state changes. At the reset code the TRIM read-back
+cannot tell an ignored write from a taken one; the closing STATUS check does.
+
+Bench use:  from gostrim_trim import load_map, pick, program_sequence, TrimError
             code, tc_ppm = pick([(code, temp_c, vref_v), ...], load_map(path))
+            lines = program_sequence(code)
 
 Model: "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable
 Temperature Coefficient", sections III-IV. A diode-connected NMOS load at
@@ -47,6 +70,25 @@ READ_ERROR_V = 0.30e-3
 LAW_RESID_V_PER_K = 4.0e-6
 MAP_KEYS = ("n0", "groups", "reset_code", "if_nominal",
             "slope_nominal_v_per_k", "vref_window_v")
+
+# ---- register map ----------------------------------------------------------------------------
+REG_TRIM        = 0
+REG_CTRL        = 1
+REG_STATUS      = 2
+REG_PROG        = 3
+PROG_KEY        = 0xA5
+ST_VALID        = 1 << 0
+ST_BLANK        = 1 << 1
+ST_CORRUPT      = 1 << 2
+ST_LOCK         = 1 << 3
+ST_BUSY_BIT     = 4
+ST_PROG_FAIL    = 1 << 5
+RD_CYCLES       = 1024          # OTP read time-out, clk cycles
+PGM_CYCLES      = 4096          # OTP program time-out, clk cycles
+POLL_SLACK      = 8             # reads beyond the time-outs
+LOAD_POLL_MAX   = RD_CYCLES + POLL_SLACK
+PROG_POLL_MAX   = PGM_CYCLES + RD_CYCLES + POLL_SLACK
+
 DEFAULT_MAP = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))),
                            "trim", "map.json")
 
@@ -246,6 +288,22 @@ def pick(readings, trim_map):
     return best, float(tc_ppm)
 
 
+def program_sequence(code):
+    """Bus lines that program code into a blank part's OTP word; raise TrimError."""
+    if not (_is_int(code) or isinstance(code, np.integer)) or not 0 <= code < NCODES:
+        raise TrimError(f"code {code!r} is not an integer in 0..{NCODES - 1}")
+    code = int(code)
+    return [
+        f"poll {REG_STATUS} bit {ST_BUSY_BIT} clear max {LOAD_POLL_MAX}",
+        f"expect {REG_STATUS} 0x{ST_BLANK:02x}",
+        f"write {REG_TRIM} 0x{code:02x}",
+        f"expect {REG_TRIM} 0x{code:02x}",
+        f"write {REG_PROG} 0x{PROG_KEY:02x}",
+        f"poll {REG_STATUS} bit {ST_BUSY_BIT} clear max {PROG_POLL_MAX}",
+        f"expect {REG_STATUS} 0x{ST_VALID | ST_LOCK:02x}",
+    ]
+
+
 class _Parser(argparse.ArgumentParser):
     def error(self, message):                   # usage errors go out as one error: line too
         raise TrimError(f"usage: {message}")
@@ -255,14 +313,19 @@ def main(argv=None):
     p = _Parser(description="Pick the GOSTRIM TC trim code from two-temperature readings.")
     p.add_argument("readings", help="CSV with header code,temp_c,vref_v")
     p.add_argument("--map", default=DEFAULT_MAP, help="trim map (default: %(default)s)")
+    p.add_argument("--program", action="store_true",
+                   help="then print the bus sequence that programs the code into the OTP")
     try:
         args = p.parse_args(argv)
         code, tc = pick(read_readings(args.readings), load_map(args.map))
+        lines = program_sequence(code) if args.program else []
     except TrimError as e:
         print(f"error: {e}")
         return 2
     print(f"code = {code}")
     print(f"tc_ppm = {tc:.3f}")
+    for line in lines:
+        print(line)
     return 0
 
 

@@ -13,9 +13,11 @@ The core array (every NMOS unit of the CIL source and the trim load) is drawn as
 unit array from a gdstk script, clean in Magic's and KLayout's DRC, matched by netgen, and every row
 runs on its extracted netlist; the mirror, output branch, start-up, power-down clamps and filter stay
 schematics with estimated wire loads. A Verilog-A model (model/gostrim.va, OpenVAF) is fitted at each corner from
-block simulations and compared with the transistors. The 6-bit trim register (rtl/gostrim_trim.sv)
-has a self-checking Icarus bench and a reset test, goes through the kit's stock OpenROAD flow, and
-runs in ngspice through d_cosim in the start-up bench.
+block simulations and compared with the transistors. The trim register (rtl/gostrim_trim.sv) is
+backed by a 12-bit word of the chip's OTP, {~code, code}: it loads the word after the power-on reset,
+programs it once on the tester's key and then locks, and it drives pd from CTRL.pd. It has a
+self-checking Icarus bench around a behavioural OTP model and a reset test, goes through the kit's
+stock OpenROAD flow, and runs with the OTP model in ngspice through d_cosim in the start-up benches.
 
 ## Block diagram
 
@@ -60,10 +62,10 @@ extracted core with the schematic blocks unless it says otherwise. Corners are t
 | supply current | <= 160 nA (stretch 60) | 39.2 nA | tt |
 | switch off-current at 80 C, with the vref clamp | < 1 % | 0.023 % | ff_hot (worst) |
 | model agreement, 64 codes, -20 to 80 C | <= 2 mV | 0.67 mV (model against transistors) | tt |
-| trim register bench, failures | 0 | 0 | Icarus |
-| reset test, unknown outputs | 0 | 0 | Icarus |
+| trim register bench, failures | 0 | 0 of 10846 checks | Icarus, with the OTP model |
+| reset test, unknown outputs | 0 | 0 of 124 samples, OTP data X outside otp_ack | Icarus |
 | flow: routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| flow: worst slack, 5 % derate, 50 MHz | >= 0 ns | 0.686 ns slow, 0.283 ns fast | ss_100C_1v40, ff_n40C_1v95, routed |
+| flow: worst slack, 5 % derate, 50 MHz | >= 0 ns | 0.369 ns slow, 0.257 ns fast | ss_100C_1v40, ff_n40C_1v95, routed |
 | stretch: TC at typical | <= 30 ppm/C | 25.7 ppm/C | tt |
 | start-up, bare vref and 30 mismatch samples (own rows) | <= 2 ms | 0.62 to 1.32 ms; 0.92 to 1.15 ms | as above; tt, 1.4 V, -20 C |
 | start-up overshoot, 1 fF and 5 pF, and 30 samples (own rows) | <= 10 % | 0 % | as above |
@@ -77,7 +79,10 @@ extracted core with the schematic blocks unless it says otherwise. Corners are t
 | rail step 1.95 to 1.4 V in power-down: current (own row) | <= 1 nA | 0.054 to 0.071 nA | all three |
 | pd released during the ramp, settling and overshoot (own rows) | <= 2 ms, <= 10 % | 0.75 to 1.13 ms, 0 % | all three, 1 fF and 5 pF |
 | power-down clamps' leakage into the loop at 80 C (own row) | <= 8 pA | 1.0 to 2.6 pA | all three |
-| reset code on the byp nets after start-up (own row) | 32 | 32 in every run | all three |
+| reset code on the byp nets after start-up, blank OTP (own row) | 32 | 32 in every run | all three |
+| OTP programmed with code 20: code loaded, VREF against a static drive, settling (own rows) | 20, <= 0.1 mV, <= 2 ms | 20, 0 mV, 0.81 to 1.35 ms | all three, 1.4/1.95 V, -20/80 C |
+| OTP that never answers: code and settling (own rows) | 32, <= 2 ms | 32, 1.02 ms | tt, 1.4 V, -20 C |
+| wake-up through CTRL.pd written over the bus, and the current while set (own rows) | <= 1 ms, <= 1 nA | 0.34 to 0.75 ms, 0.040 to 0.071 nA | all three |
 | supply current at every corner (own row) | <= 160 nA | 31.1 to 47.8 nA | all three, -20/80 C |
 | VREF/VDD at 1 kHz (own row) | <= -40 dB | -44.7 to -46.1 dB | all three, 1 fF and 5 pF |
 | rail step 1.95 to 1.4 V in 1 us (own row) | <= 5 mV | 2.3 to 3.3 mV | all three |
@@ -90,11 +95,12 @@ holds any block without a layout, and the mirror, output branch, start-up, power
 filter stay schematics. Only the core array is drawn, and its extracted netlist is what the rows
 simulate. The core array's own configuration, `signoff run signoff/core_array.toml`, ends in SIGNOFF
 PASS: DRC clean in Magic and KLayout, LVS matched (270 devices), 6251.9 um2, its row met on the
-extracted layout, and the planted wrong-tap fault caught by LVS. The six planted faults of
+extracted layout, and the planted wrong-tap fault caught by LVS. The eight planted faults of
 signoff/gostrim.toml are all caught: the start-up left out (spec:startup), a fifth string in
-out_branch (spec:model), the register's byp in reversed bit order and a hand-typed reset code
-(spec:logic_failures), the same reset code seen by the start-up run (spec:startup_reset_code), and
-the wake-up kick returned to vdd (spec:wake_kick).
+out_branch (spec:model), the register's byp in reversed bit order, a hand-typed reset code, the OTP
+word's complement check removed and a TRIM write honoured while locked (spec:logic_failures), the
+same reset code seen by the start-up run (spec:startup_reset_code), and the wake-up kick returned
+to vdd (spec:wake_kick).
 
 The CI run of commit d99dc08 (`.ci/run` on a fresh clone beside the shared folder, empty HOME,
 2026-12-25) took 1980 s and exited 2: core_array ended in SIGNOFF PASS; gostrim in SIGNOFF FAIL
@@ -131,7 +137,9 @@ corners), `make ramps` (start-up from 10 ms and 100 ms supply ramps, benches/rec
 
 The production trim procedure is also the tester's command:
 `python3 trim/gostrim_trim.py READINGS.csv` reads `code,temp_c,vref_v` rows at two temperatures and
-prints `code = N` and `tc_ppm = X`, or one `error: ...` line and a non-zero exit.
+prints `code = N` and `tc_ppm = X`, or one `error: ...` line and a non-zero exit. With `--program`
+it then prints the bus sequence that programs the picked code into the OTP, one operation a line
+(`write A 0xDD`, `expect A 0xDD`, `poll A bit B clear max K`; doc/datasheet.md, section 2).
 
 ## Tools this project needs
 

@@ -21,28 +21,81 @@ separate digital block (section 2) whose byp outputs drive the macro's byp pins.
 | byp0..byp5 | input | bypass switch gates, byp[k] = NOT code[k]; full-swing logic levels from vdd |
 | pd | input | power-down, active high, a full-swing logic level from vdd; its falling edge wakes the macro (section 9) |
 
-## 2. Trim register
+## 2. Trim register with an OTP word
 
-rtl/gostrim_trim.sv holds the 6-bit trim code on a register bus clocked at 50 MHz. Its ports are
-listed in the table below.
+rtl/gostrim_trim.sv holds the trim code and CTRL.pd on a register bus clocked at up to 50 MHz and
+backs the code with a 12-bit word of the chip's OTP, which it loads after every power-on reset and
+programs once on the tester's command. The kit has no OTP device: the OTP array is the chip's, and
+the register has a port to it. Its ports are listed in the table below.
 
 | port | direction | description |
 |---|---|---|
-| clk | input | register bus clock, 50 MHz |
+| clk | input | register bus clock, up to 50 MHz |
 | por_n | input | power-on reset, active low, asynchronous; the only reset |
+| addr[1:0] | input | register address |
 | we | input | write enable, sampled on the rising edge of clk |
-| wdata[5:0] | input | code to write |
-| rdata[5:0] | output | the code held, read back |
+| wdata[7:0] | input | data to write |
+| rdata[7:0] | output | the register at addr, a combinational read |
 | byp[5:0] | output | NOT code, to the macro's byp pins |
+| pd | output | CTRL.pd, to the macro's pd pin |
+| otp_rd | output | OTP read request, held until otp_ack |
+| otp_pgm | output | OTP program request, held until otp_ack |
+| otp_wdata[11:0] | output | the word to program, {~code, code}, stable while otp_pgm |
+| otp_rdata[11:0] | input | the OTP word, valid while otp_ack is high |
+| otp_ack | input | one clk cycle from the OTP, ends the request |
 
-The register's one field is TRIM[5:0]. Its reset value is code 32, the map's reset code
-(trim/map.json), which the power-on reset alone restores, so no bus reset can move a trimmed VREF.
+The register map has four addresses, given in the next table.
+
+| addr | name | bits | access |
+|---|---|---|---|
+| 0 | TRIM | [5:0] code | read and write; a write is ignored while LOCK or BUSY is set |
+| 1 | CTRL | [0] pd, 0 after reset | read and write at any time |
+| 2 | STATUS | [0] VALID, [1] BLANK, [2] CORRUPT, [3] LOCK, [4] BUSY, [5] PROG_FAIL | read |
+| 3 | PROG | writing 0xA5 programs TRIM into the OTP | write; reads 0 |
+
+The OTP word is {~code, code}. All zeros is a blank word. A word is valid only when its upper half
+is the complement of its lower half, and anything else is corrupt: a programmed word has exactly six
+ones, so a word torn by power lost while programming, which can only lack bits, is always caught.
 Code c inserts 38 + c series units in the load; bit k inserts 2^k units, and VREF and the TC rise
-with the code. Through the kit's stock OpenROAD flow (flow/run.sh, sky130hd, 60 um x 60 um die,
-utilisation 22 %) the register routes with no violation, and its worst slack is 0.686 ns at
-ss_100C_1v40 and 0.283 ns at ff_n40C_1v95, each with a 5 % derate (CI run, flow bench, routed
-layout with its extracted parasitics). Its Icarus bench passes 483 checks with no failure and its
-reset test finds no unknown output (CI run, logic bench).
+with the code. byp = NOT code and pd = CTRL.pd.
+
+After por_n rises the register holds the map's reset code, 32, with BUSY set, and reads the OTP
+once. A valid word loads its code and sets VALID and LOCK. A blank word leaves code 32 and sets
+BLANK, with LOCK clear. Anything else, or no otp_ack within 1024 clk cycles, leaves code 32 and sets
+CORRUPT and LOCK. BUSY then clears, within 1024 clk cycles of the reset whatever the OTP does.
+Writing 0xA5 to PROG while LOCK and BUSY are clear and BLANK is set programs {~code, code}, reads it
+back and sets LOCK, with VALID where the word read back is the one written and PROG_FAIL otherwise.
+No otp_ack within 4096 cycles of the program request, or within 1024 of the read-back, ends in
+PROG_FAIL and LOCK. A wrong key, a locked register or a word not blank programs nothing. A program
+ends within 5120 cycles of the PROG write whatever the OTP does. The next table says what each
+STATUS bit tells the tester and the firmware.
+
+| bit | set when | to the tester | to the firmware |
+|---|---|---|---|
+| VALID | the word loaded or programmed matches | the part is trimmed; nothing to do | TRIM holds the trimmed code |
+| BLANK | the word read at power-up was all zeros | an untrimmed part: trim it and program it | untrimmed: VREF runs at code 32 |
+| CORRUPT | the word was neither blank nor valid, or the OTP did not answer | reject the part | untrimmed and locked at code 32 |
+| LOCK | after a load of a valid or corrupt word, and after any program | TRIM can no longer be written | TRIM can no longer be written |
+| BUSY | the load or a program runs | wait before any TRIM or PROG write | wait |
+| PROG_FAIL | the word read back was not the one written, or the OTP timed out | reject the part | untrimmed |
+
+The tester programs a part with the sequence that `python3 trim/gostrim_trim.py READINGS.csv
+--program` prints after the picked code: poll STATUS until BUSY clears (at most 1032 reads), expect
+STATUS = 0x02 (BLANK), write TRIM, read it back, write 0xA5 to PROG, poll STATUS until BUSY clears
+(at most 5128 reads), and expect 0x09 (VALID and LOCK). A rejected part gets no sequence (section
+11).
+
+Through the kit's stock OpenROAD flow (flow/run.sh, sky130hd, 90 um x 90 um die, 28 flops and 328
+cells after repair, about 40 % utilisation) the register routes with no violation, and its worst
+slack is 0.369 ns at ss_100C_1v40 and 0.257 ns at ff_n40C_1v95, each with a 5 % derate (flow bench,
+routed layout with its extracted parasitics; REGISTER_CI). Its Icarus bench passes 10846 checks with no failure, among them every code, a wrong
+key, a second program, a TRIM write while locked, a programmed part after a new reset, a program
+torn after each of the twelve bits, an OTP that never answers a read or a program, CTRL.pd and
+10,000 seeded random bus writes after LOCK; its reset test, with the OTP's data unknown outside
+otp_ack, finds no unknown output in 124 samples (logic bench, run of 2026-12-25 before the CI run;
+REGISTER_CI). The timing of the read is a budget: rdata is a combinational read of addr, so the bus
+master has 8 ns to present addr and 8 ns to take rdata, and the register the rest of the 20 ns
+(flow/constraint.sdc).
 
 ## 3. Operating conditions and main figures
 
@@ -178,7 +231,14 @@ tens of times their current meanwhile (doc/notes.md, 18). The start-up now lets 
 mirrors conduct, which costs about half a millisecond of settling against the first cut's 0.59 to
 0.80 ms. In the run the trim register runs in Icarus through ngspice's d_cosim with a power-on
 reset released 50 us after the ramp, and its byp outputs reach the macro through two of the kit's
-inverters a bit, powered from vdd. Every run reads code 32 back from the byp nets. Over 30 mismatch
+inverters a bit, powered from vdd. Every run reads code 32 back from the byp nets. The register
+runs with the bench's OTP model beside it and a burst of 16 clock cycles at 50 MHz after the
+reset, which its load needs with an OTP answering in 8 cycles; a run that ends with BUSY set
+counts as not started. With the OTP programmed with code 20 the register loads code 20 in every run
+at the three corners, VREF settles in 0.81 to 1.35 ms and equals that of a second macro tied to
+code 20 in the same run to better than 1 uV; with an OTP that never answers and a burst of 1100
+cycles the register times out, keeps code 32 and the macro settles in 1.02 ms at tt, 1.4 V, -20 C
+(startup and startup_otp benches, extracted core, REGISTER_CI). Over 30 mismatch
 samples at tt, 1.4 V and -20 C the start-up takes 0.92 to 1.06 ms bare and 1.00 to 1.15 ms with
 5 pF, with at most 0.00001 % of overshoot (CI run).
 
@@ -233,6 +293,11 @@ supply and temperature (extracted core, CI run).
 | 10 us pd pulse while running, 1 fF / 5 pF | overshoot (%) | 6.4 / 0.9 | 2.5 / 0.2 | 3.2 / 0.6 |
 | rail 1.95 to 1.4 V and back in 1 us, in power-down | largest vref (mV), current after (pA) | 0.84, 53.8 | 0.76, 53.7 | 0.95, 70.8 |
 | pd released at 50 us of the 100 us ramp, 1 fF / 5 pF | settled from the ramp's start (ms) | 0.75 / 0.94 | 1.05 / 1.13 | 1.02 / 1.06 |
+
+Driven through the register, with CTRL.pd written to 1 and then back to 0 over the bus (one
+write in a burst of four cycles each), pd follows CTRL, the macro draws 40 to 71 pA while it is
+set and wakes in 0.34 to 0.75 ms at the three corners at their own supply and temperature, 5 pF
+(pdown_ctrl bench, extracted core, REGISTER_CI).
 
 With the macro running, the power-down clamps leak at most 2.6 pA into pg, pc, ng and ns together
 at 80 C, and the vref clamp 0.86 pA, counted in the switch off-current of 0.023 % at ff_hot (leak

@@ -226,3 +226,24 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Fix: not found in this session. A release that re-arms while the loop is not healthy (ns well
   below its operating point) is the direction; it must not bring back a steady current or the late
   release of note 18. The item stands in signoff/pending (startup_slow_ramp).
+
+## 20. The OTP-backed register missed timing on a half-period bus budget
+- Seen: the first flow run of the new register (`signoff sim signoff/gostrim.toml flow`,
+  2026-12-25) routed clean but missed slack by 2.11 ns at ss_100C_1v40 and 0.69 ns at ff_n40C_1v95,
+  on the path from addr to rdata.
+- Cause: rdata is now a combinational read of addr. The old register's rdata came from its flops,
+  so half the period each way for the bus master was right; with addr in and rdata out each given
+  10 ns of the 20 ns period, the read had less than nothing before its first gate.
+- Fix: the master gets 8 ns to present addr and 8 ns to take rdata; the register's read mux has the
+  remaining 4 ns less the uncertainty (flow/constraint.sdc). The clock, its uncertainty and the
+  derate are unchanged.
+
+## 21. The start-up deck's .if broke the kit's parameters
+- Seen: the first start-up deck for the OTP chose its d_cosim file and a second, statically driven
+  macro with `.if (otp == 1)` blocks; every run then died on undefined parameters of the kit's
+  capacitor models (crdlm1 and others).
+- Cause: not traced into ngspice. The same deck with the .if lines taken out (one branch kept)
+  parses and runs, so the conditional handling is what loses the kit's parameters here.
+- Fix: no .if. One cosim file holds three OTP models and a select pin driven from the otp
+  parameter; the static drive has a deck of its own (benches/startup_otp.sp), the common part is
+  benches/startup_core.spice.
