@@ -48,7 +48,7 @@ latched PMOS copy at pg. `trim/map.json` is the one code -> byp -> group map.
 ## Results
 
 The table gives each row of the specification and the project's own rows, from the CI run of commit
-d99dc08 (`.ci/run` on a fresh clone, 2026-12-25, its build/signoff/gostrim/spec/table.md), on the
+ec1ff4c (`.ci/run` on a fresh clone, 2026-12-25, its build/signoff/gostrim/spec/table.md), on the
 extracted core with the schematic blocks unless it says otherwise. Corners are tt (27 C), ss_cold
 (-20 C) and ff_hot (80 C); the trim rows run at 1.8 V. doc/datasheet.md has the rest.
 
@@ -58,7 +58,7 @@ extracted core with the schematic blocks unless it says otherwise. Corners are t
 | coverage: TC in 30 mismatch samples | <= 80 ppm/C | 22.5 to 29.6 ppm/C | tt |
 | step near the optimum | <= 25 ppm/C | 10.8 ppm/C | tt |
 | line, 1.4 to 1.95 V | <= 5 mV | 0.14 to 0.24 mV | all three |
-| start-up, 100 us ramp, 5 pF on vref | <= 2 ms | 0.84 to 1.38 ms | all three, 1.4/1.95 V, -20/80 C |
+| start-up, 100 us ramp, 5 pF on vref | <= 2 ms | 0.84 to 1.40 ms | all three, 1.4/1.95 V, -20/80 C |
 | supply current | <= 160 nA (stretch 60) | 39.2 nA | tt |
 | switch off-current at 80 C, with the vref clamp | < 1 % | 0.023 % | ff_hot (worst) |
 | model agreement, 64 codes, -20 to 80 C | <= 2 mV | 0.67 mV (model against transistors) | tt |
@@ -67,7 +67,7 @@ extracted core with the schematic blocks unless it says otherwise. Corners are t
 | flow: routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
 | flow: worst slack, 5 % derate, 50 MHz | >= 0 ns | 0.369 ns slow, 0.257 ns fast | ss_100C_1v40, ff_n40C_1v95, routed |
 | stretch: TC at typical | <= 30 ppm/C | 25.7 ppm/C | tt |
-| start-up, bare vref and 30 mismatch samples (own rows) | <= 2 ms | 0.62 to 1.32 ms; 0.92 to 1.15 ms | as above; tt, 1.4 V, -20 C |
+| start-up, bare vref and 30 mismatch samples (own rows) | <= 2 ms | 0.66 to 1.34 ms; 0.91 to 1.14 ms | as above; tt, 1.4 V, -20 C |
 | start-up overshoot, 1 fF and 5 pF, and 30 samples (own rows) | <= 10 % | 0 % | as above |
 | supply current in power-down, macro alone (own row) | <= 1 nA | 0.037 to 0.071 nA | all three, -20/80 C |
 | vref in power-down (own rows) | <= 50 mV | 0.019 mV; 0.95 mV during a rail step | all three |
@@ -81,7 +81,7 @@ extracted core with the schematic blocks unless it says otherwise. Corners are t
 | power-down clamps' leakage into the loop at 80 C (own row) | <= 8 pA | 1.0 to 2.6 pA | all three |
 | reset code on the byp nets after start-up, blank OTP (own row) | 32 | 32 in every run | all three |
 | OTP programmed with code 20: code loaded, VREF against a static drive, settling (own rows) | 20, <= 0.1 mV, <= 2 ms | 20, 0 mV, 0.81 to 1.35 ms | all three, 1.4/1.95 V, -20/80 C |
-| OTP that never answers: code and settling (own rows) | 32, <= 2 ms | 32, 1.02 ms | tt, 1.4 V, -20 C |
+| OTP that never answers: code and settling (own rows) | 32, <= 2 ms | 32, 1.07 ms | tt, 1.4 V, -20 C |
 | wake-up through CTRL.pd written over the bus, and the current while set (own rows) | <= 1 ms, <= 1 nA | 0.34 to 0.75 ms, 0.040 to 0.071 nA | all three |
 | supply current at every corner (own row) | <= 160 nA | 31.1 to 47.8 nA | all three, -20/80 C |
 | VREF/VDD at 1 kHz (own row) | <= -40 dB | -44.7 to -46.1 dB | all three, 1 fF and 5 pF |
@@ -102,13 +102,14 @@ word's complement check removed and a TRIM write honoured while locked (spec:log
 same reset code seen by the start-up run (spec:startup_reset_code), and the wake-up kick returned
 to vdd (spec:wake_kick).
 
-The CI run of commit d99dc08 (`.ci/run` on a fresh clone beside the shared folder, empty HOME,
-2026-12-25) took 1980 s and exited 2: core_array ended in SIGNOFF PASS; gostrim in SIGNOFF FAIL
-with 44 of 48 spec items met and 6 of 6 faults caught. Two of the four fails were the wake-up rows
-listed in signoff/pending; the other two were signoff's unit check on vref in power-down, printed
-in mV as microvolts (0.019 and 0.95 mV), which the pdown bench now declares as printed. That run
-was over the 30 minutes CI may take; the model bench now runs its sweep in parallel sessions and
-the configuration lists the longest benches first. LAST_CI_RUN
+The last CI run, `.ci/run` on a fresh clone of commit ec1ff4c beside the shared folder with an
+empty HOME (2026-12-25), took 1684 s (28 minutes) and exited 0: pytest 108 passed; core_array
+ended in SIGNOFF PASS; gostrim in SIGNOFF OPEN, 53 of 55 spec items met, the two open ones the
+wake-up rows of signoff/pending, and 8 of 8 planted faults caught. The later commits change
+documents only. The CI runs of commits d99dc08 (1980 s, exit 2: the same wake-up rows and two
+microvolt figures that signoff took for a missing unit prefix, since declared as printed) and
+faa60f0 (2008 s, exit 0, SIGNOFF OPEN) were over the 30 minutes that CI may take; the model bench
+now runs its sweep in parallel sessions and the longest runs' rows come first.
 
 signoff/pending holds the two wake-up rows, unmet at 1.4 V by up to 0.07 ms with three recorded
 attempts (doc/notes.md, 18); the start-up from 10 ms and 100 ms supply ramps, which fails at every

@@ -6,7 +6,9 @@ out_branch, startup, pdown and out_filter are schematics with estimated wire loa
 names its run and says whether it comes from the extracted core (with the schematic blocks), the
 schematic core, the model or the layout. "CI run" is `.ci/run` on a fresh clone of commit d99dc08,
 2026-12-25 (`signoff run signoff/gostrim.toml`, its build/signoff/gostrim/spec), the first commit
-with the power-down pin; README names the later CI run of the last commit.
+with the power-down pin; the CI run of commit ec1ff4c, with the OTP-backed register, gave the same
+figures but for the start-up's, which the register's clock burst moved by up to 0.04 ms, and the
+register's own, and those are named where they appear.
 
 ## 1. Pins
 
@@ -88,14 +90,14 @@ STATUS = 0x02 (BLANK), write TRIM, read it back, write 0xA5 to PROG, poll STATUS
 Through the kit's stock OpenROAD flow (flow/run.sh, sky130hd, 90 um x 90 um die, 28 flops and 328
 cells after repair, about 40 % utilisation) the register routes with no violation, and its worst
 slack is 0.369 ns at ss_100C_1v40 and 0.257 ns at ff_n40C_1v95, each with a 5 % derate (flow bench,
-routed layout with its extracted parasitics; REGISTER_CI). Its Icarus bench passes 10846 checks with no failure, among them every code, a wrong
-key, a second program, a TRIM write while locked, a programmed part after a new reset, a program
-torn after each of the twelve bits, an OTP that never answers a read or a program, CTRL.pd and
-10,000 seeded random bus writes after LOCK; its reset test, with the OTP's data unknown outside
-otp_ack, finds no unknown output in 124 samples (logic bench, run of 2026-12-25 before the CI run;
-REGISTER_CI). The timing of the read is a budget: rdata is a combinational read of addr, so the bus
-master has 8 ns to present addr and 8 ns to take rdata, and the register the rest of the 20 ns
-(flow/constraint.sdc).
+routed layout with its extracted parasitics; CI run of commit ec1ff4c). Its Icarus bench passes
+10846 checks with no failure, among them every code, a wrong key, a second program, a TRIM write
+while locked, a programmed part after a new reset, a program torn after each of the twelve bits, an
+OTP that never answers a read or a program, CTRL.pd and 10,000 seeded random bus writes after LOCK;
+its reset test, with the OTP's data unknown outside otp_ack, finds no unknown output in 124 samples
+(logic bench, CI run of commit ec1ff4c). The timing of the read is a budget: rdata is a
+combinational read of addr, so the bus master has 8 ns to present addr and 8 ns to take rdata, and
+the register the rest of the 20 ns (flow/constraint.sdc).
 
 ## 3. Operating conditions and main figures
 
@@ -114,12 +116,12 @@ supply, and rows that sweep temperature or supply do so inside their bench.
 | line | 1.4 to 1.95 V, first pick | 0.14 | 0.24 | 0.24 | mV | extracted core, CI run |
 | supply current | 27 C, 1.8 V, first pick | | 39.2 | | nA | extracted core, CI run (transient) |
 | supply current, power-down | pd high, -20 and 80 C, every corner, macro alone | 0.037 | 0.048 | 0.071 | nA | extracted core, CI run (pdown, transient) |
-| start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.84 | 1.06 | 1.38 | ms | extracted core, CI run |
-| start-up to 1 %, bare vref | as above, 1 fF | 0.62 | 1.00 | 1.32 | ms | extracted core, CI run |
+| start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.84 | 1.06 | 1.40 | ms | extracted core, CI run of ec1ff4c |
+| start-up to 1 %, bare vref | as above, 1 fF | 0.66 | 1.00 | 1.34 | ms | extracted core, CI run of ec1ff4c |
 | start-up overshoot | as above, 1 fF and 5 pF | | 0 | 0 | % | extracted core, CI run |
 | wake-up to 1 % | pd falls after 2 ms, 1.4 or 1.95 V, -20 and 80 C, 1 fF and 5 pF | 0.10 | 0.79 | 1.07 | ms | extracted core, CI run (pdown); over 1 ms: section 9 |
 | wake-up overshoot | as above | 0 | 0 | 9.0 | % | extracted core, CI run (pdown) |
-| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.92 | | 1.15 | ms | extracted core, CI run |
+| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.91 | | 1.14 | ms | extracted core, CI run of ec1ff4c |
 | wake-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.57 | | 1.01 | ms | extracted core, CI run (pdown) |
 | switch off-current | 80 C, all open, with the vref clamp, share of the load | | 0.014 | 0.023 | % | extracted core, CI run |
 | model against transistors | 64 codes, -20..80 C, 1.8 V | | 0.67 | 0.89 | mV | model, CI run (tt), `make model-params` (ss_cold, ff_hot) |
@@ -222,25 +224,25 @@ CI run), against the 5 mV limit.
 
 ## 8. Start-up
 
-From a 100 us ramp to 1.4 or 1.95 V at -20 and 80 C, VREF stays within 1 % of its final value
-after 0.84 to 1.38 ms with 5 pF on vref and 0.62 to 1.32 ms with 1 fF, and never rises above its
-final value: the overshoot is 0 % in every run (startup bench, extracted core, CI run). The first
-cut peaked 8 to 14 % above its final value with 5 pF and 37 to 53 % with 1 fF (startup bench at tt,
-2026-12-24); its start-up let go only when the loop's own nodes had charged, and the mirrors ran at
-tens of times their current meanwhile (doc/notes.md, 18). The start-up now lets go as soon as the
-mirrors conduct, which costs about half a millisecond of settling against the first cut's 0.59 to
-0.80 ms. In the run the trim register runs in Icarus through ngspice's d_cosim with a power-on
-reset released 50 us after the ramp, and its byp outputs reach the macro through two of the kit's
-inverters a bit, powered from vdd. Every run reads code 32 back from the byp nets. The register
-runs with the bench's OTP model beside it and a burst of 16 clock cycles at 50 MHz after the
-reset, which its load needs with an OTP answering in 8 cycles; a run that ends with BUSY set
-counts as not started. With the OTP programmed with code 20 the register loads code 20 in every run
-at the three corners, VREF settles in 0.81 to 1.35 ms and equals that of a second macro tied to
-code 20 in the same run to better than 1 uV; with an OTP that never answers and a burst of 1100
-cycles the register times out, keeps code 32 and the macro settles in 1.02 ms at tt, 1.4 V, -20 C
-(startup and startup_otp benches, extracted core, REGISTER_CI). Over 30 mismatch
-samples at tt, 1.4 V and -20 C the start-up takes 0.92 to 1.06 ms bare and 1.00 to 1.15 ms with
-5 pF, with at most 0.00001 % of overshoot (CI run).
+From a 100 us ramp to 1.4 or 1.95 V at -20 and 80 C, VREF stays within 1 % of its final value after
+0.84 to 1.40 ms with 5 pF on vref and 0.66 to 1.34 ms with 1 fF, and never rises above its final
+value: the overshoot is 0 % in every run (startup bench, extracted core, CI run of commit ec1ff4c,
+with the OTP-backed register). The first cut peaked 8 to 14 % above its final value with 5 pF and 37
+to 53 % with 1 fF (startup bench at tt, 2026-12-24); its start-up let go only when the loop's own
+nodes had charged, and the mirrors ran at tens of times their current meanwhile (doc/notes.md, 18).
+The start-up now lets go as soon as the mirrors conduct, which costs about half a millisecond of
+settling against the first cut's 0.59 to 0.80 ms. In the run the trim register runs in Icarus
+through ngspice's d_cosim with a power-on reset released 50 us after the ramp, and its byp outputs
+reach the macro through two of the kit's inverters a bit, powered from vdd. Every run reads code 32
+back from the byp nets. The register runs with the bench's OTP model beside it and a burst of 16
+clock cycles at 50 MHz after the reset, which its load needs with an OTP answering in 8 cycles; a
+run that ends with BUSY set counts as not started. With the OTP programmed with code 20 the register
+loads code 20 in every run at the three corners, VREF settles in 0.81 to 1.35 ms and equals that of
+a second macro tied to code 20 in the same run to better than 1 uV; with an OTP that never answers
+and a burst of 1100 cycles the register times out, keeps code 32 and the macro settles in 1.07 ms at
+tt, 1.4 V, -20 C (startup and startup_otp benches, extracted core, CI run of commit ec1ff4c). Over
+30 mismatch samples at tt, 1.4 V and -20 C the start-up takes 0.91 to 1.14 ms, bare and with 5 pF,
+with at most 0.00001 % of overshoot (CI run of commit ec1ff4c).
 
 The macro does not start from supply ramps of 10 ms or 100 ms: at tt, ss_cold and ff_hot VREF
 ends between 0.03 and 0.52 V (`make ramps`, extracted core, 2026-12-25; doc/design.md, section 15).
@@ -297,7 +299,7 @@ supply and temperature (extracted core, CI run).
 Driven through the register, with CTRL.pd written to 1 and then back to 0 over the bus (one
 write in a burst of four cycles each), pd follows CTRL, the macro draws 40 to 71 pA while it is
 set and wakes in 0.34 to 0.75 ms at the three corners at their own supply and temperature, 5 pF
-(pdown_ctrl bench, extracted core, REGISTER_CI).
+(pdown_ctrl bench, extracted core, CI run of commit ec1ff4c).
 
 With the macro running, the power-down clamps leak at most 2.6 pA into pg, pc, ng and ns together
 at 80 C, and the vref clamp 0.86 pA, counted in the switch off-current of 0.023 % at ff_hot (leak
@@ -371,8 +373,7 @@ at 1 fF and at 5 pF.
 The drawn core array is 113.3 um by 55.2 um, 6252 um2 (layout, signoff run of core_array.toml). The
 other blocks are not drawn; from the floorplans in their files' comments the macro comes to about
 12,800 um2 before routing (cil_mirror 140 x 22 um with its five MIM units above, out_branch
-140 x 12 um, startup 30 x 25 um, pdown 25 x 15 um, out_filter 25 x 25 um), an estimate. The trim register's die in the flow is
-60 um by 60 um.
+140 x 12 um, startup 30 x 25 um, pdown 25 x 15 um, out_filter 25 x 25 um), an estimate. The trim register's die in the flow is 90 um by 90 um.
 
 ## 15. Curves
 
