@@ -70,7 +70,7 @@ extracted core with the schematic blocks unless it says otherwise. Corners are t
 | start-up, bare vref and 30 mismatch samples (own rows) | <= 2 ms | 0.66 to 1.34 ms; 0.91 to 1.14 ms | as above; tt, 1.4 V, -20 C |
 | start-up overshoot, 1 fF and 5 pF, and 30 samples (own rows) | <= 10 % | 0 % | as above |
 | supply current in power-down, macro alone (own row) | <= 1 nA | 0.037 to 0.071 nA | all three, -20/80 C |
-| vref in power-down (own rows) | <= 50 mV | 0.019 mV; 0.95 mV during a rail step | all three |
+| vref in power-down (own rows) | <= 50 mV | 0.019 mV; 1.16 mV during a rail step (1 fF) | all three, 1 fF and 5 pF (9b48fdf) |
 | wake-up, pd falling to 1 % (own row) | <= 1 ms | 0.10 to 1.07 ms: **unmet** at tt, 1.4 V, -20 C, 1 fF (pending) | all three, 1.4/1.95 V, -20/80 C, 1 fF and 5 pF |
 | wake-up in 30 mismatch samples (own row) | <= 1 ms | 0.57 to 1.01 ms: **unmet** in one sample (pending) | tt, 1.4 V, -20 C, 1 fF and 5 pF |
 | wake-up at the weakest kick (own row, the fault's aim) | <= 1 ms | 0.58 ms | ss_cold, 1.4 V, -20 C, 1 fF |
@@ -102,11 +102,12 @@ word's complement check removed and a TRIM write honoured while locked (spec:log
 same reset code seen by the start-up run (spec:startup_reset_code), and the wake-up kick returned
 to vdd (spec:wake_kick).
 
-The last CI run, `.ci/run` on a fresh clone of commit ec1ff4c beside the shared folder with an
-empty HOME (2026-12-25), took 1684 s (28 minutes) and exited 0: pytest 108 passed; core_array
+The last CI run, `.ci/run` on a fresh clone of commit 9b48fdf beside the shared folder with an
+empty HOME (2026-12-25), took 1598 s (27 minutes) and exited 0: pytest 108 passed; core_array
 ended in SIGNOFF PASS; gostrim in SIGNOFF OPEN, 53 of 55 spec items met, the two open ones the
-wake-up rows of signoff/pending, and 8 of 8 planted faults caught. The later commits change
-documents only. The CI runs of commits d99dc08 (1980 s, exit 2: the same wake-up rows and two
+wake-up rows of signoff/pending, and 8 of 8 planted faults caught. Its figures equal those of the
+CI run of ec1ff4c (1684 s, the same verdicts), which the table quotes, but for the power-down rows
+that 9b48fdf also runs at 1 fF; the later commits change documents only. The CI runs of commits d99dc08 (1980 s, exit 2: the same wake-up rows and two
 microvolt figures that signoff took for a missing unit prefix, since declared as printed) and
 faa60f0 (2008 s, exit 0, SIGNOFF OPEN) were over the 30 minutes that CI may take; the model bench
 now runs its sweep in parallel sessions and the longest runs' rows come first.
