@@ -8,7 +8,7 @@ PY     ?= python3
 CONFIG := signoff/gostrim.toml
 ARRAY  := signoff/core_array.toml
 
-.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps clean
+.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps supply-events clean
 all: typical
 
 include benches/gmid/gmid.mk
@@ -75,6 +75,17 @@ ramps: layout
 	mkdir -p build/ramps
 	signoff sim benches/records.toml ramp --at tramp=10m,100m --at cext=1f,5p \
 	  2>&1 | tee build/ramps/ramps.log
+
+# supply events outside CI (review R29, doc/design.md): a 1 s ramp and a 5 ms dwell at 0.9 V, each
+# with 1 fF and 5 pF, and the 10 ms and 100 ms ramps with 5 pF, at tt, ss_cold and ff_hot; the 10 ms
+# ramp in 10 fixed-seed mismatch samples; the zero-state start at the crossings
+supply-events: layout cosim
+	mkdir -p build/supply
+	{ signoff sim benches/records.toml supply --at event=6,7 --at cext=1f,5p; \
+	  signoff sim benches/records.toml supply --at event=4,5 --at cext=5p; \
+	  signoff sim benches/records.toml supply --corner tt --samples 10 --at event=4 --at cext=1f; \
+	  for c in $(XCORNERS); do signoff sim benches/crossings.toml zero --corner $$c; done; \
+	} 2>&1 | tee build/supply/supply_events.log
 
 # the emulated production test at the same crossings, at their own supply (doc/design.md)
 crossings-trim: layout

@@ -54,10 +54,11 @@ def write_deck(path, vdd):
     lines += [f"Xb{k} c{k} 0 0 vdl vdl b{k} sky130_fd_sc_hd__inv_1" for k in range(6)]
     lines += ["Xcore 0 ng pg ns pc vref b0 b1 b2 b3 b4 b5 core_array",
               "Xmir vdd pg pc ng pg ns cil_mirror",
-              "Xout vdd pg pc vro out_branch",
+              "Xout vdd pg pc vro ma out_branch",
               "Vil vro vref 0",
               "Vsu vdd vsu 0",
-              "Xsu vsu 0 pg pc ns pd pdn startup",
+              "Vma ma masu 0",
+              "Xsu vsu 0 pg pc ng ns masu pd startup",
               "Xflt vref 0 out_filter",
               "Xpd vdl 0 0 vdl vdl pd sky130_fd_sc_hd__inv_1",
               "Xpdn vdd 0 pd pdn pg pc ng ns vref pdown",
@@ -73,7 +74,8 @@ def main():
     sw = switches(os.environ["SIGNOFF_NETLIST"])
     # start devices' drain ends on pg and pc
     start = ["@m.xsu.xmsp1.xm.msky130_fd_pr__nfet_01v8[id]",
-             "@m.xsu.xmsc1.xm.msky130_fd_pr__nfet_01v8[id]"]
+             "@m.xsu.xmsc1.xm.msky130_fd_pr__nfet_01v8[id]",
+             "@m.xsu.xpz.xm.msky130_fd_pr__pfet_01v8[id]"]
     # power-down clamps on the loop's gates (off), and on vref
     clamps = ["@m.xpdn.xug.xm.msky130_fd_pr__pfet_01v8[id]",
               "@m.xpdn.xuc.xm.msky130_fd_pr__pfet_01v8[id]",
@@ -93,7 +95,10 @@ def main():
             if ns < LOOP_NS_MIN or il < LOAD_MIN:
                 raise NgError(f"zero state at code {code}: ns = {ns:.3f} V, load {il:.3g} A")
             idd = -ng.value("i(Vdd)") - ng.value("i(Vdl)")
-            isu = ng.value("i(Vsu)")
+            # the start-up's own supply and its sense copy PS, fed from out_branch's ma
+            isu = ng.value("i(Vsu)") + ng.value("i(Vma)")
+            if ng.value("v(xsu.en)") > vdd / 2:
+                raise NgError(f"start-up still driving at the operating point, code {code}")
             out[f"idd_code{code}_na"] = idd * 1e9
             out[f"su_pct_code{code}"] = 100 * isu / idd
             out[f"su_residual_code{code}_pa"] = sum(abs(ng.value(d)) for d in start) * 1e12

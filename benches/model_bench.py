@@ -94,7 +94,9 @@ def run_cil(work, vdd):
               "Xcore 0 ng pg ns pc 0 0 0 0 0 0 0 core_array",
               "Xmir vdd pg pc ng d2m ns cil_mirror",
               "Vam d2m pg 0",
-              "Xsu vdd 0 pg pc ns pd pdn startup",
+              # no out_branch here: the start-up's sense copy PS takes its source at pg,
+              # gate = source, off; the start-up's leakage into pg and pc stays counted
+              "Xsu vdd 0 pg pc ng ns pg pd startup",
               # pd low through a kit inverter on vdl: the clamps' off-leakage is in idd
               "Xpd vdl 0 0 vdl vdl pd sky130_fd_sc_hd__inv_1",
               "Xpdn vdd 0 pd pdn pg pc ng ns 0 pdown",

@@ -13,7 +13,7 @@
 Vdd vdd 0 {vdd}
 Xcore 0 ngc pg ns pc vref b0 b1 b2 b3 b4 b5 core_array
 Xmir vdd pg pc ngm pg ns cil_mirror
-Xout vdd pg pc vref out_branch
+Xout vdd pg pc vref ma out_branch
 Xflt vref 0 out_filter
 * power-down clamps off (pd low through map.spice's inverter), on the core's ng
 Xpdn vdd 0 pd pdn pg pc ngc ns vref pdown

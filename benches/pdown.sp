@@ -95,7 +95,7 @@ end
 * pd up at 50 us, down at 2.05 ms; power-down figures over its last 1 ms
 * 2 us steps for the slow tail: at 5 us the final value moved by 0.2 mV
 if mode = 2
-  save v(vref) v(x1.ns) v(pd) v(x1.xsu.sp) i(Vim) i(Vdl)
+  save v(vref) v(x1.ns) v(pd) i(Vim) i(Vdl)
   tran 2u 4.55m 0 2u
   let tend = 4.55m
   let mipd = nf
@@ -210,8 +210,6 @@ if (mode = 2) | (mode = 3) | (mode = 5)
   echo "$tfig = $&sms"
   echo "$ofig = $&os"
   if mode = 2
-    let sp_peak_v = vecmax(v(x1.xsu.sp)*aft)
-    echo "sp_peak_v = $&sp_peak_v"
     echo "vref_final_v = $&vf"
     * the datasheet's wake-up curve (doc/plots.py)
     set wr_singlescale

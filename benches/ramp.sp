@@ -18,7 +18,7 @@ Cext   vref   0      {cext}
 
 .control
 set num_threads=1
-save v(vref) v(x1.ns) i(Vdd) i(Vdl) v(x1.xsu.sp)
+save v(vref) v(x1.ns) i(Vdd) i(Vdl)
 let tstep = tr/2000
 if tstep gt 2u
   let tstep = 2u
@@ -31,7 +31,7 @@ meas tran nse   find v(x1.ns) at=$&tq
 meas tran iavg  avg i(Vdd) from=$&t0 to=$&tend
 meas tran ilog  avg i(Vdl) from=$&t0 to=$&tend
 meas tran vpeak max v(vref)
-meas tran sppk  max v(x1.xsu.sp)
+meas tran sppk  max
 let idd = -iavg - ilog
 let out = abs(v(vref) - vf) gt 0.01*vf
 let tlast = vecmax(time*out)
@@ -46,7 +46,6 @@ end
 * a start before the ramp's end counts from the end: negative is early
 echo "settle_after_ramp_ms = $&sms"
 echo "overshoot_pct = $&os"
-echo "sp_peak_v = $&sppk"
 echo "vref_final_v = $&vf"
 .endc
 .end

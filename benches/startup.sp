@@ -8,7 +8,7 @@
 
 .control
 set num_threads=1
-save v(vref) v(x1.ns) i(Vdd) i(Vdl) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(x1.xsu.sp) v(busy) v(pd)
+save v(vref) v(x1.ns) i(Vdd) i(Vdl) v(vdd) v(b0) v(b1) v(b2) v(b3) v(b4) v(b5) v(x1.xsu.en) v(x1.pg) v(busy) v(pd)
 tran 2u 6m
 meas tran vfinal find v(vref) at=5.99m
 meas tran iavg avg i(Vdd) from=5m to=6m
@@ -38,14 +38,23 @@ echo "started = $&ok"
 echo "busy_end = $&busy_end"
 * overshoot: peak VREF above the final value; a run that has not started prints 999 %
 meas tran vpeak max v(vref)
-meas tran sppeak max v(x1.xsu.sp)
 if ok
   let ospct = 100*(vpeak - vf)/vf
 else
   let ospct = 999
 end
 echo "overshoot_pct = $&ospct"
-echo "sp_peak_v = $&sppeak"
+* release: the last time en is high, against pg's first crossing of its
+* final value; negative = let go before pg got there (printed, review R27)
+meas tran pgfin find v(x1.pg) at=5.99m
+let pgx = time + 1*(v(x1.pg) gt pgfin)
+let tpg = vecmin(pgx)
+let ten = vecmax(time*(v(x1.xsu.en) gt vh))
+let rel_ms = (ten - tpg)*1000
+if tpg gt 0.9
+  let rel_ms = 99
+end
+echo "release_after_pg_ms = $&rel_ms"
 * the load this run carried, read from the element
 let cext_pf = @cext[capacitance]*1e12
 echo "cext_pf = $&cext_pf"

@@ -6,8 +6,8 @@
 .subckt gostrim vdd vss vref byp0 byp1 byp2 byp3 byp4 byp5 pd
 Xcore  vss ng pg ns pc vref byp0 byp1 byp2 byp3 byp4 byp5 core_array
 Xmir   vdd pg pc ng pg ns                                 cil_mirror
-Xout   vdd pg pc vref                                     out_branch
-Xsu    vdd vss pg pc ns pd pdn                            startup
+Xout   vdd pg pc vref ma                                  out_branch
+Xsu    vdd vss pg pc ng ns ma pd                          startup
 Xpd    vdd vss pd pdn pg pc ng ns vref                    pdown
 Xflt   vref vss                                           out_filter
 
@@ -18,5 +18,6 @@ Cw_pg    pg    vss  6f   $ ~80 um: array, mirror, out_branch, start-up
 Cw_pc    pc    vss  6f   $ ~80 um: same route as pg
 Cw_ng    ng    vss  4f   $ ~50 um: array to mirror
 Cw_ns    ns    vss  5f   $ ~70 um: array to mirror and start-up
-Cw_pd    pd    vss  4f   $ ~50 um: pin to pdown
+Cw_pd    pd    vss  4f   $ ~50 um: pin to pdown and the start-up
+Cw_ma    ma    vdd  2f   $ ~25 um met1: out_branch's mirror drain to the start-up's PS
 .ends gostrim

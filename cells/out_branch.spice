@@ -4,7 +4,9 @@
 * a = 2: load at ~13 nA, zero-TC iF near N_load = 69
 * headroom at 1.4 V: vdd - VREF ~0.6 V, mirror ~0.2 V plus the cascode's VDSsat
 
-.subckt out_branch vdd pg pc vref
+* ma, the mirror's drain, is a port: the start-up's sense copy (PS) takes its
+* source there (cells/startup.spice); no other block draws from it
+.subckt out_branch vdd pg pc vref ma
 *-----------------------------------------------------------------------------------------------
 * cascode: 8 parallel units, twice the CIL cascode
 *-----------------------------------------------------------------------------------------------

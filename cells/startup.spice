@@ -1,75 +1,131 @@
 *-------------------------------------------------------------------------------
-* startup.spice   start-up and wake-up, released by a pg copy
+* startup.spice   start-up armed by the loop's state: sensed, bounded, never latched
 *-------------------------------------------------------------------------------
-* Sense node sp, lifted through Ccp by the vdd ramp or pdn's wake-up edge, fires
-* the start devices. A PMOS copy at pg, the mirrors' own gate, charges r as soon
-* as the mirrors conduct; MR empties sp within microseconds, before pg passes its
-* operating point (VREF overshoot, R23). Released, r latches at vdd through the
-* copy: sp stays at vss, no steady current. pd resets r and holds sp low.
-* Nothing on vref (reviews R12, R14, R15). doc/design.md, start-up and wake-up.
-* Units: PMOS pfet_01v8 W=2 L=8, NMOS nfet_01v8 W=1 L=4, each its own instance.
-.subckt startup vdd vss pg pc ns pd pdn
+* sn high = the loop is low: en drives a bounded floor current out of pg and pc.
+* sn low = the loop carries more than the threshold: every start device is off.
+* The sense is static (reviews R26, R27): at any supply, in DC too, sn is set by
+*   up:   PS, a copy at pg whose source is ma (out_branch's mirror drain, about
+*         0.1-0.2 V below vdd): its share of the mirror current falls as the
+*         cascode bias leaves weak inversion, so it is sub-linear in the loop
+*         current; PZ, on only while pg - ns > |VTp| (a dead loop: pg at vdd,
+*         ns at vss), so the zero state is never a DC solution with sn low
+*   down: NB, a linear copy of N1 at ng; NBX as well while en is high
+* The threshold is the current where NB overtakes PS: a ratio of two copies at
+* inversion levels the loop itself sets, 1.1 to 2.7 nA a branch against 4.6 to
+* 7.9 nA at the operating point (doc/design.md, start-up: the table a corner
+* and temperature). No latch: pd clears sn, nothing else holds a state.
+* The floor (NR into the PR diode, PO, DF) flows only while en is high; PO/PR =
+* 1/24 gives 10-40 nA out of pg, enough to move pg's 5 pF at ss, -20 C, 1.4 V.
+* Units: PMOS pfet_01v8 W=2 L=8, NMOS nfet_01v8 W=1 L=4, each its own instance;
+* the sense inverters are small devices (reason at I1).
+.subckt startup vdd vss pg pc ng ns ma pd
 
-*--- release: pg copy into r ---------------------------------------------------
-* 3 parallel units, S 0.75 against a mirror device's 0.125: ~40 nA into r when
-* pg reaches its operating point; off (VSD 0) once r latches at vdd
-XQ1    r     pg  vdd   vdd   su_pc
-XQ2    r     pg  vdd   vdd   su_pc
-XQ3    r     pg  vdd   vdd   su_pc
-* diode while sp is high; RS opens once sp falls, so r rises to vdd (latch)
-XRD    r     r   rs    vss   su_nd
-XRS    rs    sp  vss   vss   su_ns
-* r to vss in power-down: the next wake-up starts unlatched
-XRR    r     pd  vss   vss   su_nc
+*--- sense, up: PS, sub-linear copy at pg from ma -------------------------------
+* one unit, S 0.25 against out_branch's 0.25: 2 I x (1/17 weak .. 1/100 at the
+* operating point); ~0.1 nA for good, from ma (0.8 % of the load, in the model)
+XPS    sn    pg    ma    vdd   su_pc
+*--- sense, up: PZ, dead-loop detector, source pg, gate ns ----------------------
+* pg - ns is vdd in the zero state and under 0.4 V at the operating point at
+* every corner (|VTp| 0.9-1.25 V): microamps when dead, ~1 pA into pg at ff,
+* 80 C when running (gate at ng left 0.74 V and 51 pA, doc/notes.md);
+* pulls sn high through PZS, which pd opens
+XPZ    pz    ns    pg    vdd   su_pc
+XPZS   sn    pd    pz    vdd   su_pc
+*--- sense, down: NB, 12 series units at ng (S 1/48 against N1's 1/2) ---------
+* 0.042 I: overtakes PS where PS's share falls to 1/48 (g_p = 0.021)
+XNB1   sn    ng    nb1   vss   su_nd
+XNB2   nb1   ng    nb2   vss   su_nu
+XNB3   nb2   ng    nb3   vss   su_nu
+XNB4   nb3   ng    nb4   vss   su_nu
+XNB5   nb4   ng    nb5   vss   su_nu
+XNB6   nb5   ng    nb6   vss   su_nu
+XNB7   nb6   ng    nb7   vss   su_nu
+XNB8   nb7   ng    nb8   vss   su_nu
+XNB9   nb8   ng    nb9   vss   su_nu
+XNB10  nb9   ng    nb10  vss   su_nu
+XNB11  nb10  ng    nb11  vss   su_nu
+XNB12  nb11  ng    vss   vss   su_ns
+*--- sense, down while starting: NBX, 3 parallel units at ng through SWX -------
+* 1.5 I on top of NB while en is high: the start lets go as soon as the NMOS side
+* of the loop rises, before the floor has driven pg past its operating point
+* (VREF overshoot at 1.95 V, doc/notes.md); off in steady state, no current
+XSWX   sn    en    nbx   vss   su_nc
+XNBX1  nbx   ng    vss   vss   su_nc
+XNBX2  nbx   ng    vss   vss   su_nc
+XNBX3  nbx   ng    vss   vss   su_nc
+*--- hold: sn at vss in power-down ----------------------------------------------
+* one unit, microamps against PS and NB; PZS is open in power-down
+XHS    sn    pd    vss   vss   su_nc
 
-*--- release: MR, 8 units at r -------------------------------------------------
-* 8x the diode's current out of sp; latched, VGS = vdd holds sp at vss
-XMR1   sp    r   vss   vss   su_nc
-XMR2   sp    r   vss   vss   su_nc
-XMR3   sp    r   vss   vss   su_nc
-XMR4   sp    r   vss   vss   su_nc
-XMR5   sp    r   vss   vss   su_nc
-XMR6   sp    r   vss   vss   su_nc
-XMR7   sp    r   vss   vss   su_nc
-XMR8   sp    r   vss   vss   su_nc
+*--- en = sn through two inverters ----------------------------------------------
+* small devices, W 0.42 L 0.5: sn's own capacitance stays ~5 fF, so the sense's
+* sub-nanoampere currents move it in microseconds; off-state leakage ~1 pA at 80 C
+XI1P   snb   sn    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XI1N   snb   sn    vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XI2P   en    snb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+XI2N   en    snb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-*--- loop check: NMOS copy of N3, 10 series units at gate ns --------------------
-* S 1/40 against N3's 1/160: pulls sp down with the loop on, whatever r holds
-XCN1   sp    ns  cn1   vss   su_nd
-XCN2   cn1   ns  cn2   vss   su_nu
-XCN3   cn2   ns  cn3   vss   su_nu
-XCN4   cn3   ns  cn4   vss   su_nu
-XCN5   cn4   ns  cn5   vss   su_nu
-XCN6   cn5   ns  cn6   vss   su_nu
-XCN7   cn6   ns  cn7   vss   su_nu
-XCN8   cn7   ns  cn8   vss   su_nu
-XCN9   cn8   ns  cn9   vss   su_nu
-XCN10  cn9   ns  vss   vss   su_ns
+*--- floor reference: NR, 16 series units at en, into PR ------------------------
+* strong inversion at VGS = vdd: ~0.3-1 uA while en is high, none when low
+XNR1   rr    en    nr1   vss   su_nd
+XNR2   nr1   en    nr2   vss   su_nu
+XNR3   nr2   en    nr3   vss   su_nu
+XNR4   nr3   en    nr4   vss   su_nu
+XNR5   nr4   en    nr5   vss   su_nu
+XNR6   nr5   en    nr6   vss   su_nu
+XNR7   nr6   en    nr7   vss   su_nu
+XNR8   nr7   en    nr8   vss   su_nu
+XNR9   nr8   en    nr9   vss   su_nu
+XNR10  nr9   en    nr10  vss   su_nu
+XNR11  nr10  en    nr11  vss   su_nu
+XNR12  nr11  en    nr12  vss   su_nu
+XNR13  nr12  en    nr13  vss   su_nu
+XNR14  nr13  en    nr14  vss   su_nu
+XNR15  nr14  en    nr15  vss   su_nu
+XNR16  nr15  en    vss   vss   su_ns
+*--- PR: the reference's diode, 24 parallel units; PO: one unit, 1/24 ----------
+XPR1   rr    rr    vdd   vdd   su_pc
+XPR2   rr    rr    vdd   vdd   su_pc
+XPR3   rr    rr    vdd   vdd   su_pc
+XPR4   rr    rr    vdd   vdd   su_pc
+XPR5   rr    rr    vdd   vdd   su_pc
+XPR6   rr    rr    vdd   vdd   su_pc
+XPR7   rr    rr    vdd   vdd   su_pc
+XPR8   rr    rr    vdd   vdd   su_pc
+XPR9   rr    rr    vdd   vdd   su_pc
+XPR10  rr    rr    vdd   vdd   su_pc
+XPR11  rr    rr    vdd   vdd   su_pc
+XPR12  rr    rr    vdd   vdd   su_pc
+XPR13  rr    rr    vdd   vdd   su_pc
+XPR14  rr    rr    vdd   vdd   su_pc
+XPR15  rr    rr    vdd   vdd   su_pc
+XPR16  rr    rr    vdd   vdd   su_pc
+XPR17  rr    rr    vdd   vdd   su_pc
+XPR18  rr    rr    vdd   vdd   su_pc
+XPR19  rr    rr    vdd   vdd   su_pc
+XPR20  rr    rr    vdd   vdd   su_pc
+XPR21  rr    rr    vdd   vdd   su_pc
+XPR22  rr    rr    vdd   vdd   su_pc
+XPR23  rr    rr    vdd   vdd   su_pc
+XPR24  rr    rr    vdd   vdd   su_pc
+XPO    fd    rr    vdd   vdd   su_pc
+*--- floor: DF diode, MSP out of pg, MSC out of pc, 1:1 --------------------------
+* pg and pc are diode nodes of the mirror: a sink of I_f there sets the mirror
+* near I_f + N2's current, never runs it away; released, VGS ~0, leakage only (R1)
+* two series units each: one unit left 3 pA each into pg and pc at ff, 80 C
+XDF1   fd    fd    df1   vss   su_nd
+XDF2   df1   fd    vss   vss   su_ns
+XMSP1  pg    fd    msp1  vss   su_nd
+XMSP2  msp1  fd    vss   vss   su_ns
+XMSC1  pc    fd    msc1  vss   su_nd
+XMSC2  msc1  fd    vss   vss   su_ns
 
-*--- coupling: sp follows pdn while nothing sinks it ---------------------------
-* MIM 8.5 x 8.5 um, ~0.15 pF: sp peaks at ~0.5 vdd. More kick overshoots at
-* 1.95 V, less wakes slowly at 1.4 V (doc/notes.md). Not a PMOS gate: with its
-* well on vdd and its channel on pdn it stays depleted until pdn - sp > |VT|
-* (sp 0.28 V at ss, -20 C, 1.4 V)
-XCC    pdn   sp  sky130_fd_pr__cap_mim_m3_1 W=8.5 L=8.5 MF=1
-
-*--- hold: sp at vss in power-down ---------------------------------------------
-* one unit: releases on pd's fall, before pdn rises
-XHS    sp    pd  vss   vss   su_nc
-
-*--- start devices: pull pg and pc to vss while sp is high ---------------------
-* two series units each (S 1/8): ~0.1 uA at ss, -20 C, 1.4 V (sp ~0.75 V),
-* a few uA at ff, 1.95 V; released, VGS = 0 and leakage only (R1)
-XMSP1  pg    sp  msp   vss   su_nd
-XMSP2  msp   sp  vss   vss   su_ns
-XMSC1  pc    sp  msc   vss   su_nd
-XMSC2  msc   sp  vss   vss   su_ns
-
-*--- wire loads (estimates, floorplan 30 x 25 um beside the mirror) ------------
+*--- wire loads (estimates, floorplan 60 x 30 um beside the mirror) ------------
 * met1 ~0.08 fF/um with fringe over field
-Cw_sp  sp    vss  2.5f  $ ~30 um met1, sense to start gates and MR
-Cw_r   r     vss  2f    $ ~25 um met1, copy to MR gates
-Cw_cn  cn5   vss  0.2f  $ string middle, diffusion only
+Cw_sn  sn    vss  2f    $ ~25 um: PS, PZS, NB, NBX, hold and I1
+Cw_en  en    vss  4f    $ ~50 um: NR gates, SWX
+Cw_rr  rr    vss  3f    $ ~40 um: PR row, PO
+Cw_fd  fd    vss  3f    $ ~40 um: DF to MSP and MSC
 .ends startup
 
 *--- units by junction position ------------------------------------------------

@@ -353,3 +353,16 @@ def test_cli_program_flag_rejected(name):
 
 def test_cli_program_flag_usage_error():
     assert_rejected(run_cli("--program"), "usage")
+
+
+def test_help_holds_the_usage(tmp_path):
+    # the tester's usage lives in --help: the input, both outputs, the bus lines and an example
+    r = run_cli("--help", cwd=tmp_path)
+    assert r.returncode == 0 and r.stderr == ""
+    for piece in ["READINGS.csv", "code,temp_c,vref_v", "code = N", "tc_ppm = X",
+                  "error: ...", "exits 2", "--program", "write A 0xDD", "expect A 0xDD",
+                  "poll A bit B clear max K", "Bench use"]:
+        assert piece in r.stdout, piece
+    example = [line.strip().split("   ")[0] for line in r.stdout.splitlines()
+               if re.match(r"    (write|expect|poll) \d", line)]
+    assert example == typed_sequence("0x1e")                       # the code 30 example

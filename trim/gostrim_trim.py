@@ -2,54 +2,10 @@
 # ----------------------------------------------------------------------------------------------
 # gostrim_trim.py   production trim procedure and tester command
 # ----------------------------------------------------------------------------------------------
-"""GOSTRIM production trim: pick the TC trim code from readings at two temperatures.
-
-Usage:  python3 trim/gostrim_trim.py READINGS.csv [--map trim/map.json] [--program]
-
-READINGS.csv has one header line `code,temp_c,vref_v`, then one reading a row
-(three or more codes, each at the same two temperatures, rows in any order).
-On success it prints exactly
-    code = N
-    tc_ppm = X
-and exits 0. On a rejected input it prints one line `error: ...` to stdout and
-exits 2 (design review R8: a bad but finite reading must never become a code);
-a rejected part gets no bus sequence, with or without --program.
-
-With --program the two lines are followed by the register-bus sequence that
-programs code N into the OTP word, one bus operation a line, run in order:
-    write A 0xDD                  write byte DD to address A
-    expect A 0xDD                 read address A; the part fails unless all 8 bits read DD
-    poll A bit B clear max K      read address A until bit B reads 0; the part fails
-                                  if it still reads 1 at the K-th read
-A is decimal (0 TRIM, 1 CTRL, 2 STATUS, 3 PROG), DD two lower-case hex digits,
-B and K decimal. For code 30:
-    poll 2 bit 4 clear max 1032   the power-on load ends
-    expect 2 0x02                 BLANK alone: an unprogrammed part
-    write 0 0x1e                  TRIM = code
-    expect 0 0x1e                 read back
-    write 3 0xa5                  PROG key
-    poll 2 bit 4 clear max 5128   programming and its read-back end
-    expect 2 0x09                 VALID | LOCK, PROG_FAIL clear
-K counts reads, not time: a read takes at least one bus clk cycle, and BUSY is
-high for at most 1024 cycles of the load, or 4096 + 1024 cycles of programming
-and its read-back (rtl/gostrim_trim.sv, RD_CYCLES and PGM_CYCLES), plus
-POLL_SLACK reads for the state changes. At the reset code the TRIM read-back
-cannot tell an ignored write from a taken one; the closing STATUS check does.
-
-Bench use:  from gostrim_trim import load_map, pick, program_sequence, TrimError
-            code, tc_ppm = pick([(code, temp_c, vref_v), ...], load_map(path))
-            lines = program_sequence(code)
-
-Model: "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable
-Temperature Coefficient", sections III-IV. A diode-connected NMOS load at
-inversion coefficient iF gives
-    VREF(T) = VT0 + (T/TR) * (n*UTR*F(iF) + KVT)
-    F(i)    = sqrt(1+i) - 2 + ln(sqrt(1+i) - 1)
-so the slope is linear in F:
-    alpha = dVREF/dT = A*F(iF) + B,   A = n*UTR/TR,  B = KVT/TR.
-Code c (0..63) sets the load to n0 + c units; the map's if_nominal[c] is iF
-at code c. The zero-TC point is F* = -B/A.
-"""
+# Picks the TC trim code from readings at two temperatures; --help gives the tester's usage.
+# Model ("Sub-1 V, 4 nA ...", sections III-IV): VREF(T) = VT0 + (T/TR)*(n*UTR*F(iF) + KVT) at
+# the load's iF, so alpha = dVREF/dT = A*F(iF) + B, A = n*UTR/TR, B = KVT/TR, zero at F* = -B/A.
+# Code c sets the load to n0 + c units, at iF = if_nominal[c] of the map.
 import argparse
 import json
 import math
@@ -304,15 +260,56 @@ def program_sequence(code):
     ]
 
 
+# ---- --help: the tester's usage (doc/datasheet.md, sections 2 and 11) ------------------------
+HELP_DESCRIPTION = """\
+Pick the GOSTRIM TC trim code from readings at two temperatures.
+
+READINGS.csv has one header line `code,temp_c,vref_v`, then one reading a row
+(three or more codes, each at the same two temperatures, rows in any order).
+On success it prints exactly
+    code = N
+    tc_ppm = X
+and exits 0. On a rejected input it prints one line `error: ...` to stdout and
+exits 2 (design review R8: a bad but finite reading must never become a code);
+a rejected part gets no bus sequence, with or without --program."""
+
+EXAMPLE_CODE = 30
+EXAMPLE_NOTES = ("the power-on load ends", "BLANK alone: an unprogrammed part", "TRIM = code",
+                 "read back", "PROG key", "programming and its read-back end",
+                 "VALID | LOCK, PROG_FAIL clear")           # one a line of program_sequence
+HELP_EPILOG = f"""\
+With --program the two lines are followed by the register-bus sequence that
+programs code N into the OTP word, one bus operation a line, run in order:
+    write A 0xDD                  write byte DD to address A
+    expect A 0xDD                 read address A; the part fails unless all 8 bits read DD
+    poll A bit B clear max K      read address A until bit B reads 0; the part fails
+                                  if it still reads 1 at the K-th read
+A is decimal ({REG_TRIM} TRIM, {REG_CTRL} CTRL, {REG_STATUS} STATUS, {REG_PROG} PROG), DD two
+lower-case hex digits, B and K decimal. For code {EXAMPLE_CODE}:
+""" + "".join(f"    {line:<30}{note}\n" for line, note in
+              zip(program_sequence(EXAMPLE_CODE), EXAMPLE_NOTES)) + f"""\
+K counts reads, not time: a read takes at least one bus clk cycle, and BUSY is
+high for at most {RD_CYCLES} cycles of the load, or {PGM_CYCLES} + {RD_CYCLES} cycles of programming
+and its read-back (rtl/gostrim_trim.sv, RD_CYCLES and PGM_CYCLES), plus
+{POLL_SLACK} reads (POLL_SLACK) for the state changes. At the reset code the TRIM read-back
+cannot tell an ignored write from a taken one; the closing STATUS check does.
+
+Bench use:  from gostrim_trim import load_map, pick, program_sequence, TrimError
+            code, tc_ppm = pick([(code, temp_c, vref_v), ...], load_map(path))
+            lines = program_sequence(code)"""
+
+
 class _Parser(argparse.ArgumentParser):
     def error(self, message):                   # usage errors go out as one error: line too
         raise TrimError(f"usage: {message}")
 
 
 def main(argv=None):
-    p = _Parser(description="Pick the GOSTRIM TC trim code from two-temperature readings.")
-    p.add_argument("readings", help="CSV with header code,temp_c,vref_v")
-    p.add_argument("--map", default=DEFAULT_MAP, help="trim map (default: %(default)s)")
+    p = _Parser(usage="%(prog)s [-h] READINGS.csv [--map MAP] [--program]",
+                description=HELP_DESCRIPTION, epilog=HELP_EPILOG,
+                formatter_class=argparse.RawDescriptionHelpFormatter)    # keep the layout
+    p.add_argument("readings", help="READINGS.csv, header code,temp_c,vref_v")
+    p.add_argument("--map", default=DEFAULT_MAP, help="trim map (default: trim/map.json)")
     p.add_argument("--program", action="store_true",
                    help="then print the bus sequence that programs the code into the OTP")
     try:
