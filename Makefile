@@ -8,7 +8,7 @@ PY     ?= python3
 CONFIG := signoff/gostrim.toml
 ARRAY  := signoff/core_array.toml
 
-.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps supply-events clean
+.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps supply-events threshold clean
 all: typical
 
 include benches/gmid/gmid.mk
@@ -86,6 +86,11 @@ supply-events: layout cosim
 	  signoff sim benches/records.toml supply --corner tt --samples 10 --at event=4 --at cext=1f; \
 	  for c in $(XCORNERS); do signoff sim benches/crossings.toml zero --corner $$c; done; \
 	} 2>&1 | tee build/supply/supply_events.log
+
+# the start-up's threshold in loop current at the three corners, -20, 27 and 80 C (doc/design.md)
+threshold: layout
+	mkdir -p build/supply
+	signoff sim benches/records.toml su_threshold --at temp=-20,27,80 2>&1 | tee build/supply/threshold.log
 
 # the emulated production test at the same crossings, at their own supply (doc/design.md)
 crossings-trim: layout

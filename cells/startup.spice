@@ -11,9 +11,9 @@
 *         ns at vss), so the zero state is never a DC solution with sn low
 *   down: NB, a linear copy of N1 at ng; NBX as well while en is high
 * The threshold is the current where NB overtakes PS: a ratio of two copies at
-* inversion levels the loop itself sets, 1.1 to 2.7 nA a branch against 4.6 to
-* 7.9 nA at the operating point (doc/design.md, start-up: the table a corner
-* and temperature). No latch: pd clears sn, nothing else holds a state.
+* inversion levels the loop itself sets: 1.5 to 2.2 nA in N1's branch against
+* 4.6 to 6.8 nA at the operating point, tt, ss_cold, ff_hot at -20, 27, 80 C
+* (make threshold, doc/design.md). No latch: pd clears sn, nothing else holds.
 * The floor (NR into the PR diode, PO, DF) flows only while en is high; PO/PR =
 * 1/24 gives 10-40 nA out of pg, enough to move pg's 5 pF at ss, -20 C, 1.4 V.
 * Units: PMOS pfet_01v8 W=2 L=8, NMOS nfet_01v8 W=1 L=4, each its own instance;

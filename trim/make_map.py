@@ -44,10 +44,10 @@ def load_current(pdk):
 {byp}* the leaves as wired in cells/gostrim.spice, with an ammeter between out_branch and the load
 Xcore 0 ng pg ns pc vref b0 b1 b2 b3 b4 b5 core_array
 Xmir vdd pg pc ng pg ns cil_mirror
-Xout vdd pg pc vro out_branch
+Xout vdd pg pc vro ma out_branch
 Vil vro vref 0
 Xb6 vdd 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1
-Xsu vdd 0 pg pc ns pd pdn startup
+Xsu vdd 0 pg pc ng ns ma pd startup
 Xpdn vdd 0 pd pdn pg pc ng ns vref pdown
 Xflt vref 0 out_filter
 .nodeset v(ng)=0.43 v(ns)=0.75 v(pg)=0.75 v(vref)=0.75
