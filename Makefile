@@ -81,10 +81,10 @@ ramps: layout
 # ramp in 10 fixed-seed mismatch samples; the zero-state start at the crossings
 supply-events: layout cosim
 	mkdir -p build/supply
-	{ signoff sim benches/records.toml supply --at event=6,7 --at cext=1f,5p; \
-	  signoff sim benches/records.toml supply --at event=4,5 --at cext=5p; \
-	  signoff sim benches/records.toml supply --corner tt --samples 10 --at event=4 --at cext=1f; \
-	  for c in $(XCORNERS); do signoff sim benches/crossings.toml zero --corner $$c; done; \
+	{ signoff sim benches/records.toml -j 3 supply --at event=6,7 --at cext=1f,5p; \
+	  signoff sim benches/records.toml -j 3 supply --at event=4,5 --at cext=5p; \
+	  signoff sim benches/records.toml -j 3 supply --corner tt --samples 10 --at event=4 --at cext=1f; \
+	  for c in $(XCORNERS); do signoff sim benches/crossings.toml -j 3 zero --corner $$c; done; \
 	} 2>&1 | tee build/supply/supply_events.log
 
 # the start-up's threshold in loop current at the three corners, -20, 27 and 80 C (doc/design.md)

@@ -12,7 +12,7 @@
 * ohm (a regulator's output); byp at the reset code and pd low through the kit's
 * inverters (benches/gen/map.spice). Settling is counted from the supply's
 * return or the ramp's end until VREF stays within 1 % of its final value. The
-* step is capped at a five-hundredth of the ramp (20 us, 200 us): the review's
+* step is capped at a five-hundredth of the ramp, at most 200 us (20 us for 10 ms): the review's
 * probe ran a 0.3 s ramp at a 200 us cap; tighter caps moved no figure by more
 * than the 1 % band's resolution (doc/design.md, supply events).
 .include $ROOT/cells/gostrim.spice
@@ -26,7 +26,7 @@
 .param   tev  = {event == 2 || event == 3 ? 1.52m : event == 7 ? 5.2m : tr}
 .csparam tevc = {tev}
 .csparam tend = {tev + 3m}
-.csparam tmx  = {event >= 4 && event <= 6 ? tr/500 : 2u}
+.csparam tmx  = {event >= 4 && event <= 6 ? min(tr/500, 200u) : 2u}
 .csparam vnom = {vdd}
 * 2, 3: steady, down at 0.5 ms in 10 us, back at 1.51 ms in 10 us; 4-6: ramp;
 * 7: the dwell

@@ -7,12 +7,12 @@ GOSTRIM design review
 
 The table below holds every finding of the design reviews of GOSTRIM: R1 to R11 from the review
 of the plan, S1 and S2 from the second review of the plan, R12 to R21 from the review of the
-first cut as built, and R22 to R25 from the review of the modes plan (power-down and the OTP-backed
-register). For each finding it gives the failing case in short, its severity, the fix or
+first cut as built, R22 to R25 from the review of the modes plan (power-down and the OTP-backed
+register), and R26 to R29 from the review of the start-up and drawing plan. For each finding it gives the failing case in short, its severity, the fix or
 the reason for none, and the test or run that covers it. "signoff run" means the CI run of
 ``signoff run signoff/core_array.toml`` and ``signoff run signoff/gostrim.toml`` in ``make test``.
 A bench named alone is one of gostrim.toml's benches, and a row named alone is one of its rows.
-The severities of R1 to R11 were given in this table; those of R12 to R25 are the review's own.
+The severities of R1 to R11 were given in this table; those of R12 to R29 are the review's own.
 
 2. Findings
 ===========
@@ -170,18 +170,19 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - serious
      - Borne out here with the unit inverter's slower edge: sp peaked at 0.28 V and the macro did
        not wake at ss, -20 C, 1.4 V (doc/notes.md, 17). The kick is a MIM from pdn to sp.
-     - Row wake and wake_kick (ss_cold, 1.4 V, -20 C, 1 fF); the fault wake_kick_removed; the run
-       kept: sp's peak after the pd edge beside its power-up peak at ss_cold, 1.4 V, 1 fF, and the
-       10 ms and 100 ms ramps (``make ramps``; doc/design.md, section 15). The ramps run found that
-       the new release does not start from 10 ms and 100 ms ramps (doc/notes.md, 19): open, in
-       signoff/pending as startup_slow_ramp.
+     - Row wake; the run kept: sp's peak after the pd edge beside its power-up peak at ss_cold,
+       1.4 V, 1 fF, and the 10 ms and 100 ms ramps (``make ramps``; doc/design.md, section 15).
+       Since the start-up of R26 the kick is gone: after power-down pg is at vdd and ns at vss,
+       which is the dead state that the detector PZ reads, so the wake-up needs no edge (doc/notes.md,
+       24). The fault wake_kick_removed and its row wake_kick went with the kick; the wake-up is
+       covered by rows wake, wake_mismatch and pd_ctrl_wake, and a start-up with no way to drive
+       by the fault startup_disconnected.
    * - R23 the start-up overshoots
      - VREF peaks about 0.15 V (20 %) above its final value; a wake-up at full supply at least as
        much.
      - serious
-     - Release from a PMOS copy at pg, latched, before pg passes its operating point; two series
-       units a start device (doc/notes.md, 18). The wake-up at 1.4 V is slower than the 1 ms bound
-       by up to 0.07 ms; it stands in signoff/pending.
+     - First a release from a PMOS copy at pg, latched (doc/notes.md, 18); replaced by the start-up
+       of R26: a bounded floor and an early release in start mode (NBX), doc/notes.md, 25.
      - Rows startup_overshoot(_bare, _mismatch), wake_overshoot(_mismatch), pd_pulse_overshoot,
        pd_ramp_overshoot; rows wake and wake_mismatch (pending).
    * - R24 the start-up run never clocks the OTP load
@@ -203,3 +204,46 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - The macro has its own ammeter in the pdown bench; the driving cells' current is printed
        apart (ilog_pd_na), and the datasheet gives both.
      - Rows pd_current and pd_step_current (macro alone); the pdown bench's ilog_pd_na.
+   * - R26 two copies of the loop cannot sense a low loop
+     - A loop taken to leakage by a brown-out leaves both copies off; from 100 pA the loop's own
+       climb takes 2.3 ms.
+     - serious
+     - The sense sets PS, a copy at pg whose source is out_branch's mirror drain ma (sub-linear:
+       its share falls as the cascode bias leaves weak inversion), against NB, a linear copy of
+       N1; PZ (source pg, gate ns) detects the dead loop with microamperes. Threshold 1.5 to 2.2 nA
+       against 4.6 to 6.8 nA at the operating point (tt, ss_cold, ff_hot, -20, 27 and 80 C,
+       ``make threshold``, doc/design.md, section 5). No latch: pd alone holds a state. The
+       brown-outs at -20 C still strand the loop (doc/notes.md, 26): open.
+     - Rows zero_start and zero_overshoot (met); brownout_06, brownout_0 and ramp_10ms with their
+       overshoot rows (pending, best figures in signoff/pending); ramp_100ms (met); ops_count and
+       ops_count_ns (the loop cut at ng and at ns); the fault release_latched (row brownout_aim).
+   * - R27 a bounded drive alone cannot bound the overshoot
+     - VREF rises about 100 mV per e-fold of start current; no drive gives one current at ss_cold
+       and ff_hot.
+     - serious
+     - A floor from a strong-inversion reference mirrored down 1:24, sinking pg and pc, only while
+       en is high; the release: NBX, switched in by en, lets the sense go as the NMOS side rises,
+       before the floor drives pg past its operating point. A pg-sensed limiter was tried and
+       dropped (doc/notes.md, 25). The startup bench prints release_after_pg_ms (the last time en
+       is high less pg's first crossing of its final value; negative: let go before).
+     - Rows startup_overshoot(_bare, _mismatch), zero_overshoot, the supply events' overshoot
+       rows, wake_overshoot(_mismatch), pd_pulse_overshoot, pd_ramp_overshoot; the startup bench's
+       release_after_pg_ms.
+   * - R28 listing the macro as the only cell breaks the benches and three faults
+     - With gostrim.toml listing the drawn macro alone, the benches that wire leaves stop and the
+       faults in leaf schematics change only the LVS reference.
+     - serious
+     - Not yet met: nothing but the core array is drawn. gostrim.toml keeps the six leaves listed;
+       the five block configurations and gostrim_macro.toml come with the drawing issue. Their
+       locked corners are copied to signoff/ (signoff lock) and each stands in signoff/pending
+       as not built.
+     - signoff lock (the copies); signoff/pending (cil_mirror_layout ... gostrim_macro).
+   * - R29 the supply-event table does not fit in CI
+     - 31.9 min on 8 cores before the new rows; a later machine may have 2 cores.
+     - moderate
+     - CI keeps the zero-state start, the two brown-outs and the 10 ms and 100 ms ramps at every
+       corner, both supply ends and temperature ends, 1 fF, with the step capped at a five-hundredth
+       of a ramp (200 us for 100 ms: 58 s a run); the 1 s ramp, the dwell, the 5 pF variants, the
+       10 ms ramp in 10 mismatch samples and the zero-state start at the crossings are
+       ``make supply-events``, recorded in doc/design.md. .ci/run prints its wall and CPU time.
+     - .ci/run's closing line (README, the CI paragraph).

@@ -13,9 +13,11 @@ signoff/gostrim.toml` (its build/signoff/gostrim/spec) and the yield record (bui
   doc/noise.png         VREF noise density from .noise, each corner (an estimate)
   doc/tc_vs_code.png    signed end-point TC against code, each corner
   doc/yield_tc.png      TC before and after trim over 1000 parts of the model (make yield)
+  doc/supply.png        VREF from the zero state beside its recovery after a 0 V brown-out, 1 fF
 Generated files: rerun after a change of the circuit, and name the run in doc/datasheet.md.
 `python3 doc/plots.py --modes SPEC [PDOWN_SPEC]` draws startup.png and wakeup.png alone, the
 wake-up from PDOWN_SPEC where given (a `signoff sim ... pdown` run's spec folder), else from SPEC.
+`python3 doc/plots.py --supply SPEC` draws supply.png alone (the zero and supply benches' waves).
 """
 import glob
 import json
@@ -116,7 +118,39 @@ def modes(spec, pdown_spec):
     save(fig, "wakeup.png")
 
 
+def supply(spec):
+    """supply.png: VREF from the zero state and after a brown-out to 0 V, 1 fF, every run."""
+    fig, axs = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100, sharey=True)
+    sets = ((axs[0], "zero", "*", 0.0, "start from the zero state (zero bench)"),
+            (axs[1], "supply", "*event_3*", 1.52e-3, "after 1 ms at 0 V, pd low (supply bench)"))
+    for ax, bench, pat, t0, title in sets:
+        paths = sorted(glob.glob(os.path.join(spec, bench, pat, "supply_wave.txt")))
+        if not paths:
+            sys.exit(f"plots: no waves under {spec}/{bench}")
+        for path in paths:
+            run = os.path.basename(os.path.dirname(path))
+            if "sample" in run:
+                continue
+            w = table(path)
+            label = re.sub(r"_?(cext_1f|event_3(\.0)?)", "", run).replace("_", " ")
+            ax.plot([(r[0] - t0) * 1e3 for r in w if r[0] >= t0 - 0.1e-3],
+                    [r[1] for r in w if r[0] >= t0 - 0.1e-3], lw=0.7, label=label)
+        ax.set_xlim(-0.1, 3)
+        ax.set_xlabel("time after the event (ms)")
+        ax.set_title(title, fontsize=8)
+        ax.grid(alpha=0.3)
+    axs[0].set_ylabel("VREF (V)")
+    axs[1].legend(fontsize=4.5, ncol=2)
+    fig.suptitle("1 fF on vref, every corner, 1.4 and 1.95 V, -20 and 80 C (extracted core)",
+                 fontsize=8)
+    save(fig, "supply.png")
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--supply":
+        supply(sys.argv[2])
+        print("plots: doc/supply.png")
+        return
     if len(sys.argv) >= 3 and sys.argv[1] == "--modes":
         modes(sys.argv[2], sys.argv[3] if len(sys.argv) > 3 else sys.argv[2])
         print("plots: doc/startup.png wakeup.png")

@@ -42,81 +42,76 @@ stock OpenROAD flow, and runs with the OTP model in ngspice through d_cosim in t
 One block a file in `cells/` (hand-written SPICE, the reason for every size beside it): `core_array`,
 `cil_mirror`, `out_branch`, `startup`, `pdown`, `out_filter`, and the top `gostrim` (ports vdd vss
 vref byp0..byp5 pd). `pdown` holds the power-down clamps (pg and pc to vdd, ng, ns and vref to vss)
-and the pd inverter whose output pdn kicks the start-up at wake-up; the start-up lets go through a
-latched PMOS copy at pg. `trim/map.json` is the one code -> byp -> group map.
+and the pd inverter. The start-up senses the loop's present state with no latch and no kick: a
+copy at pg sourced from out_branch's mirror drain against a copy of N1, and a detector of the dead
+loop; while the loop is low it sinks a bounded floor current out of pg and pc. `trim/map.json` is the one code -> byp -> group map.
 
 ## Results
 
 The table gives each row of the specification and the project's own rows, from the CI run of commit
-ec1ff4c (`.ci/run` on a fresh clone, 2026-12-25, its build/signoff/gostrim/spec/table.md), on the
+68bb2b5 (`.ci/run` on a fresh clone, 2026-12-25, its build/signoff/gostrim/spec/table.md), on the
 extracted core with the schematic blocks unless it says otherwise. Corners are tt (27 C), ss_cold
 (-20 C) and ff_hot (80 C); the trim rows run at 1.8 V. doc/datasheet.md has the rest.
 
 | row | limit | reached | where |
 |---|---|---|---|
-| TC at the procedure's code, worst of eight read cases | <= 60 ppm/C | 23.6 to 26.2 ppm/C | tt, ss_cold, ff_hot |
-| coverage: TC in 30 mismatch samples | <= 80 ppm/C | 22.5 to 29.6 ppm/C | tt |
+| TC at the procedure's code, worst of eight read cases | <= 60 ppm/C | 23.2 to 27.0 ppm/C | tt, ss_cold, ff_hot |
+| coverage: TC in 30 mismatch samples | <= 80 ppm/C | 19.9 to 27.3 ppm/C | tt |
 | step near the optimum | <= 25 ppm/C | 10.8 ppm/C | tt |
-| line, 1.4 to 1.95 V | <= 5 mV | 0.14 to 0.24 mV | all three |
-| start-up, 100 us ramp, 5 pF on vref | <= 2 ms | 0.84 to 1.40 ms | all three, 1.4/1.95 V, -20/80 C |
+| line, 1.4 to 1.95 V | <= 5 mV | 0.32 to 0.39 mV | all three |
+| start-up, 100 us ramp, 5 pF on vref | <= 2 ms | 0.43 to 1.41 ms | all three, 1.4/1.95 V, -20/80 C |
 | supply current | <= 160 nA (stretch 60) | 39.2 nA | tt |
 | switch off-current at 80 C, with the vref clamp | < 1 % | 0.023 % | ff_hot (worst) |
-| model agreement, 64 codes, -20 to 80 C | <= 2 mV | 0.67 mV (model against transistors) | tt |
-| trim register bench, failures | 0 | 0 of 10846 checks | Icarus, with the OTP model |
-| reset test, unknown outputs | 0 | 0 of 124 samples, OTP data X outside otp_ack | Icarus |
-| flow: routing violations | 0 | 0 | stock OpenROAD flow, sky130hd |
-| flow: worst slack, 5 % derate, 50 MHz | >= 0 ns | 0.369 ns slow, 0.257 ns fast | ss_100C_1v40, ff_n40C_1v95, routed |
-| stretch: TC at typical | <= 30 ppm/C | 25.7 ppm/C | tt |
-| start-up, bare vref and 30 mismatch samples (own rows) | <= 2 ms | 0.66 to 1.34 ms; 0.91 to 1.14 ms | as above; tt, 1.4 V, -20 C |
-| start-up overshoot, 1 fF and 5 pF, and 30 samples (own rows) | <= 10 % | 0 % | as above |
-| supply current in power-down, macro alone (own row) | <= 1 nA | 0.037 to 0.071 nA | all three, -20/80 C |
-| vref in power-down (own rows) | <= 50 mV | 0.019 mV; 1.16 mV during a rail step (1 fF) | all three, 1 fF and 5 pF (9b48fdf) |
-| wake-up, pd falling to 1 % (own row) | <= 1 ms | 0.10 to 1.07 ms: **unmet** at tt, 1.4 V, -20 C, 1 fF (pending) | all three, 1.4/1.95 V, -20/80 C, 1 fF and 5 pF |
-| wake-up in 30 mismatch samples (own row) | <= 1 ms | 0.57 to 1.01 ms: **unmet** in one sample (pending) | tt, 1.4 V, -20 C, 1 fF and 5 pF |
-| wake-up at the weakest kick (own row, the fault's aim) | <= 1 ms | 0.58 ms | ss_cold, 1.4 V, -20 C, 1 fF |
-| wake-up overshoot, and in 30 samples (own rows) | <= 10 % | 0 to 9.0 %; at most 0.014 % | as the wake-up rows |
-| 10 us pd pulse while running, back to 1 % and overshoot (own rows) | <= 1 ms, <= 10 % | 0.32 to 0.57 ms, 0.2 to 6.4 % | all three, 1 fF and 5 pF |
-| rail step 1.95 to 1.4 V in power-down: current (own row) | <= 1 nA | 0.054 to 0.071 nA | all three |
-| pd released during the ramp, settling and overshoot (own rows) | <= 2 ms, <= 10 % | 0.75 to 1.13 ms, 0 % | all three, 1 fF and 5 pF |
+| model agreement, 64 codes, -20 to 80 C | <= 2 mV | 1.22 mV (model against transistors) | tt |
+| trim register bench, failures; reset test, unknowns | 0; 0 | 0; 0 | Icarus, with the OTP model |
+| flow: routing violations; worst slack, 5 % derate, 50 MHz | 0; >= 0 ns | 0; 0.369 ns slow, 0.257 ns fast | stock OpenROAD flow, sky130hd |
+| stretch: TC at typical | <= 30 ppm/C | 27.0 ppm/C | tt |
+| start-up, bare vref and 30 mismatch samples (own rows) | <= 2 ms | 0.40 to 1.39 ms; 0.60 to 1.09 ms | as above; tt, 1.4 V, -20 C |
+| start-up overshoot: 5 pF, 1 fF, 30 samples (own rows) | <= 10 % | 1.1 %; 7.6 %; 0.006 % | as above |
+| start from the zero state, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0.30 to 1.29 ms, 5.2 % | all three, 1.4/1.95 V, -20/80 C, 1 fF |
+| brown-out to 0.6 V for 1 ms, pd low (own row) | <= 2 ms | 0.28 to 2.84 ms at 80 C; **unmet**: no return within 3 ms at -20 C (pending) | as zero-state |
+| brown-out to 0 V for 1 ms, pd low (own row) | <= 2 ms | 0.38 to 1.22 ms at 80 C; **unmet** at -20 C (pending) | as zero-state |
+| 10 ms ramp, after its end (own row) | <= 2 ms | 0 to 1.03 ms; **unmet** at tt and ss_cold, 80 C, 1.4 V (pending) | as zero-state |
+| 100 ms ramp, after its end, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0 to 0.29 ms, 0.004 % | as zero-state |
+| brown-out at ff_hot, 1.95 V, 80 C (own row, the latch fault's aim) | <= 2 ms | 0.28 ms | ff_hot |
+| operating points besides the zero state, loop cut at ng and at ns (own rows) | 1 | 1 and 1 | all three |
+| start-up's steady share and its residual into pg and pc at 80 C (own rows) | <= 5 %, <= 8 pA | 0.20 to 0.40 %, 3.0 to 5.1 pA | all three |
+| supply current in power-down, macro alone (own row) | <= 1 nA | up to 0.086 nA | all three, -20/80 C |
+| vref in power-down (own rows) | <= 50 mV | 0.019 mV; 1.13 mV during a rail step | all three, 1 fF and 5 pF |
+| wake-up, pd falling to 1 % (own row) | <= 1 ms | 0.35 to 1.32 ms: **unmet** at 1.4 V, 80 C (pending) | all three, 1.4/1.95 V, -20/80 C, 1 fF and 5 pF |
+| wake-up in 30 mismatch samples, and overshoot (own rows) | <= 1 ms, <= 10 % | 0.44 to 0.98 ms; up to 5.6 % and 0.002 % | tt, 1.4 V, -20 C; as wake-up |
+| 10 us pd pulse while running, back to 1 % and overshoot (own rows) | <= 1 ms, <= 10 % | 0.37 to 0.96 ms, up to 3.3 % | all three, 1 fF and 5 pF |
+| pd released during the ramp, settling and overshoot (own rows) | <= 2 ms, <= 10 % | 0.46 to 1.17 ms, up to 2.8 % | all three, 1 fF and 5 pF |
 | power-down clamps' leakage into the loop at 80 C (own row) | <= 8 pA | 1.0 to 2.6 pA | all three |
-| reset code on the byp nets after start-up, blank OTP (own row) | 32 | 32 in every run | all three |
-| OTP programmed with code 20: code loaded, VREF against a static drive, settling (own rows) | 20, <= 0.1 mV, <= 2 ms | 20, 0 mV, 0.81 to 1.35 ms | all three, 1.4/1.95 V, -20/80 C |
-| OTP that never answers: code and settling (own rows) | 32, <= 2 ms | 32, 1.07 ms | tt, 1.4 V, -20 C |
-| wake-up through CTRL.pd written over the bus, and the current while set (own rows) | <= 1 ms, <= 1 nA | 0.34 to 0.75 ms, 0.040 to 0.071 nA | all three |
-| supply current at every corner (own row) | <= 160 nA | 31.1 to 47.8 nA | all three, -20/80 C |
-| VREF/VDD at 1 kHz (own row) | <= -40 dB | -44.7 to -46.1 dB | all three, 1 fF and 5 pF |
-| rail step 1.95 to 1.4 V in 1 us (own row) | <= 5 mV | 2.3 to 3.3 mV | all three |
-| loop return ratio (own row) | <= 0.8 | 0.633 to 0.656 | all three, -20/27/80 C |
-| noise from 0.1 to 25 Hz, .noise estimate (own row) | <= 83 uV rms | 77.4 to 81.1 uV rms | all three |
-| law's own fit residual (own rows) | <= 4.0 uV/K | 1.72 to 2.03 uV/K | all three, 30 samples |
+| reset code after start-up, blank OTP; OTP with code 20: code, VREF, settling (own rows) | 32; 20, <= 0.1 mV, <= 2 ms | 32; 20, 0 mV, 0.50 to 1.38 ms | all three |
+| OTP that never answers: code and settling (own rows) | 32, <= 2 ms | 32, 1.03 ms | tt, 1.4 V, -20 C |
+| wake-up through CTRL.pd over the bus (own row) | <= 1 ms | 0.32 to 1.02 ms: **unmet** at ss_cold, 5 pF (pending) | all three |
+| supply current at every corner (own row) | <= 160 nA | 31.1 to 47.9 nA | all three, -20/80 C |
+| VREF/VDD at 1 kHz; rail step 1.95 to 1.4 V in 1 us (own rows) | <= -40 dB; <= 5 mV | -44.1 to -45.3 dB; up to 3.5 mV | all three, 1 fF and 5 pF |
+| loop return ratio (own row) | <= 0.8 | up to 0.66 | all three, -20/27/80 C |
+| noise from 0.1 to 25 Hz, .noise estimate (own row) | <= 83 uV rms | 77.9 to 81.4 uV rms | all three |
+| law's own fit residual (own rows) | <= 4.0 uV/K | up to 2.04 uV/K | all three, 30 samples |
 
 signoff prints the macro's rows as "met on the schematic": it says so for every row whose bench
 holds any block without a layout, and the mirror, output branch, start-up, power-down clamps and
 filter stay schematics. Only the core array is drawn, and its extracted netlist is what the rows
 simulate. The core array's own configuration, `signoff run signoff/core_array.toml`, ends in SIGNOFF
-PASS: DRC clean in Magic and KLayout, LVS matched (270 devices), 6251.9 um2, its row met on the
-extracted layout, and the planted wrong-tap fault caught by LVS. The eight planted faults of
-signoff/gostrim.toml are all caught: the start-up left out (spec:startup), a fifth string in
-out_branch (spec:model), the register's byp in reversed bit order, a hand-typed reset code, the OTP
-word's complement check removed and a TRIM write honoured while locked (spec:logic_failures), the
-same reset code seen by the start-up run (spec:startup_reset_code), and the wake-up kick returned
-to vdd (spec:wake_kick).
+PASS (DRC clean in Magic and KLayout, LVS matched, 6251.9 um2, its row met, the wrong-tap fault
+caught by LVS).
 
-The last CI run, `.ci/run` on a fresh clone of commit 9b48fdf beside the shared folder with an
-empty HOME (2026-12-25), took 1598 s (27 minutes) and exited 0: pytest 108 passed; core_array
-ended in SIGNOFF PASS; gostrim in SIGNOFF OPEN, 53 of 55 spec items met, the two open ones the
-wake-up rows of signoff/pending, and 8 of 8 planted faults caught. Its figures equal those of the
-CI run of ec1ff4c (1684 s, the same verdicts), which the table quotes, but for the power-down rows
-that 9b48fdf also runs at 1 fF; the later commits change documents only. The CI runs of commits d99dc08 (1980 s, exit 2: the same wake-up rows and two
-microvolt figures that signoff took for a missing unit prefix, since declared as printed) and
-faa60f0 (2008 s, exit 0, SIGNOFF OPEN) were over the 30 minutes that CI may take; the model bench
-now runs its sweep in parallel sessions and the longest runs' rows come first.
+The last CI run, `.ci/run` on a fresh clone of commit 68bb2b5 beside the shared folder with no HOME
+(2026-12-25), exited non-zero: core_array ended in SIGNOFF PASS; gostrim's spec group failed on two
+items that were not on the pending list: the wake-up through CTRL.pd at ss_cold with 5 pF (1.021 ms
+against 1 ms) and the pending row wake_mismatch, under which nothing failed any more. The commit
+after it lists the first and drops the second; the other failures of that run are the pending
+rows. That run shared its cores with a record run (`make supply-events`), so its 38 minutes in the
+spec group are no measure of CI time; the CI run after this commit prints its wall and CPU time on
+its last line (.ci/run, review R29).
 
-signoff/pending holds the two wake-up rows, unmet at 1.4 V by up to 0.07 ms with three recorded
-attempts (doc/notes.md, 18); the start-up from 10 ms and 100 ms supply ramps, which fails at every
-corner since the start-up's release is latched (a record outside CI, doc/notes.md, 19; the supply
-must rise within about 100 us, or pd be held high until it is up); and the chip-level read buffer,
-which is not part of this macro.
+signoff/pending holds: the brown-outs at -20 C and the two 10 ms ramps at 80 C, 1.4 V, where the
+loop is stranded after the dip (doc/notes.md, 26); the wake-up and the wake-up through CTRL.pd at
+1.4 V, 80 C, by up to 0.32 ms (notes 25); the chip-level read buffer, which is not part of this
+macro; and the drawn blocks and the assembled macro, which come with the next issue.
 
 ## Commands
 
@@ -142,6 +137,11 @@ The production trim procedure is also the tester's command:
 prints `code = N` and `tc_ppm = X`, or one `error: ...` line and a non-zero exit. With `--program`
 it then prints the bus sequence that programs the picked code into the OTP, one operation a line
 (`write A 0xDD`, `expect A 0xDD`, `poll A bit B clear max K`; doc/datasheet.md, section 2).
+
+`make supply-events` runs the supply events kept out of CI (the 1 s ramp, the dwell at 0.9 V, the 5 pF
+ramps, the 10 ms ramp in 10 mismatch samples, the zero-state start at the crossings) and `make
+threshold` the start-up's threshold sweep; doc/design.md, sections 5 and 17, records what they
+printed and what did not finish.
 
 ## Tools this project needs
 

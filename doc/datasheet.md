@@ -224,35 +224,54 @@ CI run), against the 5 mV limit.
 
 ## 8. Start-up
 
-From a 100 us ramp to 1.4 or 1.95 V at -20 and 80 C, VREF stays within 1 % of its final value after
-0.84 to 1.40 ms with 5 pF on vref and 0.66 to 1.34 ms with 1 fF, and never rises above its final
-value: the overshoot is 0 % in every run (startup bench, extracted core, CI run of commit ec1ff4c,
-with the OTP-backed register). The first cut peaked 8 to 14 % above its final value with 5 pF and 37
-to 53 % with 1 fF (startup bench at tt, 2026-12-24); its start-up let go only when the loop's own
-nodes had charged, and the mirrors ran at tens of times their current meanwhile (doc/notes.md, 18).
-The start-up now lets go as soon as the mirrors conduct, which costs about half a millisecond of
-settling against the first cut's 0.59 to 0.80 ms. In the run the trim register runs in Icarus
-through ngspice's d_cosim with a power-on reset released 50 us after the ramp, and its byp outputs
-reach the macro through two of the kit's inverters a bit, powered from vdd. Every run reads code 32
-back from the byp nets. The register runs with the bench's OTP model beside it and a burst of 16
-clock cycles at 50 MHz after the reset, which its load needs with an OTP answering in 8 cycles; a
-run that ends with BUSY set counts as not started. With the OTP programmed with code 20 the register
-loads code 20 in every run at the three corners, VREF settles in 0.81 to 1.35 ms and equals that of
-a second macro tied to code 20 in the same run to better than 1 uV; with an OTP that never answers
-and a burst of 1100 cycles the register times out, keeps code 32 and the macro settles in 1.07 ms at
-tt, 1.4 V, -20 C (startup and startup_otp benches, extracted core, CI run of commit ec1ff4c). Over
-30 mismatch samples at tt, 1.4 V and -20 C the start-up takes 0.91 to 1.14 ms, bare and with 5 pF,
-with at most 0.00001 % of overshoot (CI run of commit ec1ff4c).
+The start-up acts on the loop's present state, with no latch and no kick: while the loop carries
+less than 1.5 to 2.2 nA a branch (the operating point is 4.6 to 6.8 nA; doc/design.md, section 5)
+it sinks a bounded floor current out of the mirror's gates, and above that every start device is
+off. All figures below are from the CI run of commit 68bb2b5 (`.ci/run` on a fresh clone,
+2026-12-25): schematic blocks with the extracted core array.
 
-The macro does not start from supply ramps of 10 ms or 100 ms: at tt, ss_cold and ff_hot VREF
-ends between 0.03 and 0.52 V (`make ramps`, extracted core, 2026-12-25; doc/design.md, section 15).
-The supply must rise within about 100 us, or pd must be held high until the supply is up and then
-released, which wakes the macro as in section 9. The first cut started from such ramps; the fix of
-the start-up's release for slow ramps is open (signoff/pending).
+From a 100 us ramp to 1.4 or 1.95 V at -20 and 80 C, VREF stays within 1 % of its final value after
+0.40 to 1.41 ms, with 5 pF or 1 fF on vref, and peaks at most 7.6 % above its final value (startup
+bench, with the OTP-backed register in d_cosim reading code 32 back in every run). Over 30 mismatch
+samples at tt, 1.4 V, -20 C the start-up takes 0.60 to 1.09 ms, bare and with 5 pF. With the OTP
+programmed with code 20 VREF settles in 0.50 to 1.38 ms (startup_otp bench). The bench also prints
+the release's timing against pg (release_after_pg_ms, review R27).
+
+Supply events, 1 fF on vref, the supply through 10 ohm, byp and pd through the kit's inverters,
+every corner (zero and supply benches; time after the event until VREF stays within 1 %; 99 ms
+marks a run that had not returned 3 ms after the event):
+
+| event | tt, 1.8 V corner | ss_cold corner | ff_hot corner | overshoot, largest |
+|---|---|---|---|---|
+| zero state, steady supply (no ramp, no kick) | 0.33 to 1.12 ms | 0.32 to 1.29 ms | 0.30 to 1.02 ms | 5.2 % |
+| brown-out to 0.6 V for 1 ms, pd low: 80 C | 0.64 (1.95 V) / 2.84 (1.4 V) ms | 1.04 / 99 ms | 0.28 / 2.22 ms | 1.7 % |
+| brown-out to 0.6 V: -20 C | 99 ms | 99 ms | 99 ms | - |
+| brown-out to 0 V for 1 ms: 80 C | 0.38 / 1.10 ms | 0.41 / 1.22 ms | 0.40 / 0.90 ms | 3.0 % |
+| brown-out to 0 V: -20 C | 99 ms | 99 ms | 2.91 ms (1.95 V), 99 (1.4 V) | 0.1 % |
+| 10 ms ramp (after its end) | 0, but 99 ms at 80 C, 1.4 V | 0 to 0.15, but 99 ms at 80 C, 1.4 V | 0 to 1.03 ms | 0.05 % |
+| 100 ms ramp (after its end) | 0 | 0 to 0.29 ms | 0 | 0.004 % |
+
+Each row in the table is at 1.4 and 1.95 V and at -20 and 80 C unless it says otherwise. The zero-state
+start and the 100 ms ramps meet the 2 ms bound everywhere. After a brown-out at -20 C the loop is
+stranded: ng and ns keep their charge through the dip while pg jumps back with the supply, and
+the start-up takes the charged NMOS side for a running loop and lets go (doc/notes.md, 26). The
+brown-out rows and the 10 ms ramp row are unmet and stand in signoff/pending with these figures.
+The design earlier in the project did not start from 10 ms or 100 ms ramps at all.
+
+![supply events](supply.png)
+
+Records outside CI (`make supply-events`, doc/design.md, section 17): a 5 ms dwell at 0.9 V before
+the supply's rise settles 0.41 to 1.05 ms after the rise at ss_cold and ff_hot, and 2.58 ms (1 fF)
+and 2.63 ms (5 pF) at tt, over the 2 ms bound. The 1 s ramp, the 5 pF ramps, the 10 ms ramp in
+mismatch and the zero-state start at the crossings were not completed (section 17 says why).
 
 ![start-up](startup.png)
 
 ## 9. Power-down and wake-up
+
+The wake-up table below is from the CI run of commit 68bb2b5, with the start-up of section 8; the
+power-down figures and mode cases before it are from the runs that they name, with the earlier
+start-up (its start devices are off in power-down in both designs).
 
 pd high turns every branch off and holds vref at vss through a long nfet_01v8; pd low runs the
 macro. pd is a logic level from vdd, driven in the benches from a source with 5 ns edges through
@@ -271,17 +290,18 @@ bench, extracted core, CI run).
 
 The wake-up is the time from pd's falling edge at the pin until VREF stays within 1 % of its final
 value, after 2 ms in power-down. The next table gives it at every corner, at both ends of the
-supply and temperature ranges, with 1 fF and 5 pF on vref (pdown bench, extracted core, CI run).
-At 1.4 V the wake-up reaches the 1 ms bound and, at tt, -20 C with 1 fF, passes it: 1.07 ms. Once
-the start-up lets go, the loop climbs its last percent at the pace of the 5 pF MIM on pg, and a
-stronger kick that would hurry it overshoots at 1.95 V (doc/notes.md, 18). The two rows stand in
-signoff/pending with their figures.
+supply and temperature ranges, with 1 fF and 5 pF on vref (pdown bench, extracted core, CI run of
+commit 68bb2b5). After power-down the loop is in the dead state that the start-up's detector reads,
+so no kick is needed. At 1.4 V and 80 C the wake-up passes the 1 ms bound, by up to 0.32 ms: the
+start-up lets go as the NMOS side of the loop rises, and the loop climbs the rest alone (doc/notes.md,
+25). The row stands in signoff/pending with its figures. In 30 mismatch samples at tt, 1.4 V,
+-20 C the wake-up takes at most 0.98 ms, bare and with 5 pF, and overshoots at most 0.002 %.
 
 | corner | 1.4 V, -20 C (ms) | 1.4 V, 80 C (ms) | 1.95 V, -20 C (ms) | 1.95 V, 80 C (ms) | overshoot, largest (%) |
 |---|---|---|---|---|---|
-| tt, 1 fF / 5 pF | 1.07 / 0.79 | 0.75 / 0.89 | 0.46 / 0.37 | 0.44 / 0.34 | 5.1 |
-| ss_cold, 1 fF / 5 pF | 0.58 / 0.73 | 0.77 / 0.75 | 0.57 / 0.38 | 0.56 / 0.56 | 9.0 |
-| ff_hot, 1 fF / 5 pF | 0.86 / 0.99 | 0.88 / 0.97 | 0.41 / 0.46 | 0.10 / 0.33 | 5.3 |
+| tt, 1 fF / 5 pF | 0.60 / 0.90 | 1.10 / 1.20 | 0.49 / 0.57 | 0.43 / 0.51 | 3.5 |
+| ss_cold, 1 fF / 5 pF | 0.69 / 1.02 | 1.25 / 1.32 | 0.59 / 0.47 | 0.37 / 0.56 | 4.6 |
+| ff_hot, 1 fF / 5 pF | 0.50 / 0.78 | 1.00 / 1.04 | 0.48 / 0.51 | 0.35 / 0.41 | 5.6 |
 
 Over 30 fixed-seed mismatch samples at tt, 1.4 V and -20 C the wake-up takes 0.57 to 1.01 ms bare
 (one sample over 1 ms) and 0.75 to 0.97 ms with 5 pF, with at most 0.014 % of overshoot (CI run).

@@ -28,7 +28,7 @@ weak inversion, so the PMOS ACM numbers are not physical; only its tables are us
 | core_array: sink | 2 units at gate ng, returns the pc diode (review R5) | 6.89 nA |
 | cil_mirror | mirror devices 4 series x 2 parallel PMOS units (128 um2), cascodes 4 parallel units, pc diode 16 series units | (the branches above) |
 | out_branch | mirror 4 series x 4 parallel (gain a = 2), cascode 8 parallel units | = load |
-| startup | MIM 8.5 x 8.5 um from pdn to sp; MSP/MSC two series NMOS units each pulling pg, pc; release: PMOS copy 3 parallel units at pg into r, diode unit, MR 8 units at r (latched); NMOS copy of N3, 10 series units at ns; pd holds sp and resets r (section 5) | leakage only, 0.02 % of the supply (leak bench) |
+| startup | sense: PS (PMOS unit at pg, source at out_branch's ma), NB (12 series units at ng), PZ (PMOS unit, source pg, gate ns) and PZS, NBX (3 units at ng, switched by en), hold (gate pd), two small inverters; floor: NR (16 series units at en), PR (24 PMOS units), PO, DF, MSP and MSC (two series units each) (section 5) | PS's ~0.1 nA and leakage: 0.20 to 0.40 % of the supply (leak bench) |
 | pdown | inverter pd to pdn (one PMOS and one NMOS unit); PMOS units pulling pg and pc to vdd (gate pdn); NMOS units pulling ng and ns to vss (gate pd); nfet_01v8 W 1 L 8 pulling vref to vss (section 15) | leakage only; power-down 37 to 71 pA (pdown bench) |
 | out_filter | cap_mim_m3_1 25 um x 25 um, ~1.3 pF | - |
 | cil_mirror: supply tracking | five cap_mim_m3_1 of 26 um x 20 um, ~5 pF, pg to vdd (section 6); one MIM is at most 30 um a side in the kit | - |
@@ -108,29 +108,63 @@ about 13 nA.
 
 ## 5. Start-up
 
-The start-up senses the loop, not vref (review R12). Its sense node sp drives the start devices MSP
-and MSC, two series NMOS units each, which pull pg and pc to vss while sp is high. A MIM of 8.5 um
-by 8.5 um (about 0.15 pF) from pdn to sp lifts sp to about half the supply: pdn follows vdd through
-the supply ramp with pd low, and steps from vss to vdd when pd falls at a steady supply, so the same
-kick serves power-up and wake-up. The first cut's PMOS gate capacitors could not serve the wake-up
-(doc/notes.md, 17). pd holds sp at vss through one unit.
+The start-up (cells/startup.spice) acts on the loop's present state, never on an edge or a memory of
+one (reviews R26, R27): at any supply, in DC too, its sense node sn is high while the loop carries
+less than a threshold current, and then en drives a bounded floor current out of pg and pc; above
+the threshold sn is low and every start device is off. Nothing but pd holds a state.
 
-The release comes from pg itself, so that it acts as soon as the mirrors conduct and before pg
-passes its operating point (review R23). A PMOS copy at pg (three parallel units, S = 0.75 against a
-mirror device's 0.125) charges node r into a diode-connected unit, which MR, eight units at r,
-mirrors onto sp. The diode returns through a unit whose gate is sp, so once sp falls r has no path
-to vss but through leakage, rises to vdd through the copy, and MR then holds sp at vss with its
-gate at vdd and no steady current: the release is latched. pd resets r through one unit, so the next
-wake-up starts unlatched. The NMOS copy of N3 (10 series units at ns) still pulls sp down whenever
-the loop runs. The first cut's PMOS copy that pulled sp up is gone: it held the start on while the
-mirrors ran hard (doc/notes.md, 18), and it was the start-up's only steady current.
+Sense. Two copies of the loop with their master's gate and source keep one ratio at every current
+(R26), so the sense sets terms with different shapes against each other:
+- PS, one PMOS unit at pg whose source is out_branch's mirror drain ma, 0.08 to 0.2 V below vdd.
+  Its share of the mirror current, exp(-VSD(ma)/UT) in weak inversion, falls as the cascode bias
+  string leaves weak inversion (VSD(ma) = VSG of the bias string less VSG of the cascode): 1/17 at
+  1 pA, 1/42 at 1 nA and 1/106 at the operating point at tt (broken-loop sweep of the probe runs,
+  2026-12-25). PS is sub-linear in the loop current and pulls sn up; it draws about 0.1 nA from
+  ma for good, 0.7 % of the load (the map's load current went from 12.92 to 12.83 nA, make map).
+- NB, 12 series units at ng: a linear copy of N1 (0.042 I) that pulls sn down.
+- PZ, a PMOS unit with its source at pg and its gate at ns: on while pg - ns > |VTp|, that is in the
+  dead loop (pg at vdd, ns at vss) with microamperes, and off with at least 0.5 V to spare at the
+  operating point. It makes the zero state a DC state with sn high at every corner (note 22) and
+  serves the wake-up, so the MIM kick is gone (note 24). Its gate sat at ng first (note 23).
+- NBX, three units at ng switched in by en: in start mode the sense lets go as soon as the NMOS
+  side of the loop rises, before the floor drives pg past its operating point (note 25).
 
-The kick's size is a compromise. sp's peak scales with the supply while the start devices' threshold
-falls with temperature and process, so a larger MIM overshoots at 1.95 V and a smaller one wakes
-late at 1.4 V. With 8.5 um the overshoot stays below 10 % everywhere, but the wake-up at 1.4 V
-takes up to 1.07 ms against the 1 ms bound: once released, the loop climbs its last percent at the
-pace of the pg MIM, (1 - T) of the loop current into 5 pF (section 7), 0.1 to 0.3 ms (doc/notes.md,
-18; signoff/pending).
+The threshold is the loop current from which sn stays low up to 1 uA, from a broken-loop sweep of
+the loop with the start-up reading copies of its nodes (benches/su_threshold.sp, ``make
+threshold``, schematic blocks with the extracted core, 2026-12-25; N1's branch current, 12 points a
+decade):
+
+| corner | -20 C: threshold / operating point (nA) | 27 C | 80 C |
+|---|---|---|---|
+| tt, 1.8 V | 2.15 / 4.64 | 1.47 / 5.62 | 1.47 / 6.81 |
+| ss_cold, 1.4 V | 2.15 / 4.64 | 1.78 / 5.62 | 1.47 / 6.81 |
+| ff_hot, 1.95 V | 2.15 / 5.62 | 1.47 / 5.62 | 1.47 / 6.81 |
+
+So the threshold lies between 1.5 and 2.2 nA, 0.22 to 0.46 of the operating point, at every corner
+and temperature: above the 1 nA from which the loop's own climb still settles, below the operating
+point. Between about 10 pA and the threshold the sweep's DC answer sits at the first inverter's
+switching point: there NBX, on with en, releases and the static sense re-arms, and in a transient
+the start pulses. Mismatch of the threshold was not run.
+
+Drive and release. While en is high, NR (16 series units, gate en, strong inversion) sinks 0.3 to
+1 uA into the PMOS diode PR (24 units); PO (one unit) mirrors 1/24 of it into the diode DF, and
+MSP and MSC (two series units each) sink the same floor current out of pg and pc. pg and pc are
+diode nodes of the mirror, so the floor sets the mirror near the floor plus N2's current and never
+runs it away, and the reference draws its microampere only while starting. The floor is about 3x
+stronger at 1.95 V than at 1.4 V; the release by NBX keeps the overshoot at 1.95 V inside 10 %
+(rows zero_overshoot and the supply events' overshoot rows), at the cost of a slower climb at
+1.4 V. The startup bench prints release_after_pg_ms, the last time en is high less the time pg
+first crosses its final value (negative: released before pg got there).
+
+Released, the floor's reference is off, fd sits at the diode's leakage level and MSP, MSC and PZ
+leak 5.1 pA into pg and pc at ff_hot, 80 C (row startup_residual, 8 pA); the start-up draws 0.20 to
+0.40 % of the supply (row startup_share, 5 %): PS's 0.1 nA and leakage (leak bench, schematic
+blocks with the extracted core, tt, ss_cold, ff_hot at -20 and 80 C, 2026-12-25).
+
+What is open: after a brown-out at -20 C ng and ns keep their charge while pg jumps back with vdd;
+the sense reads the charged NMOS side as a running loop and lets go, and the loop climbs alone for
+more than 3 ms (note 26). The rows brownout_06, brownout_0 and ramp_10ms stand in signoff/pending
+with their figures.
 
 ## 6. Supply rejection
 
@@ -344,8 +378,8 @@ unit gives pdn; PMOS units pull pg and pc to vdd (gate pdn), so every mirror, ca
 out_branch is off; NMOS units pull ng and ns to vss (gate pd), so the CIL pair, the self-cascode
 and the sink are off; a nfet_01v8 of W 1 L 8 pulls vref to vss. The clamps sit in a block of their
 own rather than in core_array and cil_mirror as the plan had them: the array is drawn and matched,
-and none of the clamps is a matched device. In the start-up, pd holds sp at vss and resets the
-release latch (section 5). The units are the off devices: a kit inverter leaks nanoamperes at
+and none of the clamps is a matched device. In the start-up, pd holds sn at vss and opens the
+dead-loop detector's path (section 5; the records below are of the earlier, latched start-up). The units are the off devices: a kit inverter leaks nanoamperes at
 80 C (review R25), a unit picoamperes.
 
 The pdown bench (benches/pdown.sp) drives pd from a source with 5 ns edges through two kit
@@ -359,7 +393,8 @@ at 100 C and was not compared further here. The bench prints what the cells draw
 
 Records outside CI, as the review asked (R22, R23), with failures too:
 
-The supply ramps ran with `make ramps` (benches/ramp.sp through benches/records.toml, byp at code
+Records of the latched start-up, kept as they were run (the start-up of section 5 replaced it; its
+supply events are in section 17). The supply ramps ran with `make ramps` (benches/ramp.sp through benches/records.toml, byp at code
 32, pd low, 3 ms after the ramp's end, 2026-12-25). The 100 us ramp is the CI run's startup bench
 (section 5, datasheet section 8). From 10 ms and 100 ms ramps the macro does not start, at any of
 the three corners, with 1 fF or 5 pF: VREF ends between 0.03 and 0.52 V with ns at 0.08 to 0.55 V
@@ -397,10 +432,36 @@ macro stayed off in power-down and woke; the slow process at 80 C and 1.4 V miss
 ## 16. What is not done
 
 The read buffer of the chip's test mux (second review, case 1) is outside this macro and stands in
-signoff/pending, and so do the two wake-up rows, unmet at 1.4 V by up to 0.07 ms (section 5). The
-mirror, output branch, start-up, power-down clamps and filter stay schematics with estimated wire
-loads, as the specification asks, so signoff prints the macro's rows as met on the schematic. The
-pg MIM is five units of 26 um by 20 um, within the kit's 30 um; the start-up's 8.5 um MIM and the
-filter's 25 um MIM are single units. The OTP-backed register is the next piece of work.
-The sf and fs corners run as crossings (section 10, `make crossings` and `make crossings-trim`),
-not as rows.
+signoff/pending. The brown-outs at -20 C and two 10 ms ramps at 80 C, 1.4 V strand the loop
+(section 5, doc/notes.md 26): rows brownout_06, brownout_0, ramp_10ms and their overshoot rows
+stand in signoff/pending with their figures. The mirror, output branch, start-up, power-down
+clamps and filter stay schematics with estimated wire loads, so signoff prints the macro's rows as
+met on the schematic; their drawing, configurations and the macro's assembly are the next issue and
+stand in signoff/pending as not built. The sf and fs corners run as crossings (section 10,
+`make crossings` and `make crossings-trim`), not as rows.
+
+## 17. Supply events
+
+Rows in CI (benches/zero.sp, benches/supply.sp; every corner, 1.4 and 1.95 V, -20 and 80 C, 1 fF,
+the supply through 10 ohm, byp and pd through the kit's inverters): see the datasheet, section 8,
+for the figures of the CI run. The runs at the three corners while designing (signoff sim, the
+schematic blocks with the extracted core, 2026-12-25) gave: the zero-state start 0.30 to 1.29 ms
+with at most 5.2 % overshoot; the 100 ms ramp settled by the ramp's end at every corner, supply
+and temperature; the 10 ms ramp by its end or within 1.03 ms, but not at tt and ss_cold, 80 C,
+1.4 V; the brown-outs to 0.6 V and 0 V returned at 80 C in 0.28 to 2.84 ms (ss_cold, 80 C, 1.4 V,
+0.6 V: not) and at -20 C not within 3 ms (note 26). A 100 ms ramp at a 200 us step cap took 58 s
+a run; a 10 ms ramp 10 s.
+
+Records outside CI (`make supply-events`, benches/supply.sp through benches/records.toml, run
+2026-12-25 beside the CI run of commit 68bb2b5, so sharing its cores). What ran and what did not:
+- The 5 ms dwell at 0.9 V before the rise (event 7): settled 0.41 (1 fF) and 0.47 ms (5 pF) after
+  the rise at ff_hot, 0.82 and 1.05 ms at ss_cold, and 2.58 and 2.63 ms at tt: over the 2 ms bound at
+  tt. At 0.9 V the loop runs weakly and the start-up reads it as running; the rise then leaves it to
+  climb alone, as after the brown-outs (note 26).
+- The 1 s ramp (event 6): not completed. The first try capped the step at a five-hundredth of the
+  ramp, 2 ms, and every run was void (the last half millisecond held no time point for the supply
+  current's average); with the cap at 200 us the three runs that started had not finished after
+  28 minutes and were stopped: during a slow ramp the start pulses while the loop sits between
+  about 10 pA and the threshold (section 5), and every pulse is a burst of short time steps.
+- Not run in this session: the 10 ms and 100 ms ramps with 5 pF, the 10 ms ramp in 10 mismatch
+  samples, and the zero-state start at the six crossings. The target runs them as written.

@@ -247,3 +247,73 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Fix: no .if. One cosim file holds three OTP models and a select pin driven from the otp
   parameter; the static drive has a deck of its own (benches/startup_otp.sp), the common part is
   benches/startup_core.spice.
+
+## 22. A static sense built from loop copies alone has no decided zero state
+- Seen: the first cut of the new sense (sn pulled down by a mirror of the sub-linear copy PS,
+  up by a PMOS mirror of N1's copy NB, the zero state left to a gate-grounded NMOS of W 4 um)
+  sat at sn = 0.45 V in the zero state at tt, -20 C, 1.4 V: the first inverter drew 1.3 nA of
+  shoot-through and en was undecided; at 80 C, 1.95 V the supply reached 3.3 uA (probe runs of the
+  zero-state deck, 2026-12-25).
+- Cause: in the zero state every term of the sense is a leakage, femtoamperes at -20 C, and the
+  simulator's 1 pS across each junction (gmin) is as large; a PMOS mirror also copies the NMOS
+  side's junction leakage onto sn. Leakage ratios cannot decide the zero state.
+- Fix: a dead-loop detector that carries microamperes exactly when the loop is dead: PZ, a PMOS
+  unit with its source at pg and its gate at ns, on while pg - ns > |VTp| (pg at vdd, ns at vss),
+  off with at least 0.5 V to spare at the operating point. The zero state is then no DC solution
+  with sn low, at any corner (row zero_start, 0.30 to 1.29 ms).
+
+## 23. PZ with its gate at ng leaked 51 pA into pg at ff, 80 C
+- Seen: leak bench at ff_hot, 80 C: startup_residual 57 pA against 8 pA, 51 pA of it through PZ
+  (pg 1.106 V, ng 0.368 V: VSG 0.74 V at the operating point).
+- Cause: ng is N1's weak-inversion VGS, ~0.37 V; at 1.95 V pg sits only 0.85 V below vdd.
+- Fix: PZ's gate at ns (~0.75 V at the operating point): VSG under 0.4 V, ~1 pA. The floor's
+  sinks MSP and MSC also became two series units each (one unit left 3 pA each). Residual 5.1 pA.
+
+## 24. The power-down hold injected charge into the sense node; the kick went
+- Seen: with a PMOS unit holding sn in power-down (gate pdn), the wake-up never started: sn rose
+  by 0.1 V when pd fell instead of being kicked low, and the MIM kick from pd arrived while the
+  hold was still on (probe of the pdown bench, case 2, tt, 2026-12-25).
+- Cause: the hold unit's 134 fF channel charge is dumped into sn as pdn rises; and pd falls at the
+  pin before pdn rises inside pdown, so a kick from pd is undone by the hold.
+- Fix: with PZ (note 22) the wake-up needs no kick at all: after power-down pg is at vdd and ns at
+  vss, which is PZ's dead state. The hold became one NMOS unit on sn (gate pd) and PZ's path opens
+  in power-down through PZS (gate pd). The MIM kick and the fault wake_kick_removed are gone
+  (doc/design_review.rst, R22).
+
+## 25. A floor from the supply overshoots at 1.95 V
+- Seen: with a bounded floor (a 16-unit NMOS string at VGS = vdd, mirrored down 1:24 to 1:32) and
+  release by the static sense alone, VREF overshot 11 to 16 % at 1.95 V with 1 fF (wake-up and
+  brown-outs) while the 1.4 V cases were slow (to 1.2 ms); probe sweeps of 24 wake-up and 24
+  brown-out runs a variant, 2026-12-25.
+- Cause: the floor's reference runs in strong inversion at VGS = vdd: about 3x from 1.4 to 1.95 V.
+  The loop snaps once pg nears its operating point, and the floor keeps pulling pg past it until
+  the slow static sense lets go.
+- Attempts: a pg-sensed limiter on the floor (the sub-linear copy against a linear one, scaled
+  up, en-gated): it cut at a tenth of the operating point because the floor's pull on pc moved the
+  cascode bias it relies on, and the loop then crept up for 3 ms; a pc sink proportional to the
+  mirror current in place of the floor's: 24 to 30 % overshoot; a two-diode clamp on the
+  reference's gate: 21 %, and slower; a stronger or weaker pc pull: no change.
+- Fix kept: NBX, three NMOS units at ng switched in by en, lets the sense go as soon as the NMOS
+  side of the loop rises, before the floor drives pg past its operating point. Overshoot at most
+  5.2 % (zero_start) and 3.0 % (brown-outs that returned). Its cost: the start-mode threshold is
+  lower than the static one, so between about 10 pA and the threshold the start pulses (the DC
+  answer sits at the first inverter's switching point, benches/su_threshold.sp).
+
+## 26. After a brown-out at -20 C the loop is stranded and the sense reads it as running
+- Seen: rows brownout_06 and brownout_0 in a run at every corner (signoff sim supply, tt, ss_cold,
+  ff_hot, 2026-12-25): at -20 C no return within 3 ms at any corner (but ff_hot, 1.95 V, 0 V:
+  2.91 ms); at 80 C 0.28 to 2.84 ms, and none at ss_cold, 1.4 V, 0.6 V; ramp_10ms also fails at
+  tt and ss_cold, 80 C, 1.4 V. Zero state, 100 ms ramps and every other 10 ms ramp are met.
+- Cause: through the dip ng and ns keep their charge (N1's and N3's diodes discharge them only
+  slowly, at -20 C for milliseconds), while pg jumps back with vdd through its 5 pF MIM. The mirror
+  is then nearly off (pg 1.03 to 1.15 V at 1.8 V), the loop climbs from there at its own slow pace,
+  and the sense, whose linear term NB (and NBX) sits at ng, reads the charged NMOS side as a
+  running loop and lets go at once (en low 25 us after the supply's return); PZ, gated at the
+  charged ns, stays off.
+- Attempts: (1) PZ gated at ng (note 23): returns at 80 C but leaks 51 pA into pg; (2) NB's string
+  through NP, a mirror of a PMOS copy at pg (the smaller of the two sides): no change, NBX still
+  released; (3) NB and NBX both through NP: the -20 C brown-outs returned at 1.4 V but overshot
+  28 to 53 % at 1.95 V and the ss_cold, -20 C runs still did not. Reverted to the design of note
+  25. The rows stand in signoff/pending with their best figures; the direction is a linear term
+  that takes the smaller of the pg and ng sides without slowing the start-mode release, or
+  discharging ng and ns when the supply falls below the loop's headroom.
