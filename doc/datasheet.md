@@ -260,6 +260,9 @@ The design earlier in the project did not start from 10 ms or 100 ms ramps at al
 
 ![supply events](supply.png)
 
+(doc/supply.png: `python3 doc/plots.py --supply` on the spec folder of the CI run of commit 68bb2b5;
+the flat traces on the right are the stranded brown-outs at -20 C.)
+
 Records outside CI (`make supply-events`, doc/design.md, section 17): a 5 ms dwell at 0.9 V before
 the supply's rise settles 0.41 to 1.05 ms after the rise at ss_cold and ff_hot, and 2.58 ms (1 fF)
 and 2.63 ms (5 pF) at tt, over the 2 ms bound. The 1 s ramp, the 5 pF ramps, the 10 ms ramp in
