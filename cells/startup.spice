@@ -15,19 +15,21 @@
 * 4.6 to 6.8 nA at the operating point, tt, ss_cold, ff_hot at -20, 27, 80 C
 * (make threshold, doc/design.md). No latch: pd clears sn, nothing else holds.
 * The floor (NR into the PR diode, PO, DF) flows only while en is high; PO/PR =
-* 1/24 gives 10-40 nA out of pg, enough to move pg's 5 pF at ss, -20 C, 1.4 V.
+* 1/24 gives 30-130 nA out of pg (the reference draws 0.7-3.1 uA at the zero
+* state's start, zero bench, CI run of 68bb2b5): pg's 5 pF moves in ~0.1 ms.
 * Units: PMOS pfet_01v8 W=2 L=8, NMOS nfet_01v8 W=1 L=4, each its own instance;
 * the sense inverters are small devices (reason at I1).
 .subckt startup vdd vss pg pc ng ns ma pd
 
 *--- sense, up: PS, sub-linear copy at pg from ma -------------------------------
 * one unit, S 0.25 against out_branch's 0.25: 2 I x (1/17 weak .. 1/100 at the
-* operating point); ~0.1 nA for good, from ma (0.8 % of the load, in the model)
+* operating point); ~0.1 nA for good, from ma (0.7 % of the load: make map)
 XPS    sn    pg    ma    vdd   su_pc
 *--- sense, up: PZ, dead-loop detector, source pg, gate ns ----------------------
 * pg - ns is vdd in the zero state and under 0.4 V at the operating point at
-* every corner (|VTp| 0.9-1.25 V): microamps when dead, ~1 pA into pg at ff,
-* 80 C when running (gate at ng left 0.74 V and 51 pA, doc/notes.md);
+* every corner (|VTp| ~0.9-1.25 V): microamps when dead, leakage when running
+* (with MSP and MSC 5.1 pA at ff_hot, 80 C, row startup_residual; the gate at
+* ng left 0.74 V and 51 pA, doc/notes.md 23);
 * pulls sn high through PZS, which pd opens
 XPZ    pz    ns    pg    vdd   su_pc
 XPZS   sn    pd    pz    vdd   su_pc
@@ -66,7 +68,8 @@ XI2P   en    snb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0
 XI2N   en    snb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 *--- floor reference: NR, 16 series units at en, into PR ------------------------
-* strong inversion at VGS = vdd: ~0.3-1 uA while en is high, none when low
+* strong inversion at VGS = vdd: 0.7-3.1 uA while en is high (about 3x from
+* 1.4 to 1.95 V, doc/notes.md 25), none when low
 XNR1   rr    en    nr1   vss   su_nd
 XNR2   nr1   en    nr2   vss   su_nu
 XNR3   nr2   en    nr3   vss   su_nu

@@ -146,8 +146,9 @@ point. Between about 10 pA and the threshold the sweep's DC answer sits at the f
 switching point: there NBX, on with en, releases and the static sense re-arms, and in a transient
 the start pulses. Mismatch of the threshold was not run.
 
-Drive and release. While en is high, NR (16 series units, gate en, strong inversion) sinks 0.3 to
-1 uA into the PMOS diode PR (24 units); PO (one unit) mirrors 1/24 of it into the diode DF, and
+Drive and release. While en is high, NR (16 series units, gate en, strong inversion) sinks 0.7 to
+3.1 uA into the PMOS diode PR (24 units; the macro's current at the zero state's start, zero bench,
+CI run of commit 68bb2b5); PO (one unit) mirrors 1/24 of it, 30 to 130 nA, into the diode DF, and
 MSP and MSC (two series units each) sink the same floor current out of pg and pc. pg and pc are
 diode nodes of the mirror, so the floor sets the mirror near the floor plus N2's current and never
 runs it away, and the reference draws its microampere only while starting. The floor is about 3x
