@@ -99,14 +99,15 @@ simulate. The core array's own configuration, `signoff run signoff/core_array.to
 PASS (DRC clean in Magic and KLayout, LVS matched, 6251.9 um2, its row met, the wrong-tap fault
 caught by LVS).
 
-The last CI run, `.ci/run` on a fresh clone of commit 68bb2b5 beside the shared folder with no HOME
-(2026-12-25), exited non-zero: core_array ended in SIGNOFF PASS; gostrim's spec group failed on two
-items that were not on the pending list: the wake-up through CTRL.pd at ss_cold with 5 pF (1.021 ms
-against 1 ms) and the pending row wake_mismatch, under which nothing failed any more. The commit
-after it lists the first and drops the second; the other failures of that run are the pending
-rows. That run shared its cores with a record run (`make supply-events`), so its 38 minutes in the
-spec group are no measure of CI time; the CI run after this commit prints its wall and CPU time on
-its last line (.ci/run, review R29).
+The last CI run, `.ci/run` on a fresh clone of commit 3f27863 beside the shared folder with no HOME
+(2026-12-25), exited 0 in 1807 s of wall time on 8 cores (30.1 minutes, just over the 30 that CI may
+take): pytest 109 passed; core_array SIGNOFF PASS; gostrim SIGNOFF OPEN, 58 of 66 spec items met
+(1566 s), the eight open ones all on signoff/pending, and 8 of 8 planted faults caught. Its CPU
+figure printed 0 s: `times` ran inside a command substitution and reported that subshell's own time;
+the commit after it takes `times` in the run's own shell (checked on a short script), so CPU time is
+not yet measured. The table quotes the CI run of 68bb2b5, whose figures the run of 3f27863 repeats
+(the commits between them change the pending list and documents). The run of 68bb2b5 exited
+non-zero on a row not yet listed (the wake-up through CTRL.pd) and a pending row then met.
 
 signoff/pending holds: the brown-outs at -20 C and the two 10 ms ramps at 80 C, 1.4 V, where the
 loop is stranded after the dip (doc/notes.md, 26); the wake-up and the wake-up through CTRL.pd at
