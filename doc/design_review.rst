@@ -213,7 +213,9 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        N1; PZ (source pg, gate ns) detects the dead loop with microamperes. Threshold 1.5 to 2.2 nA
        against 4.6 to 6.8 nA at the operating point (tt, ss_cold, ff_hot, -20, 27 and 80 C,
        ``make threshold``, doc/design.md, section 5). No latch: pd alone holds a state. The
-       brown-outs at -20 C still strand the loop (doc/notes.md, 26): open.
+       brown-outs at -20 C still strand the loop (doc/notes.md, 26): open. A redesign on the
+       PMOS side (doc/notes.md, 27; branch startup-p-side) meets every supply event but leaves
+       a start-mode DC state that stops the DC benches; not merged.
      - Rows zero_start and zero_overshoot (met); brownout_06, brownout_0 and ramp_10ms with their
        overshoot rows (pending, best figures in signoff/pending); ramp_100ms (met); ops_count and
        ops_count_ns (the loop cut at ng and at ns); the fault release_latched (row brownout_aim).
@@ -246,4 +248,5 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        of a ramp (200 us for 100 ms: 58 s a run); the 1 s ramp, the dwell, the 5 pF variants, the
        10 ms ramp in 10 mismatch samples and the zero-state start at the crossings are
        ``make supply-events``, recorded in doc/design.md. .ci/run prints its wall and CPU time.
-     - .ci/run's closing line (README, the CI paragraph).
+     - .ci/run's closing line (README, the CI paragraph). The CI run of 5f3f53c took 1701 s of
+       wall time on 8 cores and 12330 s (205 min) of CPU time: the CPU bound is not met (open).

@@ -317,3 +317,56 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   25. The rows stand in signoff/pending with their best figures; the direction is a linear term
   that takes the smaller of the pg and ng sides without slowing the start-mode release, or
   discharging ng and ns when the supply falls below the loop's headroom.
+- Later: note 27 (a redesign that meets the supply events, not merged).
+
+## 27. The sense read the charged NMOS side, and the floor's drive followed the supply
+- Seen: after note 26, a first fix put NB and NBX each behind a cascode on ns, so that the copy
+  reads N1's branch as N1 does. The brown-outs at -20 C then returned (0.1 to 0.6 ms at tt), but
+  VREF overshot 9 to 20 % at 1.95 V at every corner, and at 80 C, 1.4 V the brown-out to 0.6 V did
+  not return at any corner (probe runs of the zero and supply benches, tt, ss_cold and ff_hot,
+  -20 and 80 C, 1.4 and 1.95 V, 2026-12-25).
+- Cause: (1) NB copies the NMOS side, while VREF follows the PMOS side; after a dip the two disagree
+  by 10 to 20 times, and PS, whose source ma follows pc, dies when the charged ng pulls pc down
+  through the bias sink. (2) A start mode that lets go by a decision of sn reacts microseconds
+  late, and the floor moves pg at 6 to 26 mV/us: 4x more at 1.95 V than at 1.4 V (note 25), so the
+  release lands 30 to 100 mV past pg's operating point at 1.95 V.
+- Attempts, each a probe of 12 runs at tt (zero state, brown-outs to 0.6 and 0 V at 1.4 and 1.95 V,
+  -20 and 80 C) before the three corners: a linear copy at pg (PL) in place of NB, with a fast
+  start-mode copy (PLX) of one size or another: every event starts, but PLX's size trades 1.4 V
+  against 1.95 V (0 % and 2.8 ms, 16 % and 1.6 ms); ns pushed with the floor: 1.4 V fast, 26 to
+  33 % at 1.95 V; a bounded pull-up from the floor's reference in start mode: 17 to 26 %; the
+  reference's gate clamped by two NMOS diodes (its supply ratio 4.7 to 3) or by one PMOS diode
+  (2, but four times weaker at 80 C: the wake-up at 80 C, 1.4 V took 1.6 ms); a weak floor kept
+  until the release: 17 % at 1.95 V, since any sink at pg is copied into vref; an NMOS diode shunt
+  on ns while starting: slower.
+- Redesign (branch startup-p-side, commits 9db9f55 and 9f3eda3; not merged, see the last item):
+  the sense reads the P side (PL into ND and NM) behind NMC, a cascode
+  on ns, so a loop with ng charged and ns low reads as low; in start mode fast copies of the same
+  ratio (PLX into NDX and NMX against PSX) decide in microseconds; NSUB, on the fast copy, takes the
+  floor's current away in proportion as the mirror starts to conduct, a current-mode cut with no
+  decision in it, so pg stops where the mirror takes over at any supply; PN brings ns up at a sixth
+  of the floor and is cut with it; the floor is 1/16 of its reference. NM is I/30: I/24 put the
+  threshold at 0.1 to 0.7 nA, I/36 at up to 0.83 of the operating point at ss_cold, -20 C.
+- Its figures (`signoff run signoff/gostrim.toml` of 9db9f55, 2026-12-25, schematic blocks with the
+  extracted core): every supply event met at every corner, 1.4 and 1.95 V, -20 and 80 C: zero state
+  0.34 to 0.82 ms and 5.4 %, brown-outs to 0.6 V 0.29 to 1.04 ms and 7.6 %, to 0 V 0.28 to 0.64 ms
+  and 8.6 %, 10 ms and 100 ms ramps settled by their end; startup 100 us ramp within 0.97 ms,
+  overshoot 7.8 % (1 fF); start-up share 3.4 % at tt. Missed: the wake-up at ss_cold, 1.4 V, 5 pF
+  (1.094 ms), in mismatch (1.015 ms), the 10 us pd pulse at ss_cold, 5 pF (1.112 ms) and the
+  wake-up through CTRL.pd (1.065 ms): after the cut the loop's own current charges vref's 6.3 pF
+  (the filter's MIM and the 5 pF) at 1.4 V.
+- Why it is not merged: the DC benches no longer solve. The trim bench (every TC, coverage, step,
+  line and supply row), the model bench and the TC sweep stopped with the loop off (ns 0.13 V) and
+  the supply at 25 uA: when Newton fails from the previous point, ngspice's gmin and source
+  stepping land on a DC state with sn at the first inverter's switching point and the start mode
+  half on, a state no transient of the redesign stays in. Nodesets of the released start-up (sn,
+  en, snb, fd, NDX's gate, ND's gate, rr, PPD, PLX's drain) did not move it (trim bench at tt,
+  2026-12-25). The earlier start-up has no such state at these points. A direct op with the same
+  nodesets at the failing point (code 16, -20 C, 1.4 V, tt) converges to the operating point
+  (34 nA, sn 0.02 V, en low): the bad state is reached only through ngspice's source stepping,
+  after Newton from the previous point has failed. PL and PLX behind cascodes on pc, as the
+  mirror is (branch commit 60b8a40), did not change it. So main keeps the start-up of note 25
+  with its pending rows. Next: find whether the half-on state is a state a transient stays in
+  (start a transient from it), then leave no analog DC state in the start mode (the fast copies
+  switched by a node with hysteresis, or by en through a second inverter pair so that a half-on
+  en gates nothing), and rerun the DC benches before the transients.
