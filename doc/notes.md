@@ -370,3 +370,15 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   (start a transient from it), then leave no analog DC state in the start mode (the fast copies
   switched by a node with hysteresis, or by en through a second inverter pair so that a half-on
   en gates nothing), and rerun the DC benches before the transients.
+
+## 28. CI's CPU time is over the bound of R29
+- Seen: the CI run of 5f3f53c (fresh clone, no HOME, 2026-12-25) took 1701 s of wall time on 8 cores,
+  within the 30 minutes, and 12330 s of CPU time, 205 minutes against the 180 that a 2-core machine
+  allows. The previous CPU figure printed 0 s (times in a subshell; fixed in 5f3f53c).
+- Cause, from the run folders' times (each run is one thread): the trim bench 62 min (35 runs, 30 of
+  them the coverage row's mismatch samples at about 1.8 min each), startup 31 min (85 runs), pdown
+  26 min (114 runs), supply events 25 min (48 runs), the TC sweep 19 min (3 runs, one of 8 min),
+  startup_otp 15 min, the faults group about 3 min of wall time on 8 cores, the rest under 4 min each.
+- Not fixed in this session: no gate may be eased, so the samples and corners stay; the way left is
+  faster runs of the same benches (the trim bench's DC points and the long transients' step
+  control), to be measured by a CI run. Stands in signoff/pending as ci_cpu_time.
