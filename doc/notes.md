@@ -365,7 +365,11 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   nodesets at the failing point (code 16, -20 C, 1.4 V, tt) converges to the operating point
   (34 nA, sn 0.02 V, en low): the bad state is reached only through ngspice's source stepping,
   after Newton from the previous point has failed. PL and PLX behind cascodes on pc, as the
-  mirror is (branch commit 60b8a40), did not change it. So main keeps the start-up of note 25
+  mirror is (branch commit 60b8a40), did not change it, nor did 1000 Newton iterations (itl1)
+  in the trim bench. A slow DC ramp of the supply from 0 to 1.4 V ends at the operating point, and
+  the bench's own command sequence replayed in a batch ngspice up to the failing op converges
+  there too; the failure is so far seen only inside the bench's ngspice session (signoff's
+  start-up of it). So main keeps the start-up of note 25
   with its pending rows. Next: find whether the half-on state is a state a transient stays in
   (start a transient from it), then leave no analog DC state in the start mode (the fast copies
   switched by a node with hysteresis, or by en through a second inverter pair so that a half-on
