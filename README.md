@@ -109,8 +109,8 @@ pending list, documents and the CI time line). The commits after 5f3f53c change 
 reasons in signoff/pending only; they were not run whole.
 
 A start-up redesign that meets every supply event at every corner stands on the branch
-startup-p-side and is not merged: its DC benches (trim, model, TC sweep) stop on a start-mode DC
-state (doc/notes.md, 27).
+startup-p-side and is not merged: its DC benches (trim, model, TC sweep) stop where ngspice's
+operating point does not converge (doc/notes.md, 27).
 
 signoff/pending holds: the brown-outs at -20 C and the two 10 ms ramps at 80 C, 1.4 V, where the
 loop is stranded after the dip (doc/notes.md, 26); the wake-up and the wake-up through CTRL.pd at

@@ -168,8 +168,8 @@ more than 3 ms (note 26). The rows brownout_06, brownout_0 and ramp_10ms stand i
 with their figures. A redesign (note 27; branch startup-p-side) reads the PMOS side behind a
 cascode on ns and cuts the floor at pg in proportion as the mirror conducts; in its signoff run
 every supply event met at every corner (at most 1.04 ms and 8.6 %), the wake-ups at ss_cold,
-1.4 V, 5 pF missed by up to 0.11 ms, and the DC benches (trim, model, TC sweep) stopped on a
-half-on start-mode DC state, so it is not merged.
+1.4 V, 5 pF missed by up to 0.11 ms, and the DC benches (trim, model, TC sweep) stopped where
+ngspice's operating point did not converge, so it is not merged.
 
 ## 6. Supply rejection
 

@@ -356,24 +356,21 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   wake-up through CTRL.pd (1.065 ms): after the cut the loop's own current charges vref's 6.3 pF
   (the filter's MIM and the 5 pF) at 1.4 V.
 - Why it is not merged: the DC benches no longer solve. The trim bench (every TC, coverage, step,
-  line and supply row), the model bench and the TC sweep stopped with the loop off (ns 0.13 V) and
-  the supply at 25 uA: when Newton fails from the previous point, ngspice's gmin and source
-  stepping land on a DC state with sn at the first inverter's switching point and the start mode
-  half on, a state no transient of the redesign stays in. Nodesets of the released start-up (sn,
-  en, snb, fd, NDX's gate, ND's gate, rr, PPD, PLX's drain) did not move it (trim bench at tt,
-  2026-12-25). The earlier start-up has no such state at these points. A direct op with the same
-  nodesets at the failing point (code 16, -20 C, 1.4 V, tt) converges to the operating point
-  (34 nA, sn 0.02 V, en low): the bad state is reached only through ngspice's source stepping,
-  after Newton from the previous point has failed. PL and PLX behind cascodes on pc, as the
-  mirror is (branch commit 60b8a40), did not change it, nor did 1000 Newton iterations (itl1)
-  in the trim bench. A slow DC ramp of the supply from 0 to 1.4 V ends at the operating point, and
-  the bench's own command sequence replayed in a batch ngspice up to the failing op converges
-  there too; the failure is so far seen only inside the bench's ngspice session (signoff's
-  start-up of it). So main keeps the start-up of note 25
-  with its pending rows. Next: find whether the half-on state is a state a transient stays in
-  (start a transient from it), then leave no analog DC state in the start mode (the fast copies
-  switched by a node with hysteresis, or by en through a second inverter pair so that a half-on
-  en gates nothing), and rerun the DC benches before the transients.
+  line and supply row), the model bench and the TC sweep stopped with the loop reported off (ns
+  0.13 V, supply 25 uA). The node voltages of that answer (trim bench at tt, 1.4 V, code 16,
+  -20 C, printed from the bench's own ngspice session) are not a circuit state: pg at -0.46 V,
+  pc at -0.33 V, en at 0.56 V with snb at 0 V. Newton from the previous point failed, dynamic and
+  true gmin stepping and source stepping failed too, and ngspice's last fallback, the transient
+  op, returned that point. A direct op with the same nodesets at that point converges to the
+  operating point (34 nA, sn 0.02 V, en low), as do a slow DC ramp of the supply and a batch
+  replay of the bench's commands. Tried without effect: nodesets of the released start-up (sn,
+  en, snb, fd, NDX's and ND's gates, rr, PPD, PLX's drain), PL and PLX behind cascodes on pc as
+  the mirror is (branch commit 60b8a40), 1000 Newton iterations (itl1) and a 1 Tohm shunt on
+  every node (worse: the first op failed). The earlier start-up converges at these points. So
+  main keeps the start-up of note 25 with its pending rows. Next: find which of the new nodes
+  stalls Newton (the floating drains of the switched copies, plx and psx, and the internal
+  nodes of the long strings are candidates), give them a DC path or drop the switch, then rerun
+  the DC benches before the transients.
 
 ## 28. CI's CPU time is over the bound of R29
 - Seen: the CI run of 5f3f53c (fresh clone, no HOME, 2026-12-25) took 1701 s of wall time on 8 cores,
