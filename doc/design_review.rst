@@ -215,7 +215,8 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        ``make threshold``, doc/design.md, section 5). No latch: pd alone holds a state. The
        brown-outs at -20 C still strand the loop (doc/notes.md, 26): open. A redesign on the
        PMOS side (doc/notes.md, 27; branch startup-p-side) meets every supply event but leaves
-       DC operating points that ngspice does not converge on in the trim, model and TC benches; not merged.
+       DC operating points that ngspice does not converge on in the trim, model and TC benches;
+       not merged.
      - Rows zero_start and zero_overshoot (met); brownout_06, brownout_0 and ramp_10ms with their
        overshoot rows (pending, best figures in signoff/pending); ramp_100ms (met); ops_count and
        ops_count_ns (the loop cut at ng and at ns); the fault release_latched (row brownout_aim).

@@ -167,7 +167,7 @@ the sense reads the charged NMOS side as a running loop and lets go, and the loo
 more than 3 ms (note 26). The rows brownout_06, brownout_0 and ramp_10ms stand in signoff/pending
 with their figures. A redesign (note 27; branch startup-p-side) reads the PMOS side behind a
 cascode on ns and cuts the floor at pg in proportion as the mirror conducts; in its signoff run
-every supply event met at every corner (at most 1.04 ms and 8.6 %), the wake-ups at ss_cold,
+(9db9f55, schematic blocks with the extracted core) every supply event met at every corner (at most 1.04 ms and 8.6 %), the wake-ups at ss_cold,
 1.4 V, 5 pF missed by up to 0.11 ms, and the DC benches (trim, model, TC sweep) stopped where
 ngspice's operating point did not converge, so it is not merged.
 
@@ -441,8 +441,8 @@ signoff/pending. The brown-outs at -20 C and two 10 ms ramps at 80 C, 1.4 V stra
 (section 5, doc/notes.md 26): rows brownout_06, brownout_0, ramp_10ms and their overshoot rows
 stand in signoff/pending with their figures; a redesign that meets them is on the branch
 startup-p-side, not merged (doc/notes.md 27). CI's CPU time, 205 minutes in the CI run of
-5f3f53c, is over the 180 minutes of R29 and stands in signoff/pending. The mirror, output branch, start-up, power-down
-clamps and filter stay schematics with estimated wire loads, so signoff prints the macro's rows as
+5f3f53c, is over the 180 minutes of R29 and stands in signoff/pending. The mirror, output
+branch, start-up, power-down clamps and filter stay schematics with estimated wire loads, so signoff prints the macro's rows as
 met on the schematic; their drawing, configurations and the macro's assembly are the next issue and
 stand in signoff/pending as not built. The sf and fs corners run as crossings (section 10,
 `make crossings` and `make crossings-trim`), not as rows.

@@ -323,8 +323,8 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Seen: after note 26, a first fix put NB and NBX each behind a cascode on ns, so that the copy
   reads N1's branch as N1 does. The brown-outs at -20 C then returned (0.1 to 0.6 ms at tt), but
   VREF overshot 9 to 20 % at 1.95 V at every corner, and at 80 C, 1.4 V the brown-out to 0.6 V did
-  not return at any corner (probe runs of the zero and supply benches, tt, ss_cold and ff_hot,
-  -20 and 80 C, 1.4 and 1.95 V, 2026-12-25).
+  not return at any corner (probe runs of the zero and supply benches, schematic blocks with the
+  extracted core, tt, ss_cold and ff_hot, -20 and 80 C, 1.4 and 1.95 V, 2026-12-25).
 - Cause: (1) NB copies the NMOS side, while VREF follows the PMOS side; after a dip the two disagree
   by 10 to 20 times, and PS, whose source ma follows pc, dies when the charged ng pulls pc down
   through the bias sink. (2) A start mode that lets go by a decision of sn reacts microseconds
@@ -339,9 +339,8 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   (2, but four times weaker at 80 C: the wake-up at 80 C, 1.4 V took 1.6 ms); a weak floor kept
   until the release: 17 % at 1.95 V, since any sink at pg is copied into vref; an NMOS diode shunt
   on ns while starting: slower.
-- Redesign (branch startup-p-side, commits 9db9f55 and 9f3eda3; not merged, see the last item):
-  the sense reads the P side (PL into ND and NM) behind NMC, a cascode
-  on ns, so a loop with ng charged and ns low reads as low; in start mode fast copies of the same
+- Redesign (branch startup-p-side, commits 9db9f55, 9f3eda3 and 60b8a40; not merged, see below):
+  the sense reads the P side (PL into ND and NM) behind NMC, a cascode on ns, so a loop with ng charged and ns low reads as low; in start mode fast copies of the same
   ratio (PLX into NDX and NMX against PSX) decide in microseconds; NSUB, on the fast copy, takes the
   floor's current away in proportion as the mirror starts to conduct, a current-mode cut with no
   decision in it, so pg stops where the mirror takes over at any supply; PN brings ns up at a sixth
@@ -358,7 +357,8 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Why it is not merged: the DC benches no longer solve. The trim bench (every TC, coverage, step,
   line and supply row), the model bench and the TC sweep stopped with the loop reported off (ns
   0.13 V, supply 25 uA). The node voltages of that answer (trim bench at tt, 1.4 V, code 16,
-  -20 C, printed from the bench's own ngspice session) are not a circuit state: pg at -0.46 V,
+  -20 C, printed from the bench's own ngspice session by a temporary print, not committed) are
+  not a circuit state: pg at -0.46 V,
   pc at -0.33 V, en at 0.56 V with snb at 0 V. Newton from the previous point failed, dynamic and
   true gmin stepping and source stepping failed too, and ngspice's last fallback, the transient
   op, returned that point. A direct op with the same nodesets at that point converges to the
