@@ -7,6 +7,10 @@
 # code's box TC, the signed TC of its neighbours, a supply sweep and a transient's idle current.
 # The read path's error goes onto every 80 C reading, low and high, and seeded per-reading errors
 # at the procedure's budget onto every reading (R17); the worst pick counts.
+# A mismatch sample (SIGNOFF_SEED set) is read by two rows only, coverage (tc_ppm) and
+# law_residual_mismatch (law_resid_uvk): it sweeps the picks alone and prints those figures; the
+# neighbours' sweeps (step), the reset code, the supply sweep (line) and the idle transient (supply)
+# run at the corners, where their rows read them (R29: CI's CPU time).
 import json
 import os
 import sys
@@ -89,10 +93,26 @@ class Bench:
         return t, v
 
 
+def print_sample(code, code_alt, box, pred, law, rejected, vref_mean, picks):
+    """The figures that the mismatch rows read, and what identifies the pick."""
+    print(f"code = {code}")
+    print(f"code_alt = {code_alt}")
+    print(f"tc_ppm = {999.0 if rejected else box:.3f}")
+    print(f"pred_tc_ppm = {pred:.3f}")
+    print(f"vref_v = {vref_mean:.5f}")
+    print(f"law_resid_uvk = {law * 1e6:.3f}")
+    print(f"rejected = {rejected}")
+    print(f"loop_on = 1")
+    print(f"read_drift_mv = {READ_DRIFT_V * 1e3:.3f}")
+    print(f"read_error_mv = {READ_ERROR_V * 1e3:.3f}")
+    print(f"picks = {picks}")
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     work = os.environ["SIGNOFF_DIR"]
+    sample = os.environ.get("SIGNOFF_SEED", "")
     tmap = load_map(os.path.join(ROOT, "trim", "map.json"))
     t_cold, t_hot = tmap["temps_c"]
     deck = os.path.join(work, "trim_run.sp")
@@ -102,7 +122,7 @@ def main():
         true = [(c, float(t), b.op_vref(c, t)) for t in (t_cold, t_hot) for c in READ_CODES]
         # the linear law's own residual: the fit of the error-free readings
         law = law_residual(true, tmap)
-        rng = np.random.default_rng(READ_SEED + int(os.environ.get("SIGNOFF_SEED", "0") or 0))
+        rng = np.random.default_rng(READ_SEED + int(sample or 0))
         patterns = [rng.choice([-1.0, 1.0], size=len(true)) * READ_ERROR_V
                     for _ in range(READ_PATTERNS)]
         picks = []                      # (code, predicted TC) for every read error case
@@ -123,11 +143,12 @@ def main():
                     rejected = 1
         code, pred = picks[0]
         codes = sorted({c for c, _ in picks})
-        # verify every pick: box TC, signed end-point TC of the neighbours, line, idle current
+        # verify every pick: box TC; at a corner also the signed end-point TC of the neighbours
         ng.cmd(f"option temp={temp}")
         signed, boxes = {}, {}
         lo, hi = codes[0], codes[-1]
-        for c in range(max(0, lo - 2), min(63, hi + 2) + 1):
+        swept = codes if sample else range(max(0, lo - 2), min(63, hi + 2) + 1)
+        for c in swept:
             t, v = b.temp_sweep(c)
             mean = sum(v) / len(v)
             span = t[-1] - t[0]
@@ -135,13 +156,16 @@ def main():
             boxes[c] = (max(v) - min(v)) / (mean * span) * 1e6
             if c == code:
                 vref_mean = mean
+        code_alt = max(codes, key=lambda c: boxes[c])
+        box = boxes[code_alt]
+        if sample:
+            print_sample(code, code_alt, box, pred, law, rejected, vref_mean, len(codes))
+            return
         # before trim: the register's reset code
         rc = tmap["reset_code"]
         t, v = b.temp_sweep(rc)
         reset_mean = sum(v) / len(v)
         reset_box = (max(v) - min(v)) / (reset_mean * (t[-1] - t[0])) * 1e6
-        code_alt = max(codes, key=lambda c: boxes[c])
-        box = boxes[code_alt]
         step = max(abs(signed[c + 1] - signed[c]) for c in sorted(signed)[:-1])
         ng.cmd(f"option temp={temp}")
         b.set_code(code)

@@ -371,6 +371,34 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   stalls Newton (the floating drains of the switched copies, plx and psx, and the internal
   nodes of the long strings are candidates), give them a DC path or drop the switch, then rerun
   the DC benches before the transients.
+- Follow-up (probes of 2026-12-25, schematic blocks with the extracted core, not CI): the DC
+  failures are not a state of the circuit but ngspice's homotopy. Each probe solved 270 operating
+  points the way the trim bench does, one ngspice session a corner and supply, `op` after `op`:
+  nine temperatures from -20 to 80 C, codes 0, 16, 32, 48 and 63, tt, ss and ff, 1.4 and 1.95 V. Counted as
+  failed: an answer with ns under 0.45 V or en above 0.2 V.
+  - main's start-up: 0 of 270; the redesign: 23. Without PSX and its switch SWP: 7; on that, also
+    without NSUB or without PZ: 0 each (neither can go: NSUB is the floor's cut, PZ the dead-loop
+    detector); PZ as 4 or 12 series units: 13 and 10 (57 with PSX kept); holds that tie PR's and
+    PPD's gates to vdd and fd and ndx to vss while released: 37; PLC removed: 26; NMC removed: 18.
+    PSX through SWP is the one regenerative path in the sense (sn up, snb down, SWP on, more
+    current up into sn): it makes the most failures, but no variant is free of them by design.
+  - Solver settings, 9 or 72 points: gminfactor 2, 3, 10: 11, 15, 8 of 72 failed; srcsteps 100,
+    abstol 1e-15, rshunt 1e15, KLU: 1 to 3 of 9. The transient op (optran) run for 4 or 5 ms
+    returned non-states or all zeros; an op after a 4 ms power-up transient solves afresh and fails
+    the same way.
+  - A full nodeset written from a 4 ms power-up transient (wrnodev) lets Newton converge at once at
+    27 and 80 C but not at -20 C. Worse, an op that starts near an earlier answer can stop at a point
+    that is not a DC solution: at tt, 1.4 V, 27 C, code 16 it gave 41.26 nA and VREF 0.722913 V
+    with PN's inner nodes at 0.56 V, and a transient started from every node of that answer
+    (.ic, uic) returned within 1 ms to 39.98 nA and 0.722762 V, the answer of a fresh op through
+    gmin stepping. A fresh op through dynamic gmin stepping is what every DC bench on main gets:
+    the TC sweep's 384 points each go through it (its log), and two runs of the sweep at tt (the
+    second with itl2 = 200, which changed nothing else) agree to 3.4 nV.
+  - Next: a start mode without the regenerative PSX path whose DC probe fails nowhere in the 270
+    points (the count above is the test), then the transients of the supply events again: the
+    redesign without PSX and SWP met the zero state and both brown-outs at every corner in a probe
+    (tt, ss_cold, ff_hot, 1.4 and 1.95 V, -20 and 80 C, 1 fF) but overshot by 10.6 % at 1.95 V,
+    -20 C (tt) and 10.5 % at ff_hot, against the 10 % limit.
 
 ## 28. CI's CPU time is over the bound of R29
 - Seen: the CI run of 5f3f53c (fresh clone, no HOME, 2026-12-25) took 1701 s of wall time on 8 cores,
@@ -383,3 +411,15 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Not fixed in this session: no gate may be eased, so the samples and corners stay; the way left is
   faster runs of the same benches (the trim bench's DC points and the long transients' step
   control), to be measured by a CI run. Stands in signoff/pending as ci_cpu_time.
+- Fix, in part (this session): a mismatch sample of the trim bench is read by two rows only,
+  coverage (tc_ppm) and law_residual_mismatch (law_resid_uvk). It now sweeps only the procedure's
+  picks over temperature and prints those figures and the pick; the neighbours' sweeps (the step
+  row), the reset code, the supply sweep (line) and the idle transient (supply) run at the corners,
+  where their rows read them. One sample run alone fell from 40 s to 19 s; the 30 samples of
+  `signoff sim signoff/gostrim.toml trim --corner tt --samples 30` gave the same tc_ppm and
+  law_resid_uvk, digit for digit, as the CI run of 5f3f53c.
+- Tried and dropped: a breakpoint comb (a pulse source with 2 us corners over the first 3 ms) to
+  cap the step only where a start-up moves: ngspice cuts its step to a tenth of the spacing after
+  each breakpoint, so a 6 ms test deck took 6956 points where the cap alone takes about 3000.
+  itl2 = 200 for the TC sweep: every one of its 384 points still went through gmin stepping (ngspice
+  does not continue from the last code), 5.0 min against 3.8 min at tt.
