@@ -250,4 +250,6 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        10 ms ramp in 10 mismatch samples and the zero-state start at the crossings are
        ``make supply-events``, recorded in doc/design.md. .ci/run prints its wall and CPU time.
      - .ci/run's closing line (README, the CI paragraph). The CI run of 5f3f53c took 1701 s of
-       wall time on 8 cores and 12330 s (205 min) of CPU time: the CPU bound is not met (open).
+       wall time on 8 cores and 12330 s (205 min) of CPU time; after the trim bench's mismatch
+       samples sweep only the picks (doc/notes.md, 28), the CI run of cee7c57 took 1400 s and
+       9834 s (163 min): both bounds met.

@@ -441,7 +441,7 @@ signoff/pending. The brown-outs at -20 C and two 10 ms ramps at 80 C, 1.4 V stra
 (section 5, doc/notes.md 26): rows brownout_06, brownout_0, ramp_10ms and their overshoot rows
 stand in signoff/pending with their figures; a redesign that meets them is on the branch
 startup-p-side, not merged (doc/notes.md 27). CI's CPU time, 205 minutes in the CI run of
-5f3f53c, is over the 180 minutes of R29 and stands in signoff/pending. The mirror, output
+5f3f53c, is 163 minutes in the CI run of cee7c57, within the 180 of R29 (doc/notes.md 28). The mirror, output
 branch, start-up, power-down clamps and filter stay schematics with estimated wire loads, so signoff prints the macro's rows as
 met on the schematic; their drawing, configurations and the macro's assembly are the next issue and
 stand in signoff/pending as not built. The sf and fs corners run as crossings (section 10,

@@ -411,13 +411,15 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Not fixed in this session: no gate may be eased, so the samples and corners stay; the way left is
   faster runs of the same benches (the trim bench's DC points and the long transients' step
   control), to be measured by a CI run. Stands in signoff/pending as ci_cpu_time.
-- Fix, in part (this session): a mismatch sample of the trim bench is read by two rows only,
+- Fix (commit cee7c57): a mismatch sample of the trim bench is read by two rows only,
   coverage (tc_ppm) and law_residual_mismatch (law_resid_uvk). It now sweeps only the procedure's
   picks over temperature and prints those figures and the pick; the neighbours' sweeps (the step
   row), the reset code, the supply sweep (line) and the idle transient (supply) run at the corners,
   where their rows read them. One sample run alone fell from 40 s to 19 s; the 30 samples of
   `signoff sim signoff/gostrim.toml trim --corner tt --samples 30` gave the same tc_ppm and
-  law_resid_uvk, digit for digit, as the CI run of 5f3f53c.
+  law_resid_uvk, digit for digit, as the CI run of 5f3f53c. The CI run of cee7c57 (fresh clone, no HOME) then
+  took 1400 s of wall time and 9834 s of CPU time (163 minutes): within both bounds, so
+  ci_cpu_time left signoff/pending.
 - Tried and dropped: a breakpoint comb (a pulse source with 2 us corners over the first 3 ms) to
   cap the step only where a start-up moves: ngspice cuts its step to a tenth of the spacing after
   each breakpoint, so a 6 ms test deck took 6956 points where the cap alone takes about 3000.
