@@ -465,10 +465,25 @@ Records outside CI (`make supply-events`, benches/supply.sp through benches/reco
   the rise at ff_hot, 0.82 and 1.05 ms at ss_cold, and 2.58 and 2.63 ms at tt: over the 2 ms bound at
   tt. At 0.9 V the loop runs weakly and the start-up reads it as running; the rise then leaves it to
   climb alone, as after the brown-outs (note 26).
-- The 1 s ramp (event 6): not completed. The first try capped the step at a five-hundredth of the
+- The 1 s ramp (event 6), run again after commit 39fb857 (`signoff sim benches/records.toml -j 6
+  supply --at event=6 --at cext=1f,5p` under a 25-minute timeout, 2026-12-25, each corner at its
+  own supply and temperature): VREF settled by the ramp's end at ff_hot (1 fF and 5 pF), tt (1 fF
+  and 5 pF) and ss_cold (5 pF), overshoot at most 0.0004 %; ss_cold with 1 fF had not finished
+  when the timeout stopped it, so that run is still missing. The earlier try, below, was also
+  not completed. The first try capped the step at a five-hundredth of the
   ramp, 2 ms, and every run was void (the last half millisecond held no time point for the supply
   current's average); with the cap at 200 us the three runs that started had not finished after
   28 minutes and were stopped: during a slow ramp the start pulses while the loop sits between
   about 10 pA and the threshold (section 5), and every pulse is a burst of short time steps.
-- Not run in this session: the 10 ms and 100 ms ramps with 5 pF, the 10 ms ramp in 10 mismatch
-  samples, and the zero-state start at the six crossings. The target runs them as written.
+- Run on main after commit 39fb857 (the same start-up and benches as the CI run of cee7c57;
+  `signoff sim` of the target's lines, 2026-12-25, schematic blocks with the extracted core, each
+  corner at its own supply and temperature: tt 1.8 V, 27 C; ss_cold 1.4 V, -20 C; ff_hot 1.95 V,
+  80 C): the 10 ms ramp with 5 pF settled by the ramp's end at tt and ff_hot and 0.17 ms after it
+  at ss_cold, the 100 ms ramp with 5 pF by its end at all three; overshoot at most 0.04 %. The
+  10 ms ramp in 10 fixed-seed mismatch samples at tt, 1 fF: settled by the ramp's end in every
+  sample, overshoot 0.034 to 0.045 %. The zero-state start (zero bench, 1 fF) at the six
+  crossings of `make crossings`: ss_hot (1.4 V, 80 C) 1.15 ms, ff_cold (1.4 V, -20 C) 0.68 ms,
+  ff_hot_low (1.4 V, 80 C) 1.12 ms, ss_cold_high (1.95 V, -20 C) 0.53 ms with 5.6 % overshoot,
+  fs_cold (1.4 V, -20 C) 0.74 ms, sf_hot (1.95 V, 80 C) 0.19 ms; every other overshoot under
+  0.2 %. All within the rows' 2 ms and 10 %. These runs do not cover the conditions where main
+  misses in CI (the 10 ms ramp at 80 C, 1.4 V and the brown-outs at -20 C).

@@ -399,6 +399,28 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
     redesign without PSX and SWP met the zero state and both brown-outs at every corner in a probe
     (tt, ss_cold, ff_hot, 1.4 and 1.95 V, -20 and 80 C, 1 fF) but overshot by 10.6 % at 1.95 V,
     -20 C (tt) and 10.5 % at ff_hot, against the 10 % limit.
+- Correction: the probe sessions above ran without signoff's .spiceinit. With its
+  ngbehavior=hsa, as every bench runs, misses are far more frequent: at tt, 1.4 V, 0 C, code 31
+  eight of twelve gminfactors missed where none had without it. The counts above hold only for
+  that setting; the finding that a fresh op through gmin stepping gives the circuit's state, and
+  an op that starts near an earlier answer may not, stands.
+- A retry in the benches (branch startup-dc, commit 50e8647; not merged): the start-up of
+  9db9f55 on main, and every DC bench (trim, model, the TC sweep made a command bench,
+  benches/tempsweep_bench.py) checks each point (ns at least 0.45 V, en under 0.2 V) and solves a
+  point that misses again from a `reset`, which clears the last answer and keeps the mismatch
+  draw, with another gminfactor, up to 15 in turn (benches/ngpipe.py, settle_op). gmin itself
+  stays at its default: 1e-13 moved VREF by 91 uV, since gmin shunts every junction and the loop
+  answers to picoamperes. In `signoff run signoff/gostrim.toml` of 50e8647 (2026-12-25,
+  stopped after 35 minutes): the trim bench passed in 34 of its 35 runs (every corner at 1.8 V
+  and the 30 mismatch samples; 100 sweeps re-solved one to five points each); the TC sweep
+  passed at tt and ff_hot (33 and 37 points re-solved); but the trim bench at ss_cold, 1.4 V stopped at code 28, -20 C, and the
+  model bench at tt at its CIL block, 1.6 V, 0 C, after all 15 retries, and the TC sweep at
+  ss_cold missed 54 of 64 points at -20 C, each re-solved at about 1.7 s an op (21 minutes for
+  two of its six temperatures), which alone would break CI's 30 minutes. So the retry does not
+  rescue the redesign, and main keeps the start-up of note 25.
+- What is left for the redesign: its DC must solve as main's does, in hsa, at ss_cold. Each
+  probe of a change must run with signoff's .spiceinit (`signoff sim`, or its settings), over
+  the 270 points and the TC sweep at ss_cold, before any transient.
 
 ## 28. CI's CPU time is over the bound of R29
 - Seen: the CI run of 5f3f53c (fresh clone, no HOME, 2026-12-25) took 1701 s of wall time on 8 cores,
