@@ -252,4 +252,5 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - .ci/run's closing line (README, the CI paragraph). The CI run of 5f3f53c took 1701 s of
        wall time on 8 cores and 12330 s (205 min) of CPU time; after the trim bench's mismatch
        samples sweep only the picks (doc/notes.md, 28), the CI run of cee7c57 took 1400 s and
-       9834 s (163 min): both bounds met.
+       9834 s (163 min), and the CI run of d80a90e, the same benches, 1561 s and 10828 s
+       (180.5 min): the CPU bound is not held with margin (open, signoff/pending).

@@ -99,23 +99,26 @@ simulate. The core array's own configuration, `signoff run signoff/core_array.to
 PASS (DRC clean in Magic and KLayout, LVS matched, 6251.9 um2, its row met, the wrong-tap fault
 caught by LVS).
 
-The last CI run, `.ci/run` on a fresh clone of commit cee7c57 beside the shared folder with no HOME
-(2026-12-25), exited 0 in 1400 s of wall time on 8 cores (23 minutes) and 9834 s of CPU time
-(163 minutes, within the 180 that a 2-core machine allows, review R29): pytest 109 passed;
-core_array SIGNOFF PASS; gostrim SIGNOFF OPEN, 58 of 66 spec items met (1171 s), the eight open
-ones all on signoff/pending, and 8 of 8 planted faults caught (192 s). Its figures repeat the CI
+The last CI run, `.ci/run` on a fresh clone of commit d80a90e beside the shared folder with no HOME
+(2026-12-25), exited 0 in 1561 s of wall time on 8 cores (26 minutes) and 10828 s of CPU time
+(180.5 minutes: 28 s **over** the 180 minutes that a 2-core machine allows, review R29, open; the CI
+run of cee7c57, with the same benches, took 1400 s and 9834 s, 163 minutes): pytest 109 passed;
+core_array SIGNOFF PASS; gostrim SIGNOFF OPEN, 58 of 66 spec items met (1301 s), the eight open
+ones all on signoff/pending, and 8 of 8 planted faults caught (225 s). Its figures repeat the CI
 run of 68bb2b5 that the table quotes (the design is the same; the commits between change the trim
 bench's mismatch samples, which now sweep only the procedure's picks and print what their two
-rows read, the pending list and documents). CPU time fell from 205 minutes in the CI run of
-5f3f53c (doc/notes.md, 28).
+rows read, the pending list and documents). The commit after d80a90e changes documents and
+signoff/pending only.
 
 A start-up redesign that meets every supply event at every corner stands on the branch
 startup-p-side and is not merged: its DC benches (trim, model, TC sweep) stop where ngspice's
-operating point does not converge (doc/notes.md, 27).
+operating point does not converge, and a retry of each missed point from a reset (branch
+startup-dc) still left points unsolved and made the TC sweep at ss_cold far too slow for CI
+(doc/notes.md, 27).
 
 signoff/pending holds: the brown-outs at -20 C and the two 10 ms ramps at 80 C, 1.4 V, where the
 loop is stranded after the dip (doc/notes.md, 26); the wake-up and the wake-up through CTRL.pd at
-1.4 V, 80 C, by up to 0.32 ms (notes 25); the
+1.4 V, 80 C, by up to 0.32 ms (notes 25); CI's CPU time, 180.5 minutes in the last run (R29); the
 chip-level read buffer, which is not part of this macro; and the drawn blocks and the assembled
 macro, which come with the next issue.
 

@@ -441,7 +441,8 @@ signoff/pending. The brown-outs at -20 C and two 10 ms ramps at 80 C, 1.4 V stra
 (section 5, doc/notes.md 26): rows brownout_06, brownout_0, ramp_10ms and their overshoot rows
 stand in signoff/pending with their figures; a redesign that meets them is on the branch
 startup-p-side, not merged (doc/notes.md 27). CI's CPU time, 205 minutes in the CI run of
-5f3f53c, is 163 minutes in the CI run of cee7c57, within the 180 of R29 (doc/notes.md 28). The mirror, output
+5f3f53c, was 163 minutes in the CI run of cee7c57 and 180.5 minutes in the CI run of d80a90e
+with the same benches: at R29's 180, not under it, and in signoff/pending (doc/notes.md 28). The mirror, output
 branch, start-up, power-down clamps and filter stay schematics with estimated wire loads, so signoff prints the macro's rows as
 met on the schematic; their drawing, configurations and the macro's assembly are the next issue and
 stand in signoff/pending as not built. The sf and fs corners run as crossings (section 10,
@@ -469,9 +470,9 @@ Records outside CI (`make supply-events`, benches/supply.sp through benches/reco
   supply --at event=6 --at cext=1f,5p` under a 25-minute timeout, 2026-12-25, each corner at its
   own supply and temperature): VREF settled by the ramp's end at ff_hot (1 fF and 5 pF), tt (1 fF
   and 5 pF) and ss_cold (5 pF), overshoot at most 0.0004 %; ss_cold with 1 fF had not finished
-  when the timeout stopped it, so that run is still missing. The earlier try, below, was also
-  not completed. The first try capped the step at a five-hundredth of the
-  ramp, 2 ms, and every run was void (the last half millisecond held no time point for the supply
+  when the timeout stopped it, so that run is still missing. An earlier try, beside the CI run
+  of 68bb2b5, was not completed: it first capped the step at a five-hundredth of the ramp,
+  2 ms, and every run was void (the last half millisecond held no time point for the supply
   current's average); with the cap at 200 us the three runs that started had not finished after
   28 minutes and were stopped: during a slow ramp the start pulses while the loop sits between
   about 10 pA and the threshold (section 5), and every pulse is a burst of short time steps.

@@ -440,8 +440,12 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   where their rows read them. One sample run alone fell from 40 s to 19 s; the 30 samples of
   `signoff sim signoff/gostrim.toml trim --corner tt --samples 30` gave the same tc_ppm and
   law_resid_uvk, digit for digit, as the CI run of 5f3f53c. The CI run of cee7c57 (fresh clone, no HOME) then
-  took 1400 s of wall time and 9834 s of CPU time (163 minutes): within both bounds, so
-  ci_cpu_time left signoff/pending.
+  took 1400 s of wall time and 9834 s of CPU time (163 minutes): within both bounds. The CI run
+  of d80a90e, with the same benches and cells (documents changed), took 1561 s and 10828 s
+  (180.5 minutes): 28 s over. The same work varies by about 10 % between runs on this machine, so
+  the bound is not held with margin and ci_cpu_time is back in signoff/pending. Next: the runs
+  that the rows do not read at a corner (the trim bench's neighbour sweeps outside tt), and the
+  long transients' lengths, measured against their rows.
 - Tried and dropped: a breakpoint comb (a pulse source with 2 us corners over the first 3 ms) to
   cap the step only where a start-up moves: ngspice cuts its step to a tenth of the spacing after
   each breakpoint, so a 6 ms test deck took 6956 points where the cap alone takes about 3000.
