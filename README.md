@@ -107,7 +107,7 @@ core_array SIGNOFF PASS; gostrim SIGNOFF OPEN, 58 of 66 spec items met (1301 s),
 ones all on signoff/pending, and 8 of 8 planted faults caught (225 s). Its figures repeat the CI
 run of 68bb2b5 that the table quotes (the design is the same; the commits between change the trim
 bench's mismatch samples, which now sweep only the procedure's picks and print what their two
-rows read, the pending list and documents). The commit after d80a90e changes documents and
+rows read, the pending list and documents). The commits after d80a90e change documents and
 signoff/pending only.
 
 A start-up redesign that meets every supply event at every corner stands on the branch
