@@ -265,13 +265,14 @@ the flat traces on the right are the stranded brown-outs at -20 C.)
 
 Records outside CI (`make supply-events`, doc/design.md, section 17): a 5 ms dwell at 0.9 V before
 the supply's rise settles 0.41 to 1.05 ms after the rise at ss_cold and ff_hot, and 2.58 ms (1 fF)
-and 2.63 ms (5 pF) at tt, over the 2 ms bound. The 10 ms and 100 ms ramps with 5 pF, the 10 ms
-ramp in 10 mismatch samples at tt and the zero-state start at the six crossings of `make crossings`
-all settle within 2 ms and 10 %: the ramps within 0.17 ms of their end, the crossings' starts in
-0.19 to 1.15 ms, overshoot at most 5.6 % (each corner at its own supply and temperature, so these
-runs do not cover the cases that miss in CI: the 10 ms ramp at 80 C, 1.4 V and the brown-outs). The 1 s ramp settles by
-its end at ff_hot, tt and ss_cold with 5 pF; ss_cold with 1 fF did not finish in 25 minutes.
-Schematic blocks with the extracted core; doc/design.md, section 17, gives each figure and run.
+and 2.63 ms (5 pF) at tt, over the 2 ms bound. The 10 ms and 100 ms ramps with 5 pF, the 10 ms ramp
+in 10 mismatch samples at tt and the zero-state start at the six crossings of `make crossings` all
+settle within 2 ms and 10 %: the ramps within 0.17 ms of their end, the crossings' starts in 0.19 to
+1.15 ms, overshoot at most 5.6 % (each corner at its own supply and temperature, so these runs do
+not cover the cases that miss in CI: the 10 ms ramp at 80 C, 1.4 V and the brown-outs). The 1 s ramp
+settles by its end at ff_hot, tt and ss_cold with 5 pF; ss_cold with 1 fF did not finish in 25
+minutes. Schematic blocks with the extracted core; doc/design.md, section 17, gives each figure and
+run.
 
 ![start-up](startup.png)
 

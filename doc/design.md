@@ -437,16 +437,16 @@ macro stayed off in power-down and woke; the slow process at 80 C and 1.4 V miss
 ## 16. What is not done
 
 The read buffer of the chip's test mux (second review, case 1) is outside this macro and stands in
-signoff/pending. The brown-outs at -20 C and two 10 ms ramps at 80 C, 1.4 V strand the loop
-(section 5, doc/notes.md 26): rows brownout_06, brownout_0, ramp_10ms and their overshoot rows
-stand in signoff/pending with their figures; a redesign that meets them is on the branch
-startup-p-side, not merged (doc/notes.md 27). CI's CPU time, 205 minutes in the CI run of
-5f3f53c, was 163 minutes in the CI run of cee7c57 and 180.5 minutes in the CI run of d80a90e
-with the same benches: at R29's 180, not under it, and in signoff/pending (doc/notes.md 28). The mirror, output
-branch, start-up, power-down clamps and filter stay schematics with estimated wire loads, so signoff prints the macro's rows as
-met on the schematic; their drawing, configurations and the macro's assembly are the next issue and
-stand in signoff/pending as not built. The sf and fs corners run as crossings (section 10,
-`make crossings` and `make crossings-trim`), not as rows.
+signoff/pending. The brown-outs at -20 C and two 10 ms ramps at 80 C, 1.4 V strand the loop (section
+5, doc/notes.md 26): rows brownout_06, brownout_0, ramp_10ms and their overshoot rows stand in
+signoff/pending with their figures; a redesign that meets them is on the branch startup-p-side, not
+merged (doc/notes.md 27). CI's CPU time, 205 minutes in the CI run of 5f3f53c, was 163 minutes in
+the CI run of cee7c57 and 180.5 minutes in the CI run of d80a90e with the same benches: at R29's
+180, not under it, and in signoff/pending (doc/notes.md 28). The mirror, output branch, start-up,
+power-down clamps and filter stay schematics with estimated wire loads, so signoff prints the
+macro's rows as met on the schematic; their drawing, configurations and the macro's assembly are the
+next issue and stand in signoff/pending as not built. The sf and fs corners run as crossings
+(section 10, `make crossings` and `make crossings-trim`), not as rows.
 
 ## 17. Supply events
 

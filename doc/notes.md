@@ -374,8 +374,8 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Follow-up (probes of 2026-12-25, schematic blocks with the extracted core, not CI): the DC
   failures are not a state of the circuit but ngspice's homotopy. Each probe solved 270 operating
   points the way the trim bench does, one ngspice session a corner and supply, `op` after `op`:
-  nine temperatures from -20 to 80 C, codes 0, 16, 32, 48 and 63, tt, ss and ff, 1.4 and 1.95 V. Counted as
-  failed: an answer with ns under 0.45 V or en above 0.2 V.
+  nine temperatures from -20 to 80 C, codes 0, 16, 32, 48 and 63, tt, ss and ff, 1.4 and 1.95 V.
+  Counted as failed: an answer with ns under 0.45 V or en above 0.2 V.
   - main's start-up: 0 of 270; the redesign: 23. Without PSX and its switch SWP: 7; on that, also
     without NSUB or without PZ: 0 each (neither can go: NSUB is the floor's cut, PZ the dead-loop
     detector); PZ as 4 or 12 series units: 13 and 10 (57 with PSX kept); holds that tie PR's and
@@ -387,13 +387,13 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
     returned non-states or all zeros; an op after a 4 ms power-up transient solves afresh and fails
     the same way.
   - A full nodeset written from a 4 ms power-up transient (wrnodev) lets Newton converge at once at
-    27 and 80 C but not at -20 C. Worse, an op that starts near an earlier answer can stop at a point
-    that is not a DC solution: at tt, 1.4 V, 27 C, code 16 it gave 41.26 nA and VREF 0.722913 V
-    with PN's inner nodes at 0.56 V, and a transient started from every node of that answer
-    (.ic, uic) returned within 1 ms to 39.98 nA and 0.722762 V, the answer of a fresh op through
-    gmin stepping. A fresh op through dynamic gmin stepping is what every DC bench on main gets:
-    the TC sweep's 384 points each go through it (its log), and two runs of the sweep at tt (the
-    second with itl2 = 200, which changed nothing else) agree to 3.4 nV.
+    27 and 80 C but not at -20 C. Worse, an op that starts near an earlier answer can stop at a
+    point that is not a DC solution: at tt, 1.4 V, 27 C, code 16 it gave 41.26 nA and VREF 0.722913
+    V with PN's inner nodes at 0.56 V, and a transient started from every node of that answer (.ic,
+    uic) returned within 1 ms to 39.98 nA and 0.722762 V, the answer of a fresh op through gmin
+    stepping. A fresh op through dynamic gmin stepping is what every DC bench on main gets: the TC
+    sweep's 384 points each go through it (its log), and two runs of the sweep at tt (the second
+    with itl2 = 200, which changed nothing else) agree to 3.4 nV.
   - Next: a start mode without the regenerative PSX path whose DC probe fails nowhere in the 270
     points (the count above is the test), then the transients of the supply events again: the
     redesign without PSX and SWP met the zero state and both brown-outs at every corner in a probe
@@ -404,19 +404,19 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   eight of twelve gminfactors missed where none had without it. The counts above hold only for
   that setting; the finding that a fresh op through gmin stepping gives the circuit's state, and
   an op that starts near an earlier answer may not, stands.
-- A retry in the benches (branch startup-dc, commit 50e8647; not merged): the start-up of
-  9db9f55 on main, and every DC bench (trim, model, the TC sweep made a command bench,
+- A retry in the benches (branch startup-dc, commit 50e8647; not merged): the start-up of 9db9f55 on
+  main, and every DC bench (trim, model, the TC sweep made a command bench,
   benches/tempsweep_bench.py) checks each point (ns at least 0.45 V, en under 0.2 V) and solves a
-  point that misses again from a `reset`, which clears the last answer and keeps the mismatch
-  draw, with another gminfactor, up to 15 in turn (benches/ngpipe.py, settle_op). gmin itself
-  stays at its default: 1e-13 moved VREF by 91 uV, since gmin shunts every junction and the loop
-  answers to picoamperes. In `signoff run signoff/gostrim.toml` of 50e8647 (2026-12-25,
-  stopped after 35 minutes): the trim bench passed in 34 of its 35 runs (every corner at 1.8 V
-  and the 30 mismatch samples; 100 sweeps re-solved one to five points each); the TC sweep
-  passed at tt and ff_hot (33 and 37 points re-solved); but the trim bench at ss_cold, 1.4 V stopped at code 28, -20 C, and the
-  model bench at tt at its CIL block, 1.6 V, 0 C, after all 15 retries, and the TC sweep at
-  ss_cold missed 54 of 64 points at -20 C, each re-solved at about 1.7 s an op (21 minutes for
-  two of its six temperatures), which alone would break CI's 30 minutes. So the retry does not
+  point that misses again from a `reset`, which clears the last answer and keeps the mismatch draw,
+  with another gminfactor, up to 15 in turn (benches/ngpipe.py, settle_op). gmin itself stays at its
+  default: 1e-13 moved VREF by 91 uV (tt, 1.4 V, 0 C, code 31), since gmin shunts every junction and
+  the loop answers to picoamperes. In `signoff run signoff/gostrim.toml` of 50e8647 (2026-12-25,
+  stopped after 35 minutes): the trim bench passed in 34 of its 35 runs (every corner at 1.8 V and
+  the 30 mismatch samples; 100 sweeps re-solved one to five points each); the TC sweep passed at tt
+  and ff_hot (33 and 37 points re-solved); but the trim bench at ss_cold, 1.4 V stopped at code 28,
+  -20 C, and the model bench at tt at its CIL block, 1.6 V, 0 C, after all 15 retries, and the TC
+  sweep at ss_cold missed 54 of 64 points at -20 C, each re-solved at about 1.7 s an op (21 minutes
+  for two of its six temperatures), which alone would break CI's 30 minutes. So the retry does not
   rescue the redesign, and main keeps the start-up of note 25.
 - What is left for the redesign: its DC must solve as main's does, in hsa, at ss_cold. Each
   probe of a change must run with signoff's .spiceinit (`signoff sim`, or its settings), over
@@ -433,21 +433,22 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Not fixed in this session: no gate may be eased, so the samples and corners stay; the way left is
   faster runs of the same benches (the trim bench's DC points and the long transients' step
   control), to be measured by a CI run. Stands in signoff/pending as ci_cpu_time.
-- Fix (commit cee7c57): a mismatch sample of the trim bench is read by two rows only,
-  coverage (tc_ppm) and law_residual_mismatch (law_resid_uvk). It now sweeps only the procedure's
-  picks over temperature and prints those figures and the pick; the neighbours' sweeps (the step
-  row), the reset code, the supply sweep (line) and the idle transient (supply) run at the corners,
-  where their rows read them. One sample run alone fell from 40 s to 19 s; the 30 samples of
-  `signoff sim signoff/gostrim.toml trim --corner tt --samples 30` gave the same tc_ppm and
-  law_resid_uvk, digit for digit, as the CI run of 5f3f53c. The CI run of cee7c57 (fresh clone, no HOME) then
-  took 1400 s of wall time and 9834 s of CPU time (163 minutes): within both bounds. The CI run
-  of d80a90e, with the same benches and cells (documents changed), took 1561 s and 10828 s
-  (180.5 minutes): 28 s over. The same work varies by about 10 % between runs on this machine, so
-  the bound is not held with margin and ci_cpu_time is back in signoff/pending. Next: the runs
-  that the rows do not read at a corner (the trim bench's neighbour sweeps outside tt), and the
-  long transients' lengths, measured against their rows.
+- Fix (commit cee7c57): a mismatch sample of the trim bench is read by two rows only, coverage
+  (tc_ppm) and law_residual_mismatch (law_resid_uvk). It now sweeps only the procedure's picks over
+  temperature and prints those figures and the pick; the neighbours' sweeps (the step row), the
+  reset code, the supply sweep (line) and the idle transient (supply) run at the corners, where
+  their rows read them. One sample run alone fell from 40 s to 19 s; the 30 samples of `signoff sim
+  signoff/gostrim.toml trim --corner tt --samples 30` gave the same tc_ppm and law_resid_uvk, digit
+  for digit, as the CI run of 5f3f53c. The CI run of cee7c57 (fresh clone, no HOME) then took 1400 s
+  of wall time and 9834 s of CPU time (163 minutes): within both bounds. The CI run of d80a90e, with
+  the same benches and cells (documents changed), took 1561 s and 10828 s (180.5 minutes): 28 s
+  over. The same work varies by about 10 % between runs on this machine, so the bound is not held
+  with margin and ci_cpu_time is back in signoff/pending. Next: the runs that the rows do not read
+  at a corner (the trim bench's neighbour sweeps outside tt), and the long transients' lengths,
+  measured against their rows.
 - Tried and dropped: a breakpoint comb (a pulse source with 2 us corners over the first 3 ms) to
   cap the step only where a start-up moves: ngspice cuts its step to a tenth of the spacing after
-  each breakpoint, so a 6 ms test deck took 6956 points where the cap alone takes about 3000.
+  each breakpoint, so a 6 ms RC test deck took 6956 points, more
+  than the 3000 that a 2 us cap alone allows.
   itl2 = 200 for the TC sweep: every one of its 384 points still went through gmin stepping (ngspice
   does not continue from the last code), 5.0 min against 3.8 min at tt.
