@@ -8,7 +8,7 @@ PY     ?= python3
 CONFIG := signoff/gostrim.toml
 ARRAY  := signoff/core_array.toml
 
-.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps supply-events threshold clean
+.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps supply-events threshold dc-probe clean
 all: typical
 
 include benches/gmid/gmid.mk
@@ -91,6 +91,13 @@ supply-events: layout cosim
 threshold: layout
 	mkdir -p build/supply
 	signoff sim benches/records.toml su_threshold --at temp=-20,27,80 2>&1 | tee build/supply/threshold.log
+
+# the start-up's DC gate (review R37): 45 operating points a corner and supply, op after op as the
+# trim bench solves them, at tt, ss_cold and ff_hot, 1.4 and 1.95 V; a miss is a failed op or an
+# answer with the loop off or the start-up driving (doc/design.md, start-up)
+dc-probe: layout
+	mkdir -p build/supply
+	signoff sim benches/records.toml -j 6 dc_probe --at vdd=1.4,1.95 2>&1 | tee build/supply/dc_probe.log
 
 # the emulated production test at the same crossings, at their own supply (doc/design.md)
 crossings-trim: layout

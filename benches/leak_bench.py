@@ -52,8 +52,8 @@ def write_deck(path, vdd):
              "Vdl vdd vdl 0"]
     lines += [f"Vc{k} c{k} 0 dc 0" for k in range(6)]
     lines += [f"Xb{k} c{k} 0 0 vdl vdl b{k} sky130_fd_sc_hd__inv_1" for k in range(6)]
-    lines += ["Xcore 0 ng pg ns pc vref b0 b1 b2 b3 b4 b5 core_array",
-              "Xmir vdd pg pc ng pg ns cil_mirror",
+    lines += ["Xcore 0 ng pg ns db vref b0 b1 b2 b3 b4 b5 core_array",
+              "Xmir vdd 0 pg pc ng pg ns db cil_mirror",
               "Xout vdd pg pc vro ma out_branch",
               "Vil vro vref 0",
               "Vsu vdd vsu 0",
@@ -75,7 +75,8 @@ def main():
     # start devices' drain ends on pg and pc
     start = ["@m.xsu.xmsp1.xm.msky130_fd_pr__nfet_01v8[id]",
              "@m.xsu.xmsc1.xm.msky130_fd_pr__nfet_01v8[id]",
-             "@m.xsu.xpz.xm.msky130_fd_pr__pfet_01v8[id]"]
+             "@m.xsu.xpz.xm.msky130_fd_pr__pfet_01v8[id]",
+             "@m.xsu.xspg.xm.msky130_fd_pr__nfet_01v8[id]"]
     # power-down clamps on the loop's gates (off), and on vref
     clamps = ["@m.xpdn.xug.xm.msky130_fd_pr__pfet_01v8[id]",
               "@m.xpdn.xuc.xm.msky130_fd_pr__pfet_01v8[id]",

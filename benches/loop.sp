@@ -4,8 +4,8 @@
 .include $ROOT/benches/gen/map.spice
 Vdd    vdd   0     {vdd}
 * leaves as in gostrim, start-up left out; core's d2 split off as d2c
-Xcore  0     ng    d2c   ns    pc    vref  b0 b1 b2 b3 b4 b5 core_array
-Xmir   vdd   pg    pc    ng    pg    ns    cil_mirror
+Xcore  0     ng    d2c   ns    db    vref  b0 b1 b2 b3 b4 b5 core_array
+Xmir   vdd   0     pg    pc    ng    pg    ns    db    cil_mirror
 Xout   vdd   pg    pc    vref  ma    out_branch
 Xflt   vref  0     out_filter
 * power-down clamps off (pd low); pdn from their own inverter

@@ -91,8 +91,8 @@ def run_cil(work, vdd):
     lines += [f"Vdd vdd 0 dc {vdd}",
               "Vdl vdd vdl 0",
               # load string off (vref at vss): only the CIL pair, self-cascode and sink conduct
-              "Xcore 0 ng pg ns pc 0 0 0 0 0 0 0 core_array",
-              "Xmir vdd pg pc ng d2m ns cil_mirror",
+              "Xcore 0 ng pg ns db 0 0 0 0 0 0 0 core_array",
+              "Xmir vdd 0 pg pc ng d2m ns db cil_mirror",
               "Vam d2m pg 0",
               # no out_branch here: the start-up's sense copy PS takes its source at pg,
               # gate = source, off; the start-up's leakage into pg and pc stays counted

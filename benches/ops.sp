@@ -11,8 +11,8 @@
 * byp: the reset code (benches/gen/map.spice).
 .include $ROOT/benches/gen/map.spice
 Vdd vdd 0 {vdd}
-Xcore 0 ngc pg ns pc vref b0 b1 b2 b3 b4 b5 core_array
-Xmir vdd pg pc ngm pg ns cil_mirror
+Xcore 0 ngc pg ns db vref b0 b1 b2 b3 b4 b5 core_array
+Xmir vdd 0 pg pc ngm pg ns db cil_mirror
 Xout vdd pg pc vref ma out_branch
 Xflt vref 0 out_filter
 * power-down clamps off (pd low through map.spice's inverter), on the core's ng

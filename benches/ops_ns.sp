@@ -19,8 +19,8 @@
 * at both ends.
 .include $ROOT/benches/gen/map.spice
 Vdd vdd 0 {vdd}
-Xcore 0 ng pg nsc pc vref b0 b1 b2 b3 b4 b5 core_array
-Xmir vdd pg pc ng pg nsm cil_mirror
+Xcore 0 ng pg nsc db vref b0 b1 b2 b3 b4 b5 core_array
+Xmir vdd 0 pg pc ng pg nsm db cil_mirror
 * ma: out_branch's mirror drain, its own node (the start-up that takes it is left out)
 Xout vdd pg pc vref ma out_branch
 Xflt vref 0 out_filter

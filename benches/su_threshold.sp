@@ -12,8 +12,8 @@
 * the sense itself carries at 1 pA: a thousandth of that here
 .option gmin=1e-15
 Vdd vdd 0 {vdd}
-Xcore 0 ngc pg ns pc vref b0 b1 b2 b3 b4 b5 core_array
-Xmir vdd pg pc ngm pg ns cil_mirror
+Xcore 0 ngc pg ns db vref b0 b1 b2 b3 b4 b5 core_array
+Xmir vdd 0 pg pc ngm pg ns db cil_mirror
 Xout vdd pg pc vref ma out_branch
 Xflt vref 0 out_filter
 Xpdn vdd 0 pd pdn pg pc ngc ns vref pdown
@@ -43,9 +43,8 @@ while j lt npt
   let j = j + 1
 end
 * threshold: the lowest point from which sn stays below a tenth of vdd up to 1 uA (released
-* for good). Between about 10 pA and the threshold the DC answer sits at the first inverter's
-* switching point: there the start-mode pull-down NBX (on with en) and the sense disagree, and in
-* a transient the start pulses (doc/design.md, start-up)
+* for good). The start-up drives copies here, so its floor and its cut move nothing and the answer
+* is the sense's alone (doc/design.md, start-up)
 let vl = v(vdd)/10
 let ith = -1
 let j = npt - 1

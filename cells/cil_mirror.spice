@@ -3,9 +3,9 @@
 *-----------------------------------------------------------------------------------------------
 * pg joins d2 at the top: the mirror's diode is N2's branch
 * pc returns through core_array's sink (port db), never ng, d2 or ns (review R5)
-* no vss: PMOS only, the bias branch returns through core_array
+* vss only for the sink cascode KC (below); the bias branch returns through core_array's SK
 
-.subckt cil_mirror vdd pg pc ng d2 ns
+.subckt cil_mirror vdd vss pg pc ng d2 ns db
 *-----------------------------------------------------------------------------------------------
 * mirror and cascodes, one per branch
 *-----------------------------------------------------------------------------------------------
@@ -29,6 +29,16 @@ XPB1   pc    pc    pb1   vdd   mir_s4d
 XPB2   pb1   pc    pb2   vdd   mir_s4
 XPB3   pb2   pc    pb3   vdd   mir_s4
 XPB4   pb3   pc    vdd   vdd   mir_s4s
+
+*--- sink cascode: core_array's SK (db) reaches pc through four NMOS units at ns ---------------
+* SK is a copy of N1 at ng; without a cascode it reads a charged ng after a brown-out and pulls
+* pc, and so every cascode and the start-up's sense, far below the loop's state (review R30).
+* With its gate at ns it passes what N1's own cascode NC1 passes. Four parallel units (W/L 1):
+* at the operating point they sit in triode with ~40 mV across them (pc 0.25 V at 1.4 V, -20 C)
+XKC1   pc    ns    db    vss   mir_nc
+XKC2   pc    ns    db    vss   mir_nc
+XKC3   pc    ns    db    vss   mir_nc
+XKC4   pc    ns    db    vss   mir_nc
 
 *-----------------------------------------------------------------------------------------------
 * supply tracking: MIM from pg to vdd, over the block's own rows
@@ -90,6 +100,11 @@ XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3  as=0.58 p
 .subckt mir_pc d g s vdd
 XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends mir_pc
+
+* NMOS unit nfet_01v8 W 1 L 4, contacted both sides (the sink cascode)
+.subckt mir_nc d g s vss
+XM     d     g     s     vss   sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends mir_nc
 
 *-----------------------------------------------------------------------------------------------
 * groups of units

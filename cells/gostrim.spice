@@ -2,10 +2,11 @@
 * gostrim.spice   GOSTRIM macro: leaves and their joins
 *-------------------------------------------------------------------------------
 * Not a leaf: the benches .include it; signoff supplies the leaves.
-* pg is also d2 (the mirror's cascoded diode); pc is also db (sink of the pc diode).
+* pg is also d2 (the mirror's cascoded diode); db, the sink of the pc diode, reaches pc through
+* cil_mirror's sink cascode.
 .subckt gostrim vdd vss vref byp0 byp1 byp2 byp3 byp4 byp5 pd
-Xcore  vss ng pg ns pc vref byp0 byp1 byp2 byp3 byp4 byp5 core_array
-Xmir   vdd pg pc ng pg ns                                 cil_mirror
+Xcore  vss ng pg ns db vref byp0 byp1 byp2 byp3 byp4 byp5 core_array
+Xmir   vdd vss pg pc ng pg ns db                          cil_mirror
 Xout   vdd pg pc vref ma                                  out_branch
 Xsu    vdd vss pg pc ng ns ma pd                          startup
 Xpd    vdd vss pd pdn pg pc ng ns vref                    pdown
@@ -16,6 +17,7 @@ Xflt   vref vss                                           out_filter
 Cw_vref  vref  vss  8f   $ ~120 um: array top to out_branch and filter
 Cw_pg    pg    vss  6f   $ ~80 um: array, mirror, out_branch, start-up
 Cw_pc    pc    vss  6f   $ ~80 um: same route as pg
+Cw_db    db    vss  6f   $ ~80 um: core's SK drain to the mirror's sink cascode, beside pc
 Cw_ng    ng    vss  4f   $ ~50 um: array to mirror
 Cw_ns    ns    vss  5f   $ ~70 um: array to mirror and start-up
 Cw_pd    pd    vss  4f   $ ~50 um: pin to pdown and the start-up

@@ -2,7 +2,8 @@
 * pdown.spice   power-down clamps: every branch off, vref at vss
 *-----------------------------------------------------------------------------------------------
 * pd high: pg and pc to vdd (mirrors, cascodes, out_branch off), ng and ns to vss (CIL pair,
-* self-cascode, sink off), vref to vss. pdn drives the start-up's coupling (wake-up).
+* self-cascode, sink off), vref to vss. pdn drives the two pull-ups only: the start-up reads pd
+* itself (its hold HS and PZ's switch PZS), and its coupling from pdn is gone (doc/notes.md 24, R38).
 * The clamps sit here, not in core_array and cil_mirror: the array is drawn and matched, and
 * the clamps are no matched devices; one block beside the start-up keeps pd and pdn local.
 * Units as in the other blocks: PMOS pfet_01v8 W 2 L 8, NMOS nfet_01v8 W 1 L 4.
@@ -10,7 +11,7 @@
 
 *--- inverter pd -> pdn ------------------------------------------------------------------------
 * units: the off device leaks fA-pA at 80 C (a kit inv_1 leaks nA, review R25); ~uA on,
-* pdn rises in ~0.1 us into the coupling gates
+* pdn rises in ~0.1 us into the pull-up gates
 XIP    pdn   pd    vdd   vdd   pd_pc
 XIN    pdn   pd    vss   vss   pd_nc
 
@@ -32,7 +33,7 @@ XDV    vref  pd    vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 p
 *--- wire loads (estimates, floorplan 25 x 15 um beside the start-up) ---------------------------
 * met1 ~0.08 fF/um with fringe over field
 Cw_pd   pd    vss  2f    $ ~25 um: pin to the inverter and three pull-down gates
-Cw_pdn  pdn   vss  3f    $ ~35 um: inverter to the pull-ups and the start-up's coupling
+Cw_pdn  pdn   vss  3f    $ ~35 um: inverter to the two pull-ups
 .ends pdown
 
 *--- units, contacted both sides ---------------------------------------------------------------

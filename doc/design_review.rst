@@ -8,11 +8,12 @@ GOSTRIM design review
 The table below holds every finding of the design reviews of GOSTRIM: R1 to R11 from the review
 of the plan, S1 and S2 from the second review of the plan, R12 to R21 from the review of the
 first cut as built, R22 to R25 from the review of the modes plan (power-down and the OTP-backed
-register), and R26 to R29 from the review of the start-up and drawing plan. For each finding it gives the failing case in short, its severity, the fix or
+register), R26 to R29 from the review of the start-up and drawing plan, and R30 to R38 from the
+review of the start-up redesign. For each finding it gives the failing case in short, its severity, the fix or
 the reason for none, and the test or run that covers it. "signoff run" means the CI run of
 ``signoff run signoff/core_array.toml`` and ``signoff run signoff/gostrim.toml`` in ``make test``.
 A bench named alone is one of gostrim.toml's benches, and a row named alone is one of its rows.
-The severities of R1 to R11 were given in this table; those of R12 to R29 are the review's own.
+The severities of R1 to R11 were given in this table; those of R12 to R38 are the review's own.
 
 2. Findings
 ===========
@@ -209,29 +210,26 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        climb takes 2.3 ms.
      - serious
      - The sense sets PS, a copy at pg whose source is out_branch's mirror drain ma (sub-linear:
-       its share falls as the cascode bias leaves weak inversion), against NB, a linear copy of
-       N1; PZ (source pg, gate ns) detects the dead loop with microamperes. Threshold 1.5 to 2.2 nA
-       against 4.6 to 6.8 nA at the operating point (tt, ss_cold, ff_hot, -20, 27 and 80 C,
-       ``make threshold``, doc/design.md, section 5). No latch: pd alone holds a state. The
-       brown-outs at -20 C still strand the loop (doc/notes.md, 26): open. A redesign on the
-       PMOS side (doc/notes.md, 27; branch startup-p-side) meets every supply event but leaves
-       DC operating points that ngspice does not converge on in the trim, model and TC benches;
-       not merged.
-     - Rows zero_start and zero_overshoot (met); brownout_06, brownout_0 and ramp_10ms with their
-       overshoot rows (pending, best figures in signoff/pending); ramp_100ms (met); ops_count and
-       ops_count_ns (the loop cut at ng and at ns); the fault release_latched (row brownout_aim).
+       its share falls as the cascode bias leaves weak inversion), against NB, a copy of N1 behind
+       a cascode at ns (R30); PZ (source pg, gate ns) detects the dead loop with microamperes.
+       Threshold 1.8 to 2.6 nA against 4.6 to 6.8 nA at the operating point (tt, ss_cold, ff_hot,
+       -20, 27 and 80 C, ``make threshold``, doc/design.md, section 5). No latch: pd alone holds a
+       state.
+     - Rows zero_start, brownout_06, brownout_0, ramp_10ms, ramp_100ms and their overshoot rows;
+       ops_count and ops_count_ns (the loop cut at ng and at ns); the fault release_latched (row
+       brownout_aim).
    * - R27 a bounded drive alone cannot bound the overshoot
      - VREF rises about 100 mV per e-fold of start current; no drive gives one current at ss_cold
        and ff_hot.
      - serious
-     - A floor from a strong-inversion reference mirrored down 1:24, sinking pg and pc, only while
-       en is high; the release: NBX, switched in by en, lets the sense go as the NMOS side rises,
-       before the floor drives pg past its operating point. A pg-sensed limiter was tried and
-       dropped (doc/notes.md, 25). The startup bench prints release_after_pg_ms (the last time en
-       is high less pg's first crossing of its final value; negative: let go before).
+     - The floor is cut in current, with no decision: NSU takes four times the mirror's current
+       (PX, a copy at pg steered in by en) out of the floor, and NNS takes it away as ns nears its
+       operating point, so pg stops where the mirror takes over; the early release NBX is gone
+       (doc/notes.md, 29). The startup bench prints release_after_pg_ms. Open: 10.6 to 12.2 %
+       after the brown-outs at -20 C, 1.95 V (R36's floor still moves 2x with the supply).
      - Rows startup_overshoot(_bare, _mismatch), zero_overshoot, the supply events' overshoot
-       rows, wake_overshoot(_mismatch), pd_pulse_overshoot, pd_ramp_overshoot; the startup bench's
-       release_after_pg_ms.
+       rows (brownout_06_overshoot and brownout_0_overshoot pending), wake_overshoot(_mismatch),
+       pd_pulse_overshoot, pd_ramp_overshoot; the startup bench's release_after_pg_ms.
    * - R28 listing the macro as the only cell breaks the benches and three faults
      - With gostrim.toml listing the drawn macro alone, the benches that wire leaves stop and the
        faults in leaf schematics change only the LVS reference.
@@ -254,3 +252,66 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        samples sweep only the picks (doc/notes.md, 28), the CI run of cee7c57 took 1400 s and
        9834 s (163 min), and the CI run of d80a90e, the same benches, 1561 s and 10828 s
        (180.5 min): the CPU bound is not held with margin (open, signoff/pending).
+   * - R30 after a brown-out at -20 C the sense reads a stranded loop as running
+     - pg returns at 0.62 V with the mirror at a few hundred pA while ng stays charged; NB at ng
+       lets go, and VREF returns after 11 to 20 ms.
+     - serious
+     - NB reads N1's branch behind NBC, a cascode at ns; SK reaches pc through KC, four units at
+       ns in cil_mirror, so a charged ng no longer pulls pc and PS down (doc/notes.md, 29).
+     - Rows brownout_06 and brownout_0 (met at every corner, 1.4 and 1.95 V, -20 and 80 C) and
+       ramp_10ms (met); the fault release_latched.
+   * - R31 the sense's tap on the output branch moved the model and the line
+     - PS takes about 0.1 nA from ma; the model's fit ties PS's source to pg.
+     - moderate
+     - Not changed in this issue: PS still takes its source at ma, and the model's blocks still
+       leave the tap out. Open; the rows it moved hold (model 1.22 mV against 2 mV, line 0.39 mV
+       against 5 mV, CI run of commit 68bb2b5; figures of the latest run in the README).
+     - Rows model and line.
+   * - R32 the wake-up at ss_cold regressed
+     - Wake-up at ss_cold, 80 C, 1.4 V, 5 pF: 1.32 ms.
+     - moderate
+     - The floor's cut in current holds the mirror near a quarter of the floor until NNS and the
+       sense let go; the loop is at its operating point after about 0.3 ms. Open at ss_cold, 80 C,
+       1.4 V, 5 pF (1.04 to 1.06 ms): vref's 10 pF then charges from out_branch alone (R36).
+     - Rows wake (pending), wake_mismatch, pd_ctrl_wake (met).
+   * - R33 records cite branches that the repository does not hold
+     - README and doc/notes.md pointed at two branches that a clone of main does not have.
+     - moderate
+     - The README cites no branch; doc/notes.md, 27, is condensed and keeps the redesign as a short
+       structure excerpt, marked as written from its description.
+     - Reading README and doc/notes.md.
+   * - R34 a detector of the disagreement lets go before the loop is in a state that starts
+     - A detector that clears ng drops below its ratio after 15 mV of ng while pg has moved 4 mV.
+     - serious
+     - No detector of the disagreement is built: the sense itself reads the stranded band as low
+       (R35), and the floor, not a clearing device, moves the loop.
+     - Rows brownout_06 and brownout_0.
+   * - R35 between the sense and a detector there is a band where nothing fires
+     - For ng between 0.40 and 0.465 V the sides' ratio is 1.45 to 10 and NB reads a running loop.
+     - serious
+     - NB behind its cascode at ns reads what N1's branch carries, and PS no longer loses its
+       source since KC holds pc (R30). The runs with ng set by .ic across the band were not made;
+       the brown-out rows at every corner and both supply ends cover the band that the dips reach.
+     - Rows brownout_06 and brownout_0; doc/notes.md, 29.
+   * - R36 a release at pg's operating point alone misses the wake-up at ss_cold
+     - ss_cold, 1.4 V, 5 pF: the loop's own 9.3 nA charges about 10 pF on vref in 0.6 to 1 ms.
+     - serious
+     - The floor's reference gate is clamped (PU into two 8-unit NMOS diodes): the floor moves 2x
+       from 1.4 to 1.95 V where it moved 3x. A vref charger while starting (PV, a copy at pg, cut
+       with the floor) was tried: it left 39 to 42 of 270 DC points unsolved and did not move the
+       wake-up, since en falls before vref is charged (doc/notes.md, 29). Open.
+     - Rows wake (pending), the overshoot rows; ``make dc-probe``.
+   * - R37 a start-up must pass the DC probe before any transient
+     - A redesign missed 23 of 270 DC points; a retry of missed points broke CI's time.
+     - serious
+     - benches/dc_probe.py (``make dc-probe``): 45 operating points a corner and supply, op after
+       op as the trim bench; every candidate ran it first. The start-up on main: 0 of 270, and 0 in
+       30 mismatch samples at tt, 1.4 V. PX's gate is steered to pg or vdd, g and fd are pulled
+       down when en is low, no copy is switched into the sense.
+     - ``make dc-probe``; every DC bench of the sign-off run (trim, model, tempsweep, leak, ops).
+   * - R38 three of the leaves planned to be drawn first depend on the start-up
+     - out_branch's port ma exists for PS only; pdown.spice said pdn drives the start-up's coupling.
+     - moderate
+     - The start-up's ports are unchanged (ma stays, R31); cil_mirror gained vss and db for the sink
+       cascode. pdown.spice's comment is corrected. cil_mirror is drawn first in the next issue.
+     - signoff/pending (the layouts).

@@ -42,8 +42,8 @@ def load_current(pdk):
 .include {pdk}/{STDCELLS}
 {cells}Vdd vdd 0 1.8
 {byp}* the leaves as wired in cells/gostrim.spice, with an ammeter between out_branch and the load
-Xcore 0 ng pg ns pc vref b0 b1 b2 b3 b4 b5 core_array
-Xmir vdd pg pc ng pg ns cil_mirror
+Xcore 0 ng pg ns db vref b0 b1 b2 b3 b4 b5 core_array
+Xmir vdd 0 pg pc ng pg ns db cil_mirror
 Xout vdd pg pc vro ma out_branch
 Vil vro vref 0
 Xb6 vdd 0 0 vdd vdd pd sky130_fd_sc_hd__inv_1

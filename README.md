@@ -43,8 +43,12 @@ One block a file in `cells/` (hand-written SPICE, the reason for every size besi
 `cil_mirror`, `out_branch`, `startup`, `pdown`, `out_filter`, and the top `gostrim` (ports vdd vss
 vref byp0..byp5 pd). `pdown` holds the power-down clamps (pg and pc to vdd, ng, ns and vref to vss)
 and the pd inverter. The start-up senses the loop's present state with no latch and no kick: a
-copy at pg sourced from out_branch's mirror drain against a copy of N1, and a detector of the dead
-loop; while the loop is low it sinks a bounded floor current out of pg and pc. `trim/map.json` is the one code -> byp -> group map.
+copy at pg sourced from out_branch's mirror drain against a copy of N1 behind a cascode at ns, and
+a detector of the dead loop; while the loop is low it sinks a floor current out of pg and pc, cut
+in current as the mirror conducts (a copy at pg) and as ns nears its operating point. The mirror
+block holds the sink cascode of the cascode bias (four NMOS units at ns), so a charged ng after a
+brown-out no longer pulls the cascode bias down. `trim/map.json` is the one code -> byp -> group
+map.
 
 ## Results
 
@@ -110,12 +114,6 @@ bench's mismatch samples, which now sweep only the procedure's picks and print w
 rows read, the pending list and documents). The commits after d80a90e change documents and
 signoff/pending only.
 
-A start-up redesign that meets every supply event at every corner stands on the branch
-startup-p-side and is not merged: its DC benches (trim, model, TC sweep) stop where ngspice's
-operating point does not converge, and a retry of each missed point from a reset (branch
-startup-dc) still left points unsolved and made the TC sweep at ss_cold far too slow for CI
-(doc/notes.md, 27).
-
 signoff/pending holds: the brown-outs at -20 C and the two 10 ms ramps at 80 C, 1.4 V, where the
 loop is stranded after the dip (doc/notes.md, 26); the wake-up and the wake-up through CTRL.pd at
 1.4 V, 80 C, by up to 0.32 ms (notes 25); CI's CPU time, 180.5 minutes in the last run (R29); the
@@ -147,7 +145,8 @@ prints `code = N` and `tc_ppm = X`, or one `error: ...` line and a non-zero exit
 it then prints the bus sequence that programs the picked code into the OTP, one operation a line
 (`write A 0xDD`, `expect A 0xDD`, `poll A bit B clear max K`; doc/datasheet.md, section 2).
 
-`make supply-events` runs the supply events kept out of CI (the 1 s ramp, the dwell at 0.9 V, the 5 pF
+`make dc-probe` runs the start-up's DC gate (review R37: 270 operating points, op after op as the
+trim bench solves them; doc/design.md, section 5). `make supply-events` runs the supply events kept out of CI (the 1 s ramp, the dwell at 0.9 V, the 5 pF
 ramps, the 10 ms ramp in 10 mismatch samples, the zero-state start at the crossings) and `make
 threshold` the start-up's threshold sweep; doc/design.md, sections 5 and 17, records what they
 printed and what did not finish.

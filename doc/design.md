@@ -28,7 +28,7 @@ weak inversion, so the PMOS ACM numbers are not physical; only its tables are us
 | core_array: sink | 2 units at gate ng, returns the pc diode (review R5) | 6.89 nA |
 | cil_mirror | mirror devices 4 series x 2 parallel PMOS units (128 um2), cascodes 4 parallel units, pc diode 16 series units | (the branches above) |
 | out_branch | mirror 4 series x 4 parallel (gain a = 2), cascode 8 parallel units | = load |
-| startup | sense: PS (PMOS unit at pg, source at out_branch's ma), NB (12 series units at ng), PZ (PMOS unit, source pg, gate ns) and PZS, NBX (3 units at ng, switched by en), hold (gate pd), two small inverters; floor: NR (16 series units at en), PR (24 PMOS units), PO, DF, MSP and MSC (two series units each) (section 5) | PS's ~0.1 nA and leakage: 0.20 to 0.40 % of the supply (leak bench) |
+| startup | sense: PS (PMOS unit at pg, source at out_branch's ma), NB (12 series units at ng) behind NBC (one unit at ns), PZ (PMOS unit, source pg, gate ns) and PZS, hold (four series units, gate pd), two small inverters; floor: PU into a two-level 8-unit clamp, NR (16 series units at the clamp), PR (24 PMOS units), PO (two units), DF, MSP and MSC (two series units each); cut: SPG and SPU steer PX (one unit) into NXD (two units), NSU (four units) and NNS (one unit at ns) (section 5) | PS's ~0.1 nA and leakage (row startup_share; README) |
 | pdown | inverter pd to pdn (one PMOS and one NMOS unit); PMOS units pulling pg and pc to vdd (gate pdn); NMOS units pulling ng and ns to vss (gate pd); nfet_01v8 W 1 L 8 pulling vref to vss (section 15) | leakage only; power-down 37 to 71 pA (pdown bench) |
 | out_filter | cap_mim_m3_1 25 um x 25 um, ~1.3 pF | - |
 | cil_mirror: supply tracking | five cap_mim_m3_1 of 26 um x 20 um, ~5 pF, pg to vdd (section 6); one MIM is at most 30 um a side in the kit | - |
@@ -109,67 +109,74 @@ about 13 nA.
 ## 5. Start-up
 
 The start-up (cells/startup.spice) acts on the loop's present state, never on an edge or a memory of
-one (reviews R26, R27): at any supply, in DC too, its sense node sn is high while the loop carries
-less than a threshold current, and then en drives a bounded floor current out of pg and pc; above
+one (reviews R26, R27, R30): at any supply, in DC too, its sense node sn is high while the loop
+carries less than a threshold current, and then en drives a floor current out of pg and pc; above
 the threshold sn is low and every start device is off. Nothing but pd holds a state.
 
 Sense. Two copies of the loop with their master's gate and source keep one ratio at every current
 (R26), so the sense sets terms with different shapes against each other:
 - PS, one PMOS unit at pg whose source is out_branch's mirror drain ma, 0.08 to 0.2 V below vdd.
   Its share of the mirror current, exp(-VSD(ma)/UT) in weak inversion, falls as the cascode bias
-  string leaves weak inversion (VSD(ma) = VSG of the bias string less VSG of the cascode): 1/17 at
-  1 pA, 1/42 at 1 nA and 1/106 at the operating point at tt (broken-loop sweep of the probe runs,
-  2026-12-25). PS is sub-linear in the loop current and pulls sn up; it draws about 0.1 nA from
-  ma for good, 0.7 % of the load (the map's load current went from 12.92 to 12.83 nA, make map).
-- NB, 12 series units at ng: a linear copy of N1 (0.042 I) that pulls sn down.
+  string leaves weak inversion: 1/17 at 1 pA, 1/42 at 1 nA and 1/106 at the operating point at tt
+  (broken-loop sweep, 2026-12-25). PS is sub-linear in the loop current and pulls sn up; it draws
+  about 0.1 nA from ma for good (R31: the tap stays, open).
+- NB, 12 series units at ng behind NBC, one unit at ns: a copy of N1's branch (0.042 I) that pulls
+  sn down. NBC reads N1's branch as NC1 lets it conduct, so a loop stranded with ng charged and ns
+  low after a brown-out at -20 C reads as low (R30; doc/notes.md, 26 and 29).
 - PZ, a PMOS unit with its source at pg and its gate at ns: on while pg - ns > |VTp|, that is in the
-  dead loop (pg at vdd, ns at vss) with microamperes, and off with at least 0.5 V to spare at the
-  operating point. It makes the zero state a DC state with sn high at every corner (note 22) and
-  serves the wake-up, so the MIM kick is gone (note 24). Its gate sat at ng first (note 23).
-- NBX, three units at ng switched in by en: in start mode the sense lets go as soon as the NMOS
-  side of the loop rises, before the floor drives pg past its operating point (note 25).
+  dead loop, with microamperes; off with at least 0.5 V to spare at the operating point.
+- The sink of the cascode bias, SK in the core array, reaches pc through KC, four NMOS units at ns
+  in cil_mirror: a charged ng no longer pulls pc, the cascodes and ma down, so PS keeps its
+  source after a brown-out. At the operating point KC sits in triode with about 40 mV across it
+  (pc 0.253 V, db 0.213 V: tt, -20 C, 1.4 V, an op of the pdown deck in mismatch sample 27).
 
 The threshold is the loop current from which sn stays low up to 1 uA, from a broken-loop sweep of
 the loop with the start-up reading copies of its nodes (benches/su_threshold.sp, ``make
-threshold``, schematic blocks with the extracted core, 2026-12-25; N1's branch current, 12 points a
+threshold``, schematic blocks with the extracted core, 2026-12-26; N1's branch current, 12 points a
 decade):
 
 | corner | -20 C: threshold / operating point (nA) | 27 C | 80 C |
 |---|---|---|---|
-| tt, 1.8 V | 2.15 / 4.64 | 1.47 / 5.62 | 1.47 / 6.81 |
-| ss_cold, 1.4 V | 2.15 / 4.64 | 1.78 / 5.62 | 1.47 / 6.81 |
-| ff_hot, 1.95 V | 2.15 / 5.62 | 1.47 / 5.62 | 1.47 / 6.81 |
+| tt, 1.8 V | 2.61 / 4.64 | 2.15 / 5.62 | 1.78 / 6.81 |
+| ss_cold, 1.4 V | 2.61 / 4.64 | 1.78 / 5.62 | 1.78 / 6.81 |
+| ff_hot, 1.95 V | 2.61 / 5.62 | 2.15 / 5.62 | 1.78 / 6.81 |
 
-So the threshold lies between 1.5 and 2.2 nA, 0.22 to 0.46 of the operating point, at every corner
-and temperature: above the 1 nA from which the loop's own climb still settles, below the operating
-point. Between about 10 pA and the threshold the sweep's DC answer sits at the first inverter's
-switching point: there NBX, on with en, releases and the static sense re-arms, and in a transient
-the start pulses. Mismatch of the threshold was not run.
+So the threshold lies between 1.8 and 2.6 nA, 0.26 to 0.56 of the operating point, at every corner
+and temperature. NB of 24 units put it at 1.21 of the operating point at -20 C (doc/notes.md, 29).
+Mismatch of the threshold was not run.
 
-Drive and release. While en is high, NR (16 series units, gate en, strong inversion) sinks 0.7 to
-3.1 uA into the PMOS diode PR (24 units; the macro's current at the zero state's start, zero bench,
-CI run of commit 68bb2b5); PO (one unit) mirrors 1/24 of it, 30 to 130 nA, into the diode DF, and
-MSP and MSC (two series units each) sink the same floor current out of pg and pc. pg and pc are
-diode nodes of the mirror, so the floor sets the mirror near the floor plus N2's current and never
-runs it away, and the reference draws its microampere only while starting. The floor is about 3x
-stronger at 1.95 V than at 1.4 V; the release by NBX keeps the overshoot at 1.95 V inside 10 %
-(rows zero_overshoot and the supply events' overshoot rows), at the cost of a slower climb at
-1.4 V. The startup bench prints release_after_pg_ms, the last time en is high less the time pg
-first crosses its final value (negative: released before pg got there).
+Drive. While en is high, PU (one PMOS unit from en) feeds two stacked 8-unit NMOS diodes that clamp
+NR's gate g at 1.2 to 1.6 V; NR (16 series units) sinks 0.6 to 1.8 uA into the PMOS diode PR (24
+units); PO (two units) mirrors 1/12 of it into the diode DF, and MSP and MSC (two series units
+each) sink that floor out of pg and pc: 47 to 67 nA at 1.4 V and 86 to 151 nA at 1.95 V at the zero
+state, -20 and 80 C (floor probe, the start-up alone with pg and pc at vdd, 2026-12-26). With its
+gate at en the reference moved 3x from 1.4 to 1.95 V; clamped it moves 2x. GD and FD pull g and fd
+to vss when en falls: without them g decayed for milliseconds and the floor kept pulling pg below
+its operating point.
 
-Released, the floor's reference is off, fd sits at the diode's leakage level and MSP, MSC and PZ
-leak 5.1 pA into pg and pc at ff_hot, 80 C (row startup_residual, 8 pA); the start-up draws 0.20 to
-0.40 % of the supply (row startup_share, 5 %): PS's 0.1 nA and leakage (leak bench, schematic
-blocks with the extracted core, tt, ss_cold, ff_hot at -20 and 80 C, 2026-12-25).
+Cut. The floor is cut in current, with no decision in it (R27, R36). While en is high SPG passes pg
+to PX's gate pxg (SPU holds pxg at vdd when en is low): PX, one unit, copies 2 I_p into NXD (two
+units), and NSU (four units) takes 4 I_p out of fd. NNS, one unit at ns, takes the floor away as ns
+nears its operating point. So the floor fades as the mirror conducts and as the NMOS side catches
+up, and the release by the sense, which used to decide the overshoot (NBX, note 25), only ends a
+floor that is already cut. The ratio k = 4 is a compromise (doc/notes.md, 29): k = 3 let VREF
+overshoot 16 % after the brown-outs at -20 C, 1.95 V, k = 5 slowed the wake-up at ss_cold, 80 C,
+1.4 V, 5 pF to 1.09 ms. With k = 4 the brown-outs at -20 C, 1.95 V still overshoot 10.6 to 12.2 %
+(pending), since the floor is 2x stronger at 1.95 V and 1.9x at -20 C than at 1.4 V, 80 C.
 
-What is open: after a brown-out at -20 C ng and ns keep their charge while pg jumps back with vdd;
-the sense reads the charged NMOS side as a running loop and lets go, and the loop climbs alone for
-more than 3 ms (note 26). The rows brownout_06, brownout_0 and ramp_10ms stand in signoff/pending
-with their figures. A redesign (note 27; branch startup-p-side) reads the PMOS side behind a
-cascode on ns and cuts the floor at pg in proportion as the mirror conducts; in its signoff run
-(9db9f55, schematic blocks with the extracted core) every supply event met at every corner (at most 1.04 ms and 8.6 %), the wake-ups at ss_cold,
-1.4 V, 5 pF missed by up to 0.11 ms, and the DC benches (trim, model, TC sweep) stopped where
-ngspice's operating point did not converge, so it is not merged.
+DC (R37). Every node has a DC path in both states: pxg is steered to pg or vdd, nxd is a diode, g and
+fd are pulled down, and no copy is switched into the sense. ``make dc-probe`` (benches/dc_probe.py)
+solves 45 operating points a corner and supply, op after op as the trim bench does (nine
+temperatures from -20 to 80 C, codes 0, 16, 32, 48 and 63) at tt, ss_cold and ff_hot, 1.4 and
+1.95 V: 0 of 270 missed, and 0 of 1350 in 30 mismatch samples at tt, 1.4 V (2026-12-26, schematic
+blocks with the extracted core). Every candidate of doc/notes.md, 29 ran it before its transients.
+The pdown bench's first operating point is another homotopy: with NNS of two units, mismatch
+sample 27 fell to ngspice's transient fallback there although the probe passed; with one unit
+the 30 samples pass.
+
+Released, the start-up draws PS's 0.1 nA and leakage (row startup_share) and leaks into pg and pc
+through MSP, MSC, PZ and SPG (row startup_residual at 80 C); the figures of the last CI run are in
+the README.
 
 ## 6. Supply rejection
 
@@ -437,54 +444,39 @@ macro stayed off in power-down and woke; the slow process at 80 C and 1.4 V miss
 ## 16. What is not done
 
 The read buffer of the chip's test mux (second review, case 1) is outside this macro and stands in
-signoff/pending. The brown-outs at -20 C and two 10 ms ramps at 80 C, 1.4 V strand the loop (section
-5, doc/notes.md 26): rows brownout_06, brownout_0, ramp_10ms and their overshoot rows stand in
-signoff/pending with their figures; a redesign that meets them is on the branch startup-p-side, not
-merged (doc/notes.md 27). CI's CPU time, 205 minutes in the CI run of 5f3f53c, was 163 minutes in
-the CI run of cee7c57 and 180.5 minutes in the CI run of d80a90e with the same benches: at R29's
-180, not under it, and in signoff/pending (doc/notes.md 28). The mirror, output branch, start-up,
-power-down clamps and filter stay schematics with estimated wire loads, so signoff prints the
-macro's rows as met on the schematic; their drawing, configurations and the macro's assembly are the
-next issue and stand in signoff/pending as not built. The sf and fs corners run as crossings
-(section 10, `make crossings` and `make crossings-trim`), not as rows.
+signoff/pending. The start-up meets every supply event at every corner but two overshoot rows: after
+the brown-outs at -20 C, 1.95 V VREF overshoots by 10.8 to 12.2 % (rows brownout_06_overshoot and
+brownout_0_overshoot), and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF takes 1.04 ms (row wake);
+section 5 and doc/notes.md, 29 give the three attempts at each. PS's tap on out_branch (R31) is
+unchanged. CI's CPU time is in signoff/pending while it is not held under R29's 180 minutes with
+margin (doc/notes.md, 28; the README names the last CI run's figure). The mirror, output branch,
+start-up, power-down clamps and filter stay schematics with estimated wire loads, so signoff prints
+the macro's rows as met on the schematic; their drawing, configurations and the macro's assembly
+are the next issue and stand in signoff/pending as not built. The sf and fs corners run as
+crossings (section 10, `make crossings` and `make crossings-trim`), not as rows.
 
 ## 17. Supply events
 
 Rows in CI (benches/zero.sp, benches/supply.sp; every corner, 1.4 and 1.95 V, -20 and 80 C, 1 fF,
-the supply through 10 ohm, byp and pd through the kit's inverters): see the datasheet, section 8,
-for the figures of the CI run. The runs at the three corners while designing (signoff sim, the
-schematic blocks with the extracted core, 2026-12-25) gave: the zero-state start 0.30 to 1.29 ms
-with at most 5.2 % overshoot; the 100 ms ramp settled by the ramp's end at every corner, supply
-and temperature; the 10 ms ramp by its end or within 1.03 ms, but not at tt and ss_cold, 80 C,
-1.4 V; the brown-outs to 0.6 V and 0 V returned at 80 C in 0.28 to 2.84 ms (ss_cold, 80 C, 1.4 V,
-0.6 V: not) and at -20 C not within 3 ms (note 26). A 100 ms ramp at a 200 us step cap took 58 s
-a run; a 10 ms ramp 10 s.
+the supply through 10 ohm, byp and pd through the kit's inverters): the datasheet, section 8, gives
+the figures of the last CI run. A 100 ms ramp at a 200 us step cap takes about a minute a run; a
+10 ms ramp 10 s.
 
-Records outside CI (`make supply-events`, benches/supply.sp through benches/records.toml, run
-2026-12-25 beside the CI run of commit 68bb2b5, so sharing its cores). What ran and what did not:
-- The 5 ms dwell at 0.9 V before the rise (event 7): settled 0.41 (1 fF) and 0.47 ms (5 pF) after
-  the rise at ff_hot, 0.82 and 1.05 ms at ss_cold, and 2.58 and 2.63 ms at tt: over the 2 ms bound at
-  tt. At 0.9 V the loop runs weakly and the start-up reads it as running; the rise then leaves it to
-  climb alone, as after the brown-outs (note 26).
-- The 1 s ramp (event 6), run again after commit 39fb857 (`signoff sim benches/records.toml -j 6
-  supply --at event=6 --at cext=1f,5p` under a 25-minute timeout, 2026-12-25, each corner at its
-  own supply and temperature): VREF settled by the ramp's end at ff_hot (1 fF and 5 pF), tt (1 fF
-  and 5 pF) and ss_cold (5 pF), overshoot at most 0.0004 %; ss_cold with 1 fF had not finished
-  when the timeout stopped it, so that run is still missing. An earlier try, beside the CI run
-  of 68bb2b5, was not completed: it first capped the step at a five-hundredth of the ramp,
-  2 ms, and every run was void (the last half millisecond held no time point for the supply
-  current's average); with the cap at 200 us the three runs that started had not finished after
-  28 minutes and were stopped: during a slow ramp the start pulses while the loop sits between
-  about 10 pA and the threshold (section 5), and every pulse is a burst of short time steps.
-- Run on main after commit 39fb857 (the same start-up and benches as the CI run of cee7c57;
-  `signoff sim` of the target's lines, 2026-12-25, schematic blocks with the extracted core, each
-  corner at its own supply and temperature: tt 1.8 V, 27 C; ss_cold 1.4 V, -20 C; ff_hot 1.95 V,
-  80 C): the 10 ms ramp with 5 pF settled by the ramp's end at tt and ff_hot and 0.17 ms after it
-  at ss_cold, the 100 ms ramp with 5 pF by its end at all three; overshoot at most 0.04 %. The
-  10 ms ramp in 10 fixed-seed mismatch samples at tt, 1 fF: settled by the ramp's end in every
-  sample, overshoot 0.034 to 0.045 %. The zero-state start (zero bench, 1 fF) at the six
-  crossings of `make crossings`: ss_hot (1.4 V, 80 C) 1.15 ms, ff_cold (1.4 V, -20 C) 0.68 ms,
-  ff_hot_low (1.4 V, 80 C) 1.12 ms, ss_cold_high (1.95 V, -20 C) 0.53 ms with 5.6 % overshoot,
-  fs_cold (1.4 V, -20 C) 0.74 ms, sf_hot (1.95 V, 80 C) 0.19 ms; every other overshoot under
-  0.2 %. All within the rows' 2 ms and 10 %. These runs do not cover the conditions where main
-  misses in CI (the 10 ms ramp at 80 C, 1.4 V and the brown-outs at -20 C).
+Records outside CI (`make supply-events`; `signoff sim` of the target's lines on the working tree
+of 2026-12-26, schematic blocks with the extracted core, each corner at its own supply and
+temperature: tt 1.8 V, 27 C; ss_cold 1.4 V, -20 C; ff_hot 1.95 V, 80 C). They ran with the start-up
+of section 5 before its power-down hold became four series units (doc/notes.md, 29: the hold's
+off-leakage only bears near a dead loop at 80 C), and were not repeated after that change:
+- The 5 ms dwell at 0.9 V before the rise (event 7): settled 1.23 ms (1 fF) and 1.28 ms (5 pF) after
+  the rise at tt, 0.24 and 0.70 ms at ss_cold, 0.45 and 0.48 ms at ff_hot; overshoot under 0.001 %.
+  The start-up of the previous design took 2.58 and 2.63 ms at tt.
+- The 1 s ramp (event 6), 1 fF and 5 pF: settled by the ramp's end at all three corners, overshoot
+  at most 0.0004 % (`signoff sim benches/records.toml -j 6 supply --at event=6 --at cext=1f,5p`,
+  within a 20-minute timeout). The run of the previous design at ss_cold, 1 fF had not finished.
+- The 10 ms and 100 ms ramps with 5 pF: settled by the ramp's end at all three, overshoot at most
+  0.034 %. The 10 ms ramp in 10 fixed-seed mismatch samples at tt, 1 fF: settled by the ramp's end
+  in every sample, overshoot 0.028 to 0.040 %.
+- The zero-state start (zero bench, 1 fF) at the six crossings of `make crossings`: ss_hot (1.4 V,
+  80 C) 0.91 ms, ff_cold (1.4 V, -20 C) 0.29 ms, ff_hot_low (1.4 V, 80 C) 0.89 ms, ss_cold_high
+  (1.95 V, -20 C) 0.49 ms with 5.1 % overshoot, fs_cold (1.4 V, -20 C) 0.28 ms, sf_hot (1.95 V,
+  80 C) 0.34 ms; every other overshoot under 0.4 %.

@@ -320,107 +320,32 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
 - Later: note 27 (a redesign that meets the supply events, not merged).
 
 ## 27. The sense read the charged NMOS side, and the floor's drive followed the supply
-- Seen: after note 26, a first fix put NB and NBX each behind a cascode on ns, so that the copy
-  reads N1's branch as N1 does. The brown-outs at -20 C then returned (0.1 to 0.6 ms at tt), but
-  VREF overshot 9 to 20 % at 1.95 V at every corner, and at 80 C, 1.4 V the brown-out to 0.6 V did
-  not return at any corner (probe runs of the zero and supply benches, schematic blocks with the
-  extracted core, tt, ss_cold and ff_hot, -20 and 80 C, 1.4 and 1.95 V, 2026-12-25).
-- Cause: (1) NB copies the NMOS side, while VREF follows the PMOS side; after a dip the two disagree
-  by 10 to 20 times, and PS, whose source ma follows pc, dies when the charged ng pulls pc down
-  through the bias sink. (2) A start mode that lets go by a decision of sn reacts microseconds
-  late, and the floor moves pg at 6 to 26 mV/us: 4x more at 1.95 V than at 1.4 V (note 25), so the
-  release lands 30 to 100 mV past pg's operating point at 1.95 V.
-- Attempts, each a probe of 12 runs at tt (zero state, brown-outs to 0.6 and 0 V at 1.4 and 1.95 V,
-  -20 and 80 C) before the three corners: a linear copy at pg (PL) in place of NB, with a fast
-  start-mode copy (PLX) of one size or another: every event starts, but PLX's size trades 1.4 V
-  against 1.95 V (0 % and 2.8 ms, 16 % and 1.6 ms); ns pushed with the floor: 1.4 V fast, 26 to
-  33 % at 1.95 V; a bounded pull-up from the floor's reference in start mode: 17 to 26 %; the
-  reference's gate clamped by two NMOS diodes (its supply ratio 4.7 to 3) or by one PMOS diode
-  (2, but four times weaker at 80 C: the wake-up at 80 C, 1.4 V took 1.6 ms); a weak floor kept
-  until the release: 17 % at 1.95 V, since any sink at pg is copied into vref; an NMOS diode shunt
-  on ns while starting: slower.
-- Redesign (branch startup-p-side, commits 9db9f55, 9f3eda3 and 60b8a40; not merged, see below):
-  the sense reads the P side (PL into ND and NM) behind NMC, a cascode on ns, so a loop with ng charged and ns low reads as low; in start mode fast copies of the same
-  ratio (PLX into NDX and NMX against PSX) decide in microseconds; NSUB, on the fast copy, takes the
-  floor's current away in proportion as the mirror starts to conduct, a current-mode cut with no
-  decision in it, so pg stops where the mirror takes over at any supply; PN brings ns up at a sixth
-  of the floor and is cut with it; the floor is 1/16 of its reference. NM is I/30: I/24 put the
-  threshold at 0.1 to 0.7 nA, I/36 at up to 0.83 of the operating point at ss_cold, -20 C.
-- Its figures (`signoff run signoff/gostrim.toml` of 9db9f55, 2026-12-25, schematic blocks with the
-  extracted core): every supply event met at every corner, 1.4 and 1.95 V, -20 and 80 C: zero state
-  0.34 to 0.82 ms and 5.4 %, brown-outs to 0.6 V 0.29 to 1.04 ms and 7.6 %, to 0 V 0.28 to 0.64 ms
-  and 8.6 %, 10 ms and 100 ms ramps settled by their end; startup 100 us ramp within 0.97 ms,
-  overshoot 7.8 % (1 fF); start-up share 3.4 % at tt. Missed: the wake-up at ss_cold, 1.4 V, 5 pF
-  (1.094 ms), in mismatch (1.015 ms), the 10 us pd pulse at ss_cold, 5 pF (1.112 ms) and the
-  wake-up through CTRL.pd (1.065 ms): after the cut the loop's own current charges vref's 6.3 pF
-  (the filter's MIM and the 5 pF) at 1.4 V.
-- Why it is not merged: the DC benches no longer solve. The trim bench (every TC, coverage, step,
-  line and supply row), the model bench and the TC sweep stopped with the loop reported off (ns
-  0.13 V, supply 25 uA). The node voltages of that answer (trim bench at tt, 1.4 V, code 16,
-  -20 C, printed from the bench's own ngspice session by a temporary print, not committed) are
-  not a circuit state: pg at -0.46 V,
-  pc at -0.33 V, en at 0.56 V with snb at 0 V. Newton from the previous point failed, dynamic and
-  true gmin stepping and source stepping failed too, and ngspice's last fallback, the transient
-  op, returned that point. A direct op with the same nodesets at that point converges to the
-  operating point (34 nA, sn 0.02 V, en low), as do a slow DC ramp of the supply and a batch
-  replay of the bench's commands. Tried without effect: nodesets of the released start-up (sn,
-  en, snb, fd, NDX's and ND's gates, rr, PPD, PLX's drain), PL and PLX behind cascodes on pc as
-  the mirror is (branch commit 60b8a40), 1000 Newton iterations (itl1) and a 1 Tohm shunt on
-  every node (worse: the first op failed). The earlier start-up converges at these points. So
-  main keeps the start-up of note 25 with its pending rows. Next: find which of the new nodes
-  stalls Newton (the floating drains of the switched copies, plx and psx, and the internal
-  nodes of the long strings are candidates), give them a DC path or drop the switch, then rerun
-  the DC benches before the transients.
-- Follow-up (probes of 2026-12-25, schematic blocks with the extracted core, not CI): the DC
-  failures are not a state of the circuit but ngspice's homotopy. Each probe solved 270 operating
-  points the way the trim bench does, one ngspice session a corner and supply, `op` after `op`:
-  nine temperatures from -20 to 80 C, codes 0, 16, 32, 48 and 63, tt, ss and ff, 1.4 and 1.95 V.
-  Counted as failed: an answer with ns under 0.45 V or en above 0.2 V.
-  - main's start-up: 0 of 270; the redesign: 23. Without PSX and its switch SWP: 7; on that, also
-    without NSUB or without PZ: 0 each (neither can go: NSUB is the floor's cut, PZ the dead-loop
-    detector); PZ as 4 or 12 series units: 13 and 10 (57 with PSX kept); holds that tie PR's and
-    PPD's gates to vdd and fd and ndx to vss while released: 37; PLC removed: 26; NMC removed: 18.
-    PSX through SWP is the one regenerative path in the sense (sn up, snb down, SWP on, more
-    current up into sn): it makes the most failures, but no variant is free of them by design.
-  - Solver settings, 9 or 72 points: gminfactor 2, 3, 10: 11, 15, 8 of 72 failed; srcsteps 100,
-    abstol 1e-15, rshunt 1e15, KLU: 1 to 3 of 9. The transient op (optran) run for 4 or 5 ms
-    returned non-states or all zeros; an op after a 4 ms power-up transient solves afresh and fails
-    the same way.
-  - A full nodeset written from a 4 ms power-up transient (wrnodev) lets Newton converge at once at
-    27 and 80 C but not at -20 C. Worse, an op that starts near an earlier answer can stop at a
-    point that is not a DC solution: at tt, 1.4 V, 27 C, code 16 it gave 41.26 nA and VREF 0.722913
-    V with PN's inner nodes at 0.56 V, and a transient started from every node of that answer (.ic,
-    uic) returned within 1 ms to 39.98 nA and 0.722762 V, the answer of a fresh op through gmin
-    stepping. A fresh op through dynamic gmin stepping is what every DC bench on main gets: the TC
-    sweep's 384 points each go through it (its log), and two runs of the sweep at tt (the second
-    with itl2 = 200, which changed nothing else) agree to 3.4 nV.
-  - Next: a start mode without the regenerative PSX path whose DC probe fails nowhere in the 270
-    points (the count above is the test), then the transients of the supply events again: the
-    redesign without PSX and SWP met the zero state and both brown-outs at every corner in a probe
-    (tt, ss_cold, ff_hot, 1.4 and 1.95 V, -20 and 80 C, 1 fF) but overshot by 10.6 % at 1.95 V,
-    -20 C (tt) and 10.5 % at ff_hot, against the 10 % limit.
-- Correction: the probe sessions above ran without signoff's .spiceinit. With its
-  ngbehavior=hsa, as every bench runs, misses are far more frequent: at tt, 1.4 V, 0 C, code 31
-  eight of twelve gminfactors missed where none had without it. The counts above hold only for
-  that setting; the finding that a fresh op through gmin stepping gives the circuit's state, and
-  an op that starts near an earlier answer may not, stands.
-- A retry in the benches (branch startup-dc, commit 50e8647; not merged): the start-up of 9db9f55 on
-  main, and every DC bench (trim, model, the TC sweep made a command bench,
-  benches/tempsweep_bench.py) checks each point (ns at least 0.45 V, en under 0.2 V) and solves a
-  point that misses again from a `reset`, which clears the last answer and keeps the mismatch draw,
-  with another gminfactor, up to 15 in turn (benches/ngpipe.py, settle_op). gmin itself stays at its
-  default: 1e-13 moved VREF by 91 uV (tt, 1.4 V, 0 C, code 31), since gmin shunts every junction and
-  the loop answers to picoamperes. In `signoff run signoff/gostrim.toml` of 50e8647 (2026-12-25,
-  stopped after 35 minutes): the trim bench passed in 34 of its 35 runs (every corner at 1.8 V and
-  the 30 mismatch samples; 100 sweeps re-solved one to five points each); the TC sweep passed at tt
-  and ff_hot (33 and 37 points re-solved); but the trim bench at ss_cold, 1.4 V stopped at code 28,
-  -20 C, and the model bench at tt at its CIL block, 1.6 V, 0 C, after all 15 retries, and the TC
-  sweep at ss_cold missed 54 of 64 points at -20 C, each re-solved at about 1.7 s an op (21 minutes
-  for two of its six temperatures), which alone would break CI's 30 minutes. So the retry does not
-  rescue the redesign, and main keeps the start-up of note 25.
-- What is left for the redesign: its DC must solve as main's does, in hsa, at ss_cold. Each
-  probe of a change must run with signoff's .spiceinit (`signoff sim`, or its settings), over
-  the 270 points and the TC sweep at ss_cold, before any transient.
+- Seen: with NB and NBX behind cascodes at ns the brown-outs at -20 C returned, but VREF overshot
+  9 to 20 % at 1.95 V and the 0.6 V brown-out at 80 C, 1.4 V did not return (probe runs of the
+  zero and supply benches, schematic blocks with the extracted core, 2026-12-25).
+- Cause: NB copies the NMOS side while VREF follows the PMOS side, and PS (source ma) dies when a
+  charged ng pulls pc down through the bias sink SK; a start mode that lets go by a decision of sn
+  reacts microseconds late while the floor moves pg at 6 to 26 mV/us (4x more at 1.95 V).
+- A redesign read the P side behind a cascode at ns, cut the floor in current at pg (NSUB on a
+  fast start-mode copy, with a regenerative copy PSX switched in by en) and met every supply event
+  in its signoff run (schematic blocks with the extracted core, 2026-12-25; its commits are not in
+  the repository, R33), but its DC benches did not solve: 23 of 270 operating points missed in a
+  probe without signoff's ngbehavior=hsa, more with it (at tt, 1.4 V, 0 C, code 31 eight of twelve
+  gminfactors missed), and ngspice's transient-op fallback returned points that are no state (pg
+  at -0.46 V). A retry of each missed point from a reset with up to 15 gminfactors left the trim
+  bench at ss_cold, the model bench and 54 of 64 TC-sweep points at -20 C unsolved, at 1.7 s an
+  op. Its structure, for the record (written from this note's earlier description; its netlist
+  is not in the repository, so nodes and sizes here are indicative):
+
+      XPL   pl    pg    vdd   vdd   su_pc     * P-side copy into ND, mirrored by NM onto sn
+      XNMC  sn    ns    nm    vss   su_nc     * NM behind a cascode at ns
+      XPSX  sx    pg    vdd   vdd   su_pc     * start-mode copy, switched in by en (regenerative)
+      XNSUB fd    ndx   vss   vss   su_nc     * floor cut by the fast copy
+
+- What it taught (kept in note 29): the start mode must not decide by a regenerative switch; the
+  cut must be in current; every node needs a DC path in both states; a probe of the 270 DC points
+  in hsa comes before any transient (an op that starts near an earlier answer can stop at a point
+  that is not a solution: 41.26 nA where a fresh op and a transient from it gave 39.98 nA).
 
 ## 28. CI's CPU time is over the bound of R29
 - Seen: the CI run of 5f3f53c (fresh clone, no HOME, 2026-12-25) took 1701 s of wall time on 8 cores,
@@ -452,3 +377,42 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   than the 3000 that a 2 us cap alone allows.
   itl2 = 200 for the TC sweep: every one of its 384 points still went through gmin stepping (ngspice
   does not continue from the last code), 5.0 min against 3.8 min at tt.
+
+## 29. The start-up of the latest review: P-side cut, cascoded sense, and what stays open
+- Seen, first cut (probe runs of the zero and supply benches, schematic blocks with the extracted
+  core, tt, ss_cold and ff_hot, 1.4 and 1.95 V, -20 and 80 C, 1 fF, 2026-12-25): with the sink SK
+  and the sense copies NB and NBX behind cascodes at ns, every brown-out at -20 C returned (0.3 to
+  0.65 ms), but VREF overshot 10 to 21 % at 1.95 V (zero state too), and the 0.6 V brown-out at
+  80 C, 1.4 V stayed stranded at ss_cold and ff_hot with sn at 0.5 V, undecided.
+- Cause: NBX behind its cascode lets go only when ns rises, and ns lags pg; the floor moved pg
+  60 mV past its operating point first. At 80 C the pulse of en was too short to move the loop.
+- Fix kept (cells/startup.spice, cil_mirror.spice): NBX gone; the floor is cut in current at pg
+  (PX, a copy of the mirror steered in by en, NSU takes 4 I_p from it) and at ns (NNS), so pg
+  stops where the mirror takes over, at any supply, with no decision; the floor's reference gate
+  is clamped (PU into two 8-unit diodes) and PO is 1/12; the sink cascode KC (four units at ns)
+  sits in cil_mirror. DC probe (`make dc-probe`): 0 misses of 270, and 0 in 30 mismatch samples
+  at tt, 1.4 V.
+- Failures on the way, each fixed: the clamp's gate g and fd kept their charge for milliseconds
+  after en fell, so the floor went on pulling (added GD and FD, pull-downs at snb); NB of 24 units
+  put the threshold at 1.21 times the operating point at -20 C (back to 12: 1.8 to 2.6 nA against
+  4.6 to 6.8 nA); NNS of two units left the pdown bench's operating point of mismatch sample 27
+  to ngspice's transient fallback (ns 0.44 V, wake-up void); one unit solves it, as do two KC
+  units, and 30 samples then pass.
+- Dropped: a vref charger PV and an ns charger PN, copies at PX's gate while en is high (R36):
+  PV left 39 to 42 of the 270 DC points unsolved and did not move the wake-up (vref is charged
+  after en falls); PN overshot 31 % (one unit) and, as a four-unit string, left the string's
+  inside floating in DC (75 misses).
+- Open, three attempts recorded: VREF overshoots 10.6 to 12.2 % after both brown-outs at -20 C,
+  1.95 V at every corner (rows brownout_06_overshoot, brownout_0_overshoot). The floor still moves
+  2x from 1.4 to 1.95 V and 1.9x from 80 to -20 C, so no one cut ratio k serves both ends:
+  (1) k = 5 and 6 (probes with a 24-unit NB): 10.9 and 9.1 %, but the wake-up at ss_cold, 80 C, 1.4 V, 5 pF took 1.09 and
+  1.18 ms; (2) a cut by a copy at ng (NNG, two to eight units or a 2- or 4-unit string): 2.1 to 8.6 %,
+  wake-up 1.14 to 1.31 ms; (3) a cut by a copy at vref (NVF): 3.5 to 6.5 % at -20 C, but the
+  0.6 V brown-out at 80 C stayed stranded (vref keeps its charge through the dip, and at 80 C the
+  copy cuts the floor off); a flatter clamp (PU as 8 series units, 16-unit diodes) left the floor
+  at 1.9x across supply. Next: a floor reference that follows the loop's own current over
+  temperature and supply.
+- Open: the wake-up at ss_cold, 80 C, 1.4 V, 5 pF is 1.04 to 1.06 ms (row wake, 1 ms): the loop is
+  at its operating point after 0.3 ms and vref's 10 pF then charges from out_branch's 2 I alone.
+  Attempts: PV (above), k = 2 and 3 (0.82 and 0.94 ms, but 10 to 16 % overshoot at 1.95 V), a
+  weaker NB to release later (threshold above the operating point, above).
