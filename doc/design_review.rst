@@ -226,7 +226,8 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        (PX, a copy at pg steered in by en) out of the floor, and NNS takes it away as ns nears its
        operating point, so pg stops where the mirror takes over; the early release NBX is gone
        (doc/notes.md, 29). The startup bench prints release_after_pg_ms. Open: 10.6 to 12.2 %
-       after the brown-outs at -20 C, 1.95 V (R36's floor still moves 2x with the supply).
+       after the brown-outs at -20 C, 1.95 V in the CI run of c9840a3 (R36's floor still moves
+       2x with the supply).
      - Rows startup_overshoot(_bare, _mismatch), zero_overshoot, the supply events' overshoot
        rows (brownout_06_overshoot and brownout_0_overshoot pending), wake_overshoot(_mismatch),
        pd_pulse_overshoot, pd_ramp_overshoot; the startup bench's release_after_pg_ms.
@@ -251,7 +252,8 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        wall time on 8 cores and 12330 s (205 min) of CPU time; after the trim bench's mismatch
        samples sweep only the picks (doc/notes.md, 28), the CI run of cee7c57 took 1400 s and
        9834 s (163 min), and the CI run of d80a90e, the same benches, 1561 s and 10828 s
-       (180.5 min): the CPU bound is not held with margin (open, signoff/pending).
+       (180.5 min). With the start-up of doc/notes.md, 29 the CI run of c9840a3 took 1392 s and
+       9826 s (164 min): within both bounds, but not yet with margin (open, signoff/pending).
    * - R30 after a brown-out at -20 C the sense reads a stranded loop as running
      - pg returns at 0.62 V with the mirror at a few hundred pA while ng stays charged; NB at ng
        lets go, and VREF returns after 11 to 20 ms.
@@ -264,15 +266,16 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - PS takes about 0.1 nA from ma; the model's fit ties PS's source to pg.
      - moderate
      - Not changed in this issue: PS still takes its source at ma, and the model's blocks still
-       leave the tap out. Open; the rows it moved hold (model 1.22 mV against 2 mV, line 0.39 mV
-       against 5 mV, CI run of commit 68bb2b5; figures of the latest run in the README).
+       leave the tap out. Open; the rows it moved hold (model 1.33 mV against 2 mV, line 0.23 to
+       0.27 mV against 5 mV, CI run of commit c9840a3).
      - Rows model and line.
    * - R32 the wake-up at ss_cold regressed
      - Wake-up at ss_cold, 80 C, 1.4 V, 5 pF: 1.32 ms.
      - moderate
      - The floor's cut in current holds the mirror near a quarter of the floor until NNS and the
        sense let go; the loop is at its operating point after about 0.3 ms. Open at ss_cold, 80 C,
-       1.4 V, 5 pF (1.04 to 1.06 ms): vref's 10 pF then charges from out_branch alone (R36).
+       1.4 V, 5 pF (1.04 ms in the CI run of c9840a3): vref's 10 pF then charges from out_branch
+       alone (R36).
      - Rows wake (pending), wake_mismatch, pd_ctrl_wake (met).
    * - R33 records cite branches that the repository does not hold
      - README and doc/notes.md pointed at two branches that a clone of main does not have.

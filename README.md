@@ -53,48 +53,48 @@ map.
 ## Results
 
 The table gives each row of the specification and the project's own rows, from the CI run of commit
-68bb2b5 (`.ci/run` on a fresh clone, 2026-12-25, its build/signoff/gostrim/spec/table.md), on the
+c9840a3 (`.ci/run` on a fresh clone, 2026-12-26, its build/signoff/gostrim/spec/table.md), on the
 extracted core with the schematic blocks unless it says otherwise. Corners are tt (27 C), ss_cold
 (-20 C) and ff_hot (80 C); the trim rows run at 1.8 V. doc/datasheet.md has the rest.
 
 | row | limit | reached | where |
 |---|---|---|---|
-| TC at the procedure's code, worst of eight read cases | <= 60 ppm/C | 23.2 to 27.0 ppm/C | tt, ss_cold, ff_hot |
-| coverage: TC in 30 mismatch samples | <= 80 ppm/C | 19.9 to 27.3 ppm/C | tt |
+| TC at the procedure's code, worst of eight read cases | <= 60 ppm/C | 25.2 to 28.5 ppm/C | tt, ss_cold, ff_hot |
+| coverage: TC in 30 mismatch samples | <= 80 ppm/C | 20.1 to 27.2 ppm/C | tt |
 | step near the optimum | <= 25 ppm/C | 10.8 ppm/C | tt |
-| line, 1.4 to 1.95 V | <= 5 mV | 0.32 to 0.39 mV | all three |
-| start-up, 100 us ramp, 5 pF on vref | <= 2 ms | 0.43 to 1.41 ms | all three, 1.4/1.95 V, -20/80 C |
-| supply current | <= 160 nA (stretch 60) | 39.2 nA | tt |
+| line, 1.4 to 1.95 V | <= 5 mV | 0.23 to 0.27 mV | all three |
+| start-up, 100 us ramp, 5 pF on vref | <= 2 ms | 0.49 to 1.09 ms | all three, 1.4/1.95 V, -20/80 C |
+| supply current | <= 160 nA (stretch 60) | 38.8 nA | tt |
 | switch off-current at 80 C, with the vref clamp | < 1 % | 0.023 % | ff_hot (worst) |
-| model agreement, 64 codes, -20 to 80 C | <= 2 mV | 1.22 mV (model against transistors) | tt |
+| model agreement, 64 codes, -20 to 80 C | <= 2 mV | 1.33 mV (model against transistors) | tt |
 | trim register bench, failures; reset test, unknowns | 0; 0 | 0; 0 | Icarus, with the OTP model |
 | flow: routing violations; worst slack, 5 % derate, 50 MHz | 0; >= 0 ns | 0; 0.369 ns slow, 0.257 ns fast | stock OpenROAD flow, sky130hd |
-| stretch: TC at typical | <= 30 ppm/C | 27.0 ppm/C | tt |
-| start-up, bare vref and 30 mismatch samples (own rows) | <= 2 ms | 0.40 to 1.39 ms; 0.60 to 1.09 ms | as above; tt, 1.4 V, -20 C |
-| start-up overshoot: 5 pF, 1 fF, 30 samples (own rows) | <= 10 % | 1.1 %; 7.6 %; 0.006 % | as above |
-| start from the zero state, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0.30 to 1.29 ms, 5.2 % | all three, 1.4/1.95 V, -20/80 C, 1 fF |
-| brown-out to 0.6 V for 1 ms, pd low (own row) | <= 2 ms | 0.28 to 2.84 ms at 80 C; **unmet**: no return within 3 ms at -20 C (pending) | as zero-state |
-| brown-out to 0 V for 1 ms, pd low (own row) | <= 2 ms | 0.38 to 1.22 ms at 80 C; **unmet** at -20 C (pending) | as zero-state |
-| 10 ms ramp, after its end (own row) | <= 2 ms | 0 to 1.03 ms; **unmet** at tt and ss_cold, 80 C, 1.4 V (pending) | as zero-state |
-| 100 ms ramp, after its end, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0 to 0.29 ms, 0.004 % | as zero-state |
-| brown-out at ff_hot, 1.95 V, 80 C (own row, the latch fault's aim) | <= 2 ms | 0.28 ms | ff_hot |
+| stretch: TC at typical | <= 30 ppm/C | 26.9 ppm/C | tt |
+| start-up, bare vref and 30 mismatch samples (own rows) | <= 2 ms | 0.29 to 1.00 ms; 0.36 to 0.88 ms | as above; tt, 1.4 V, -20 C |
+| start-up overshoot: 5 pF, 1 fF, 30 samples (own rows) | <= 10 % | 0.79 %; 5.5 %; 0.94 % | as above |
+| start from the zero state, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0.21 to 0.96 ms, 6.0 % | all three, 1.4/1.95 V, -20/80 C, 1 fF |
+| brown-out to 0.6 V for 1 ms, pd low, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0.18 to 1.02 ms; overshoot up to 3.1 %, but **unmet** at -20 C, 1.95 V: 10.9 to 12.2 % (pending) | as zero-state |
+| brown-out to 0 V for 1 ms, pd low, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0.18 to 0.79 ms; overshoot up to 2.7 %, but **unmet** at -20 C, 1.95 V: 10.9 to 11.7 % (pending) | as zero-state |
+| 10 ms ramp, after its end, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0 ms (settled by the ramp's end), 0.038 % | as zero-state |
+| 100 ms ramp, after its end, and its overshoot (own rows) | <= 2 ms, <= 10 % | 0 ms, 0.004 % | as zero-state |
+| brown-out at ff_hot, 1.95 V, 80 C (own row, the latch fault's aim) | <= 2 ms | 0.47 ms | ff_hot |
 | operating points besides the zero state, loop cut at ng and at ns (own rows) | 1 | 1 and 1 | all three |
-| start-up's steady share and its residual into pg and pc at 80 C (own rows) | <= 5 %, <= 8 pA | 0.20 to 0.40 %, 3.0 to 5.1 pA | all three |
-| supply current in power-down, macro alone (own row) | <= 1 nA | up to 0.086 nA | all three, -20/80 C |
-| vref in power-down (own rows) | <= 50 mV | 0.019 mV; 1.13 mV during a rail step | all three, 1 fF and 5 pF |
-| wake-up, pd falling to 1 % (own row) | <= 1 ms | 0.35 to 1.32 ms: **unmet** at 1.4 V, 80 C (pending) | all three, 1.4/1.95 V, -20/80 C, 1 fF and 5 pF |
-| wake-up in 30 mismatch samples, and overshoot (own rows) | <= 1 ms, <= 10 % | 0.44 to 0.98 ms; up to 5.6 % and 0.002 % | tt, 1.4 V, -20 C; as wake-up |
-| 10 us pd pulse while running, back to 1 % and overshoot (own rows) | <= 1 ms, <= 10 % | 0.37 to 0.96 ms, up to 3.3 % | all three, 1 fF and 5 pF |
-| pd released during the ramp, settling and overshoot (own rows) | <= 2 ms, <= 10 % | 0.46 to 1.17 ms, up to 2.8 % | all three, 1 fF and 5 pF |
+| start-up's steady share and its residual into pg and pc at 80 C (own rows) | <= 5 %, <= 8 pA | 0.25 to 0.44 %, 0.56 to 1.45 pA | all three |
+| supply current in power-down, macro alone (own row) | <= 1 nA | up to 0.101 nA | all three, -20/80 C |
+| vref in power-down (own rows) | <= 50 mV | 0.018 mV; 1.14 mV during a rail step | all three, 1 fF and 5 pF |
+| wake-up, pd falling to 1 % (own row) | <= 1 ms | 0.21 to 1.04 ms: **unmet** at ss_cold, 1.4 V, 80 C, 5 pF (pending) | all three, 1.4/1.95 V, -20/80 C, 1 fF and 5 pF |
+| wake-up in 30 mismatch samples, and overshoot (own rows) | <= 1 ms, <= 10 % | 0.25 to 0.76 ms; up to 6.5 % and 1.4 % | tt, 1.4 V, -20 C; as wake-up |
+| 10 us pd pulse while running, back to 1 % and overshoot (own rows) | <= 1 ms, <= 10 % | 0.20 to 0.72 ms, up to 3.1 % | all three, 1 fF and 5 pF |
+| pd released during the ramp, settling and overshoot (own rows) | <= 2 ms, <= 10 % | 0.30 to 0.90 ms, up to 1.6 % | all three, 1 fF and 5 pF |
 | power-down clamps' leakage into the loop at 80 C (own row) | <= 8 pA | 1.0 to 2.6 pA | all three |
-| reset code after start-up, blank OTP; OTP with code 20: code, VREF, settling (own rows) | 32; 20, <= 0.1 mV, <= 2 ms | 32; 20, 0 mV, 0.50 to 1.38 ms | all three |
-| OTP that never answers: code and settling (own rows) | 32, <= 2 ms | 32, 1.03 ms | tt, 1.4 V, -20 C |
-| wake-up through CTRL.pd over the bus (own row) | <= 1 ms | 0.32 to 1.02 ms: **unmet** at ss_cold, 5 pF (pending) | all three |
-| supply current at every corner (own row) | <= 160 nA | 31.1 to 47.9 nA | all three, -20/80 C |
-| VREF/VDD at 1 kHz; rail step 1.95 to 1.4 V in 1 us (own rows) | <= -40 dB; <= 5 mV | -44.1 to -45.3 dB; up to 3.5 mV | all three, 1 fF and 5 pF |
+| reset code after start-up, blank OTP; OTP with code 20: code, VREF, settling (own rows) | 32; 20, <= 0.1 mV, <= 2 ms | 32; 20, 0 mV, 0.46 to 1.06 ms | all three |
+| OTP that never answers: code and settling (own rows) | 32, <= 2 ms | 32, 0.83 ms | tt, 1.4 V, -20 C |
+| wake-up through CTRL.pd over the bus (own row) | <= 1 ms | 0.23 to 0.78 ms | all three |
+| supply current at every corner (own row) | <= 160 nA | 31.1 to 47.3 nA | all three, -20/80 C |
+| VREF/VDD at 1 kHz; rail step 1.95 to 1.4 V in 1 us (own rows) | <= -40 dB; <= 5 mV | -45.2 to -46.5 dB; up to 3.3 mV | all three, 1 fF and 5 pF |
 | loop return ratio (own row) | <= 0.8 | up to 0.66 | all three, -20/27/80 C |
-| noise from 0.1 to 25 Hz, .noise estimate (own row) | <= 83 uV rms | 77.9 to 81.4 uV rms | all three |
-| law's own fit residual (own rows) | <= 4.0 uV/K | up to 2.04 uV/K | all three, 30 samples |
+| noise from 0.1 to 25 Hz, .noise estimate (own row) | <= 83 uV rms | 78.0 to 81.5 uV rms | all three |
+| law's own fit residual (own rows) | <= 4.0 uV/K | up to 2.05 uV/K | all three, 30 samples |
 
 signoff prints the macro's rows as "met on the schematic": it says so for every row whose bench
 holds any block without a layout, and the mirror, output branch, start-up, power-down clamps and
@@ -103,22 +103,20 @@ simulate. The core array's own configuration, `signoff run signoff/core_array.to
 PASS (DRC clean in Magic and KLayout, LVS matched, 6251.9 um2, its row met, the wrong-tap fault
 caught by LVS).
 
-The last CI run, `.ci/run` on a fresh clone of commit d80a90e beside the shared folder with no HOME
-(2026-12-25), exited 0 in 1561 s of wall time on 8 cores (26 minutes) and 10828 s of CPU time
-(180.5 minutes: 28 s **over** the 180 minutes that a 2-core machine allows, review R29, open; the CI
-run of cee7c57, with the same benches, took 1400 s and 9834 s, 163 minutes): pytest 109 passed;
-core_array SIGNOFF PASS; gostrim SIGNOFF OPEN, 58 of 66 spec items met (1301 s), the eight open
-ones all on signoff/pending, and 8 of 8 planted faults caught (225 s). Its figures repeat the CI
-run of 68bb2b5 that the table quotes (the design is the same; the commits between change the trim
-bench's mismatch samples, which now sweep only the procedure's picks and print what their two
-rows read, the pending list and documents). The commits after d80a90e change documents and
+The last CI run, `.ci/run` on a fresh clone of commit c9840a3 beside the shared folder with no HOME
+(2026-12-26), exited 0 in 1392 s of wall time on 8 cores (23 minutes) and 9826 s of CPU time (164
+minutes, within the 180 minutes that a 2-core machine allows; the CI run of d80a90e, with the
+previous start-up, took 180.5 minutes, so the bound is kept in signoff/pending until it holds with
+margin, review R29): pytest 109 passed; core_array SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66
+spec items met (1132 s), the three open ones all on signoff/pending, and 8 of 8 planted faults
+caught (217 s). The commits after c9840a3 change documents, the datasheet's plots and
 signoff/pending only.
 
-signoff/pending holds: the brown-outs at -20 C and the two 10 ms ramps at 80 C, 1.4 V, where the
-loop is stranded after the dip (doc/notes.md, 26); the wake-up and the wake-up through CTRL.pd at
-1.4 V, 80 C, by up to 0.32 ms (notes 25); CI's CPU time, 180.5 minutes in the last run (R29); the
-chip-level read buffer, which is not part of this macro; and the drawn blocks and the assembled
-macro, which come with the next issue.
+signoff/pending holds: VREF's overshoot after the brown-outs at -20 C, 1.95 V, 10.9 to 12.2 %
+against 10 % at every corner, and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF, 1.04 ms against
+1 ms, each with three recorded attempts (doc/notes.md, 29); CI's CPU time (R29); the chip-level
+read buffer, which is not part of this macro; and the drawn blocks and the assembled macro, which
+come with the next issue. PS's tap on out_branch's mirror drain (review R31) is unchanged.
 
 ## Commands
 

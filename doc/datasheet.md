@@ -115,14 +115,14 @@ supply, and rows that sweep temperature or supply do so inside their bench.
 | step near the pick | signed end-point TC, adjacent codes | 7.5 | 10.8 | 10.8 | ppm/C | extracted core, CI run |
 | line | 1.4 to 1.95 V, first pick | 0.14 | 0.24 | 0.24 | mV | extracted core, CI run |
 | supply current | 27 C, 1.8 V, first pick | | 39.2 | | nA | extracted core, CI run (transient) |
-| supply current, power-down | pd high, -20 and 80 C, every corner, macro alone | 0.037 | 0.048 | 0.071 | nA | extracted core, CI run (pdown, transient) |
-| start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.84 | 1.06 | 1.40 | ms | extracted core, CI run of ec1ff4c |
-| start-up to 1 %, bare vref | as above, 1 fF | 0.66 | 1.00 | 1.34 | ms | extracted core, CI run of ec1ff4c |
-| start-up overshoot | as above, 1 fF and 5 pF | | 0 | 0 | % | extracted core, CI run |
-| wake-up to 1 % | pd falls after 2 ms, 1.4 or 1.95 V, -20 and 80 C, 1 fF and 5 pF | 0.10 | 0.79 | 1.07 | ms | extracted core, CI run (pdown); over 1 ms: section 9 |
-| wake-up overshoot | as above | 0 | 0 | 9.0 | % | extracted core, CI run (pdown) |
-| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.91 | | 1.14 | ms | extracted core, CI run of ec1ff4c |
-| wake-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.57 | | 1.01 | ms | extracted core, CI run (pdown) |
+| supply current, power-down | pd high, -20 and 80 C, every corner, macro alone | 0.052 | 0.068 | 0.101 | nA | extracted core, CI run of c9840a3 (pdown, transient) |
+| start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.49 | 0.51 to 1.02 | 1.09 | ms | extracted core, CI run of c9840a3 |
+| start-up to 1 %, bare vref | as above, 1 fF | 0.29 | 0.29 to 0.94 | 1.00 | ms | extracted core, CI run of c9840a3 |
+| start-up overshoot | as above, 1 fF and 5 pF | 0 | | 5.5 | % | extracted core, CI run of c9840a3 |
+| wake-up to 1 % | pd falls after 2 ms, 1.4 or 1.95 V, -20 and 80 C, 1 fF and 5 pF | 0.21 | 0.21 to 0.99 | 1.04 | ms | extracted core, CI run of c9840a3 (pdown); over 1 ms: section 9 |
+| wake-up overshoot | as above | 0 | | 6.5 | % | extracted core, CI run of c9840a3 (pdown) |
+| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.36 | | 0.88 | ms | extracted core, CI run of c9840a3 |
+| wake-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.25 | | 0.76 | ms | extracted core, CI run of c9840a3 (pdown) |
 | switch off-current | 80 C, all open, with the vref clamp, share of the load | | 0.014 | 0.023 | % | extracted core, CI run |
 | model against transistors | 64 codes, -20..80 C, 1.8 V | | 0.67 | 0.89 | mV | model, CI run (tt), `make model-params` (ss_cold, ff_hot) |
 | noise, 0.5 to 150 Hz | reset code, 5 pF | 94.4 | 95.9 | 99.5 | uV rms | extracted core, CI run, .noise estimate |
@@ -225,115 +225,112 @@ CI run), against the 5 mV limit.
 ## 8. Start-up
 
 The start-up acts on the loop's present state, with no latch and no kick: while the loop carries
-less than 1.5 to 2.2 nA a branch (the operating point is 4.6 to 6.8 nA; doc/design.md, section 5)
-it sinks a bounded floor current out of the mirror's gates, and above that every start device is
-off. All figures below are from the CI run of commit 68bb2b5 (`.ci/run` on a fresh clone,
-2026-12-25): schematic blocks with the extracted core array.
+less than 1.8 to 2.6 nA a branch (the operating point is 4.6 to 6.8 nA; doc/design.md, section 5)
+it sinks a floor current out of the mirror's gates, cut as the mirror conducts and as the NMOS
+side nears its operating point, and above the threshold every start device is off. All figures
+below are from the CI run of commit c9840a3 (`.ci/run` on a fresh clone, 2026-12-26): schematic
+blocks with the extracted core array.
 
 From a 100 us ramp to 1.4 or 1.95 V at -20 and 80 C, VREF stays within 1 % of its final value after
-0.40 to 1.41 ms, with 5 pF or 1 fF on vref, and peaks at most 7.6 % above its final value (startup
-bench, with the OTP-backed register in d_cosim reading code 32 back in every run). Over 30 mismatch
-samples at tt, 1.4 V, -20 C the start-up takes 0.60 to 1.09 ms, bare and with 5 pF. With the OTP
-programmed with code 20 VREF settles in 0.50 to 1.38 ms (startup_otp bench). The bench also prints
-the release's timing against pg (release_after_pg_ms, review R27).
+0.49 to 1.09 ms with 5 pF on vref and 0.29 to 1.00 ms with 1 fF, and peaks at most 0.79 % (5 pF)
+and 5.5 % (1 fF) above its final value (startup bench, with the OTP-backed register in d_cosim
+reading code 32 back in every run). Over 30 mismatch samples at tt, 1.4 V, -20 C the start-up
+takes 0.36 to 0.88 ms, bare and with 5 pF, with at most 0.94 % overshoot. With the OTP programmed
+with code 20 VREF settles in 0.46 to 1.06 ms (startup_otp bench). The bench also prints the
+release's timing against pg (release_after_pg_ms, review R27).
 
 Supply events, 1 fF on vref, the supply through 10 ohm, byp and pd through the kit's inverters,
-every corner (zero and supply benches; time after the event until VREF stays within 1 %; 99 ms
-marks a run that had not returned 3 ms after the event):
+every corner (zero and supply benches; time after the event until VREF stays within 1 %, and the
+largest overshoot; each cell gives 1.4 V / 1.95 V):
 
-| event | tt, 1.8 V corner | ss_cold corner | ff_hot corner | overshoot, largest |
-|---|---|---|---|---|
-| zero state, steady supply (no ramp, no kick) | 0.33 to 1.12 ms | 0.32 to 1.29 ms | 0.30 to 1.02 ms | 5.2 % |
-| brown-out to 0.6 V for 1 ms, pd low: 80 C | 0.64 (1.95 V) / 2.84 (1.4 V) ms | 1.04 / 99 ms | 0.28 / 2.22 ms | 1.7 % |
-| brown-out to 0.6 V: -20 C | 99 ms | 99 ms | 99 ms | - |
-| brown-out to 0 V for 1 ms: 80 C | 0.38 / 1.10 ms | 0.41 / 1.22 ms | 0.40 / 0.90 ms | 3.0 % |
-| brown-out to 0 V: -20 C | 99 ms | 99 ms | 2.91 ms (1.95 V), 99 (1.4 V) | 0.1 % |
-| 10 ms ramp (after its end) | 0, but 99 ms at 80 C, 1.4 V | 0 to 0.15, but 99 ms at 80 C, 1.4 V | 0 to 1.03 ms | 0.05 % |
-| 100 ms ramp (after its end) | 0 | 0 to 0.29 ms | 0 | 0.004 % |
+| event | tt corner | ss_cold corner | ff_hot corner |
+|---|---|---|---|
+| zero state, steady supply, -20 C | 0.31 / 0.52 ms, 5.6 % | 0.34 / 0.60 ms, 6.0 % | 0.33 / 0.45 ms, 5.0 % |
+| zero state, 80 C | 0.90 / 0.21 ms, 0.09 % | 0.96 / 0.22 ms, 0.64 % | 0.84 / 0.21 ms, 0 % |
+| brown-out to 0.6 V for 1 ms, pd low, -20 C | 0.30 / 0.50 ms, 2.8 / **11.7** % | 0.39 / 0.57 ms, 3.1 / **12.2** % | 0.18 / 0.44 ms, 2.1 / **10.9** % |
+| brown-out to 0.6 V, 80 C | 0.95 / 0.44 ms, 0 % | 1.02 / 0.38 ms, 0 % | 0.89 / 0.47 ms, 0 % |
+| brown-out to 0 V for 1 ms, pd low, -20 C | 0.41 / 0.54 ms, 2.7 / **11.7** % | 0.49 / 0.60 ms, 2.7 / **10.9** % | 0.31 / 0.47 ms, 2.4 / **11.0** % |
+| brown-out to 0 V, 80 C | 0.74 / 0.18 ms, 0.56 % | 0.79 / 0.32 ms, 1.1 % | 0.70 / 0.18 ms, 0.07 % |
+| 10 ms ramp (after its end), -20 and 80 C | 0 ms, 0.04 % | 0 ms, 0.04 % | 0 ms, 0.04 % |
+| 100 ms ramp (after its end), -20 and 80 C | 0 ms, 0.004 % | 0 ms, 0.004 % | 0 ms, 0.004 % |
 
-Each row in the table is at 1.4 and 1.95 V and at -20 and 80 C unless it says otherwise. The zero-state
-start and the 100 ms ramps meet the 2 ms bound everywhere. After a brown-out at -20 C the loop is
-stranded: ng and ns keep their charge through the dip while pg jumps back with the supply, and
-the start-up takes the charged NMOS side for a running loop and lets go (doc/notes.md, 26). The
-brown-out rows and the 10 ms ramp row are unmet and stand in signoff/pending with these figures.
-The design earlier in the project did not start from 10 ms or 100 ms ramps at all.
+Every event settles within the 2 ms bound at every corner, supply and temperature. The overshoot
+after the brown-outs at -20 C, 1.95 V (bold) passes the 10 % bound: the start-up's floor is about
+twice as strong there as at 1.4 V, 80 C, and after the dip the NMOS side of the loop is still
+half charged, so the loop follows the floor faster than the cut takes it away. The two rows stand in
+signoff/pending with these figures and three recorded attempts (doc/notes.md, 29). The start-up
+before this one did not return from the brown-outs at -20 C within 3 ms, nor from two 10 ms ramps
+at 80 C, 1.4 V.
 
 ![supply events](supply.png)
 
-(doc/supply.png: `python3 doc/plots.py --supply` on the spec folder of the CI run of commit 68bb2b5;
-the flat traces on the right are the stranded brown-outs at -20 C.)
+(doc/supply.png: `python3 doc/plots.py --supply` on the spec folder of the CI run of commit c9840a3.)
 
-Records outside CI (`make supply-events`, doc/design.md, section 17): a 5 ms dwell at 0.9 V before
-the supply's rise settles 0.41 to 1.05 ms after the rise at ss_cold and ff_hot, and 2.58 ms (1 fF)
-and 2.63 ms (5 pF) at tt, over the 2 ms bound. The 10 ms and 100 ms ramps with 5 pF, the 10 ms ramp
-in 10 mismatch samples at tt and the zero-state start at the six crossings of `make crossings` all
-settle within 2 ms and 10 %: the ramps within 0.17 ms of their end, the crossings' starts in 0.19 to
-1.15 ms, overshoot at most 5.6 % (each corner at its own supply and temperature, so these runs do
-not cover the cases that miss in CI: the 10 ms ramp at 80 C, 1.4 V and the brown-outs). The 1 s ramp
-settles by its end at ff_hot, tt and ss_cold with 5 pF; ss_cold with 1 fF did not finish in 25
-minutes. Schematic blocks with the extracted core; doc/design.md, section 17, gives each figure and
-run.
+Records outside CI (`make supply-events`, doc/design.md, section 17; run on the start-up before its
+power-down hold became four series units, each corner at its own supply and temperature, so these
+runs do not cover the cases that miss in CI): a 5 ms dwell at 0.9 V before the supply's rise
+settles 0.24 to 1.28 ms after the rise; the 1 s ramp, with 1 fF and 5 pF, settles by its end at
+tt, ss_cold and ff_hot; the 10 ms and 100 ms ramps with 5 pF and the 10 ms ramp in 10 mismatch
+samples at tt settle by their end; the zero-state start at the six crossings of `make crossings`
+takes 0.28 to 0.91 ms with at most 5.1 % overshoot. Schematic blocks with the extracted core.
 
 ![start-up](startup.png)
 
 ## 9. Power-down and wake-up
 
-The wake-up table below is from the CI run of commit 68bb2b5, with the start-up of section 8; the
-power-down figures and mode cases before it are from the runs that they name, with the earlier
-start-up (its start devices are off in power-down in both designs).
+Every figure in this section is from the CI run of commit c9840a3 (`.ci/run` on a fresh clone,
+2026-12-26), pdown and pdown_ctrl benches, schematic blocks with the extracted core array, with
+the start-up of section 8.
 
 pd high turns every branch off and holds vref at vss through a long nfet_01v8; pd low runs the
 macro. pd is a logic level from vdd, driven in the benches from a source with 5 ns edges through
-two of the kit's sky130_fd_sc_hd__inv_1 powered from vdd, the register's output stage. The falling
-edge of pd fires the start-up at a steady supply; a supply ramp with pd low still starts the macro
-(section 8). The first table gives the macro's own current in power-down, averaged over 1 ms of a
-transient after 1 ms of settling with pd held high through power-up, and apart from it the current
-of the cells that drive pd and byp, which belong to the always-on logic and stay powered (pdown
-bench, extracted core, CI run).
+two of the kit's sky130_fd_sc_hd__inv_1 powered from vdd, the register's output stage. After pd
+falls the loop is in the dead state that the start-up's detector reads, so the start-up fires at a
+steady supply with no kick; a supply ramp with pd low still starts the macro (section 8). The first
+table gives the macro's own current in power-down, averaged over 1 ms of a transient after 1 ms of
+settling with pd held high through power-up, and apart from it the current of the cells that drive
+pd and byp, which belong to the always-on logic and stay powered.
 
 | corner | macro, -20 C (pA) | macro, 80 C (pA) | pd and byp drivers, -20 C (pA) | pd and byp drivers, 80 C (pA) | vref, largest (uV) |
 |---|---|---|---|---|---|
-| tt, 1.8 V | 48.0 | 62.9 | 17.5 | 39.0 | 13.0 |
-| ss_cold, 1.4 V | 36.6 | 50.0 | 11.4 | 16.5 | 18.7 |
-| ff_hot, 1.95 V | 53.5 | 70.9 | 25.5 | 207.7 | 10.9 |
+| tt, 1.8 V | 67.9 | 89.4 | 17.5 | 39.0 | 12.8 |
+| ss_cold, 1.4 V | 51.8 | 70.8 | 11.4 | 16.5 | 18.3 |
+| ff_hot, 1.95 V | 75.6 | 101.0 | 25.5 | 207.7 | 10.7 |
 
 The wake-up is the time from pd's falling edge at the pin until VREF stays within 1 % of its final
 value, after 2 ms in power-down. The next table gives it at every corner, at both ends of the
-supply and temperature ranges, with 1 fF and 5 pF on vref (pdown bench, extracted core, CI run of
-commit 68bb2b5). After power-down the loop is in the dead state that the start-up's detector reads,
-so no kick is needed. At 1.4 V and 80 C the wake-up passes the 1 ms bound, by up to 0.32 ms: the
-start-up lets go as the NMOS side of the loop rises, and the loop climbs the rest alone (doc/notes.md,
-25). The row stands in signoff/pending with its figures. In 30 mismatch samples at tt, 1.4 V,
--20 C the wake-up takes at most 0.98 ms, bare and with 5 pF, and overshoots at most 0.002 %.
+supply and temperature ranges, with 1 fF and 5 pF on vref. At ss_cold, 1.4 V, 80 C with 5 pF it
+takes 1.04 ms, over the 1 ms bound: the loop is at its operating point after about 0.3 ms, and the
+10 pF on vref (the filter, the load's gates and the 5 pF) then charges from the output branch
+alone. The row stands in signoff/pending with its figure and three recorded attempts
+(doc/notes.md, 29).
 
 | corner | 1.4 V, -20 C (ms) | 1.4 V, 80 C (ms) | 1.95 V, -20 C (ms) | 1.95 V, 80 C (ms) | overshoot, largest (%) |
 |---|---|---|---|---|---|
-| tt, 1 fF / 5 pF | 0.60 / 0.90 | 1.10 / 1.20 | 0.49 / 0.57 | 0.43 / 0.51 | 3.5 |
-| ss_cold, 1 fF / 5 pF | 0.69 / 1.02 | 1.25 / 1.32 | 0.59 / 0.47 | 0.37 / 0.56 | 4.6 |
-| ff_hot, 1 fF / 5 pF | 0.50 / 0.78 | 1.00 / 1.04 | 0.48 / 0.51 | 0.35 / 0.41 | 5.6 |
+| tt, 1 fF / 5 pF | 0.29 / 0.72 | 0.91 / 0.99 | 0.53 / 0.41 | 0.21 / 0.56 | 6.1 |
+| ss_cold, 1 fF / 5 pF | 0.33 / 0.79 | 0.98 / 1.04 | 0.61 / 0.43 | 0.22 / 0.59 | 6.5 |
+| ff_hot, 1 fF / 5 pF | 0.28 / 0.66 | 0.86 / 0.92 | 0.46 / 0.39 | 0.23 / 0.54 | 5.6 |
 
-Over 30 fixed-seed mismatch samples at tt, 1.4 V and -20 C the wake-up takes 0.57 to 1.01 ms bare
-(one sample over 1 ms) and 0.75 to 0.97 ms with 5 pF, with at most 0.014 % of overshoot (CI run).
-The mode cases of the pdown bench give the figures below at the three corners, each at its own
-supply and temperature (extracted core, CI run).
+Over 30 fixed-seed mismatch samples at tt, 1.4 V and -20 C the wake-up takes 0.25 to 0.76 ms, bare
+and with 5 pF, with at most 1.4 % of overshoot. The mode cases of the pdown bench give the figures
+below at the three corners, each at its own supply and temperature.
 
 | case | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| power-up with pd held high | macro current (pA), largest vref (uV) | 48.0 to 62.9, 13.0 | 36.6 to 50.0, 18.7 | 53.5 to 70.9, 10.9 |
-| 10 us pd pulse while running, 1 fF / 5 pF | back within 1 % (ms) | 0.48 / 0.33 | 0.45 / 0.57 | 0.35 / 0.32 |
-| 10 us pd pulse while running, 1 fF / 5 pF | overshoot (%) | 6.4 / 0.9 | 2.5 / 0.2 | 3.2 / 0.6 |
-| rail 1.95 to 1.4 V and back in 1 us, in power-down | largest vref (mV), current after (pA) | 0.84, 53.8 | 0.76, 53.7 | 0.95, 70.8 |
-| pd released at 50 us of the 100 us ramp, 1 fF / 5 pF | settled from the ramp's start (ms) | 0.75 / 0.94 | 1.05 / 1.13 | 1.02 / 1.06 |
+| power-up with pd held high | macro current (pA), largest vref (uV) | 67.9 to 89.4, 12.8 | 51.8 to 70.8, 18.3 | 75.6 to 101.0, 10.7 |
+| 10 us pd pulse while running, 1 fF / 5 pF | back within 1 % (ms) | 0.47 / 0.48 | 0.46 / 0.72 | 0.20 / 0.53 |
+| 10 us pd pulse while running, 1 fF / 5 pF | overshoot (%) | 3.1 / 0.4 | 1.2 / 0.1 | 0 / 0 |
+| rail 1.95 to 1.4 V and back in 1 us, in power-down | largest vref (mV), current after (pA) | 0.95, 76.4 | 0.84, 76.4 | 1.14, 100.9 |
+| pd released at 50 us of the 100 us ramp, 1 fF / 5 pF | settled from the ramp's start (ms) | 0.45 / 0.61 | 0.45 / 0.90 | 0.30 / 0.62 |
 
 Driven through the register, with CTRL.pd written to 1 and then back to 0 over the bus (one
-write in a burst of four cycles each), pd follows CTRL, the macro draws 40 to 71 pA while it is
-set and wakes in 0.34 to 0.75 ms at the three corners at their own supply and temperature, 5 pF
-(pdown_ctrl bench, extracted core, CI run of commit ec1ff4c).
+write in a burst of four cycles each), pd follows CTRL, the macro draws 55 to 102 pA while it is
+set and wakes in 0.23 to 0.78 ms at the three corners at their own supply and temperature, 1 fF and
+5 pF (pdown_ctrl bench).
 
 With the macro running, the power-down clamps leak at most 2.6 pA into pg, pc, ng and ns together
 at 80 C, and the vref clamp 0.86 pA, counted in the switch off-current of 0.023 % at ff_hot (leak
-bench, extracted core, CI run). The start-up's sense node peaks at 0.88 V after the pd edge and at
-0.85 V during power-up, at ss_cold, 1.4 V, -20 C, 1 fF (same run).
+bench, extracted core, CI run).
 
 ![wake-up](wakeup.png)
 

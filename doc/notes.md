@@ -398,6 +398,13 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   4.6 to 6.8 nA); NNS of two units left the pdown bench's operating point of mismatch sample 27
   to ngspice's transient fallback (ns 0.44 V, wake-up void); one unit solves it, as do two KC
   units, and 30 samples then pass.
+- Seen in the sign-off run after that: the 100 ms ramp at ff_hot, 80 C, 1.4 V ended with the loop
+  nearly off and sn at 0.36 to 0.53 V, undecided (99 ms). Cause: near a dead loop at 80 C the hold
+  HS's off-leakage (one unit, gate pd low) matched PS, and PZ was off (pg - ns 0.49 V). Whether the
+  ramp ended there changed with unrelated sizes (NNS of two units passed, two KC units failed).
+  Fix: HS as four series units (a quarter of the leakage; in power-down it still holds sn, rows
+  pd_current and pd_vref); the ramp then settles by its end. The supply-event records of doc/design.md, section 17 ran before
+  this change.
 - Dropped: a vref charger PV and an ns charger PN, copies at PX's gate while en is high (R36):
   PV left 39 to 42 of the 270 DC points unsolved and did not move the wake-up (vref is charged
   after en falls); PN overshot 31 % (one unit) and, as a four-unit string, left the string's
