@@ -8,7 +8,7 @@ PY     ?= python3
 CONFIG := signoff/gostrim.toml
 ARRAY  := signoff/core_array.toml
 
-.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps supply-events threshold dc-probe clean
+.PHONY: all typical test unit fresh signoff map spread plots crossings crossings-trim crossings-pd ramps supply-events threshold dc-probe strand clean
 all: typical
 
 include benches/gmid/gmid.mk
@@ -98,6 +98,12 @@ threshold: layout
 dc-probe: layout
 	mkdir -p build/supply
 	signoff sim benches/records.toml -j 6 dc_probe --at vdd=1.4,1.95 2>&1 | tee build/supply/dc_probe.log
+
+# the stranded band of review R35 at the three corners, 1.4 V, -20 C (doc/design.md, section 17)
+strand: layout
+	mkdir -p build/supply
+	signoff sim benches/records.toml -j 4 strand --at vdd=1.4 --at temp=-20 --at ngic=0.32,0.40,0.45,0.48 \
+	  2>&1 | tee build/supply/strand.log
 
 # the emulated production test at the same crossings, at their own supply (doc/design.md)
 crossings-trim: layout

@@ -144,7 +144,8 @@ it then prints the bus sequence that programs the picked code into the OTP, one 
 (`write A 0xDD`, `expect A 0xDD`, `poll A bit B clear max K`; doc/datasheet.md, section 2).
 
 `make dc-probe` runs the start-up's DC gate (review R37: 270 operating points, op after op as the
-trim bench solves them; doc/design.md, section 5). `make supply-events` runs the supply events kept out of CI (the 1 s ramp, the dwell at 0.9 V, the 5 pF
+trim bench solves them; doc/design.md, section 5), `make strand` the brown-out's stranded band of
+review R35 (section 17). `make supply-events` runs the supply events kept out of CI (the 1 s ramp, the dwell at 0.9 V, the 5 pF
 ramps, the 10 ms ramp in 10 mismatch samples, the zero-state start at the crossings) and `make
 threshold` the start-up's threshold sweep; doc/design.md, sections 5 and 17, records what they
 printed and what did not finish.

@@ -266,13 +266,13 @@ at 80 C, 1.4 V.
 
 (doc/supply.png: `python3 doc/plots.py --supply` on the spec folder of the CI run of commit c9840a3.)
 
-Records outside CI (`make supply-events`, doc/design.md, section 17; run on the start-up before its
-power-down hold became four series units, each corner at its own supply and temperature, so these
-runs do not cover the cases that miss in CI): a 5 ms dwell at 0.9 V before the supply's rise
-settles 0.24 to 1.28 ms after the rise; the 1 s ramp, with 1 fF and 5 pF, settles by its end at
-tt, ss_cold and ff_hot; the 10 ms and 100 ms ramps with 5 pF and the 10 ms ramp in 10 mismatch
-samples at tt settle by their end; the zero-state start at the six crossings of `make crossings`
-takes 0.28 to 0.91 ms with at most 5.1 % overshoot. Schematic blocks with the extracted core.
+Records outside CI (`make supply-events` on commit c9840a3, doc/design.md, section 17; each corner
+at its own supply and temperature, so these runs do not cover the cases that miss in CI): a 5 ms
+dwell at 0.9 V before the supply's rise settles 0.24 to 1.28 ms after the rise; the 1 s ramp, with
+1 fF and 5 pF, settles by its end at tt, ss_cold and ff_hot; the 10 ms and 100 ms ramps with 5 pF
+and the 10 ms ramp in 10 mismatch samples at tt settle by their end; the zero-state start at the
+six crossings of `make crossings` takes 0.28 to 0.91 ms with at most 5.1 % overshoot. Schematic
+blocks with the extracted core.
 
 ![start-up](startup.png)
 

@@ -462,21 +462,26 @@ the supply through 10 ohm, byp and pd through the kit's inverters): the datashee
 the figures of the last CI run. A 100 ms ramp at a 200 us step cap takes about a minute a run; a
 10 ms ramp 10 s.
 
-Records outside CI (`make supply-events`; `signoff sim` of the target's lines on the working tree
-of 2026-12-26, schematic blocks with the extracted core, each corner at its own supply and
-temperature: tt 1.8 V, 27 C; ss_cold 1.4 V, -20 C; ff_hot 1.95 V, 80 C). They ran with the start-up
-of section 5 before its power-down hold became four series units (doc/notes.md, 29: the hold's
-off-leakage only bears near a dead loop at 80 C), and were not repeated after that change:
+Records outside CI (`make supply-events` on commit c9840a3, 2026-12-26, beside no other run;
+schematic blocks with the extracted core, each corner at its own supply and temperature: tt 1.8 V,
+27 C; ss_cold 1.4 V, -20 C; ff_hot 1.95 V, 80 C; exit 0):
 - The 5 ms dwell at 0.9 V before the rise (event 7): settled 1.23 ms (1 fF) and 1.28 ms (5 pF) after
-  the rise at tt, 0.24 and 0.70 ms at ss_cold, 0.45 and 0.48 ms at ff_hot; overshoot under 0.001 %.
+  the rise at tt, 0.24 and 0.70 ms at ss_cold, 0.43 and 0.47 ms at ff_hot; overshoot under 0.001 %.
   The start-up of the previous design took 2.58 and 2.63 ms at tt.
 - The 1 s ramp (event 6), 1 fF and 5 pF: settled by the ramp's end at all three corners, overshoot
-  at most 0.0004 % (`signoff sim benches/records.toml -j 6 supply --at event=6 --at cext=1f,5p`,
-  within a 20-minute timeout). The run of the previous design at ss_cold, 1 fF had not finished.
+  at most 0.0004 %. The run of the previous design at ss_cold, 1 fF had not finished.
 - The 10 ms and 100 ms ramps with 5 pF: settled by the ramp's end at all three, overshoot at most
   0.034 %. The 10 ms ramp in 10 fixed-seed mismatch samples at tt, 1 fF: settled by the ramp's end
   in every sample, overshoot 0.028 to 0.040 %.
 - The zero-state start (zero bench, 1 fF) at the six crossings of `make crossings`: ss_hot (1.4 V,
-  80 C) 0.91 ms, ff_cold (1.4 V, -20 C) 0.29 ms, ff_hot_low (1.4 V, 80 C) 0.89 ms, ss_cold_high
+  80 C) 0.91 ms, ff_cold (1.4 V, -20 C) 0.29 ms, ff_hot_low (1.4 V, 80 C) 0.88 ms, ss_cold_high
   (1.95 V, -20 C) 0.49 ms with 5.1 % overshoot, fs_cold (1.4 V, -20 C) 0.28 ms, sf_hot (1.95 V,
-  80 C) 0.34 ms; every other overshoot under 0.4 %.
+  80 C) 0.39 ms; every other overshoot under 0.4 %.
+
+The stranded band of review R35 (benches/strand.sp, `make strand`, a record and not a row: pg at
+vdd - 0.78 V, ns at 0.25 V, vref at 0.52 V and ng at 0.32, 0.40, 0.45 and 0.48 V set by .ic, the
+state after a 0.6 V dip at -20 C; 1.4 V, -20 C, 1 fF; run on commit c9840a3's cells, 2026-12-26,
+schematic blocks with the extracted core): VREF was within 1 % after 0.08 to 1.44 ms at tt, 0.09 to 0.23 ms at
+ss_cold and 0.76 to 1.30 ms at ff_hot for ng up to 0.45 V, but at ff_hot with ng at 0.48 V the
+loop stayed nearly off (0.27 nA, ns 0.38 V) with the sense reading it as running: the band is not
+closed at its top at ff_hot, although the brown-out rows, whose dips leave ng lower, are met there.

@@ -403,8 +403,7 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   HS's off-leakage (one unit, gate pd low) matched PS, and PZ was off (pg - ns 0.49 V). Whether the
   ramp ended there changed with unrelated sizes (NNS of two units passed, two KC units failed).
   Fix: HS as four series units (a quarter of the leakage; in power-down it still holds sn, rows
-  pd_current and pd_vref); the ramp then settles by its end. The supply-event records of doc/design.md, section 17 ran before
-  this change.
+  pd_current and pd_vref); the ramp then settles by its end.
 - Dropped: a vref charger PV and an ns charger PN, copies at PX's gate while en is high (R36):
   PV left 39 to 42 of the 270 DC points unsolved and did not move the wake-up (vref is charged
   after en falls); PN overshot 31 % (one unit) and, as a four-unit string, left the string's
@@ -423,3 +422,7 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   at its operating point after 0.3 ms and vref's 10 pF then charges from out_branch's 2 I alone.
   Attempts: PV (above), k = 2 and 3 (0.82 and 0.94 ms, but 10 to 16 % overshoot at 1.95 V), a
   weaker NB to release later (threshold above the operating point, above).
+- Open (review R35): a record of the stranded band (`make strand`, doc/design.md, section 17:
+  ng set by .ic at 0.32 to 0.48 V, ns at 0.25 V, pg at vdd - 0.78 V, 1.4 V, -20 C) returned in 0.08
+  to 1.44 ms at every corner but ff_hot with ng at 0.48 V, where the loop stayed nearly off and the
+  sense read it as running. The brown-out rows are met at ff_hot; the band's top is not closed.
