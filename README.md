@@ -110,7 +110,8 @@ previous start-up, took 180.5 minutes, so the bound is kept in signoff/pending u
 margin, review R29): pytest 109 passed; core_array SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66
 spec items met (1132 s), the three open ones all on signoff/pending, and 8 of 8 planted faults
 caught (217 s). The commits after c9840a3 change documents, the datasheet's plots and
-signoff/pending only.
+signoff/pending, and add a record bench outside CI (benches/strand.sp, `make strand`); cells,
+CI's benches and the test targets are those of c9840a3.
 
 signoff/pending holds: VREF's overshoot after the brown-outs at -20 C, 1.95 V, 10.9 to 12.2 %
 against 10 % at every corner, and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF, 1.04 ms against
