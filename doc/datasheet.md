@@ -8,7 +8,10 @@ schematic core, the model or the layout. "CI run" is `.ci/run` on a fresh clone 
 2026-12-25 (`signoff run signoff/gostrim.toml`, its build/signoff/gostrim/spec), the first commit
 with the power-down pin; the CI run of commit ec1ff4c, with the OTP-backed register, gave the same
 figures but for the start-up's, which the register's clock burst moved by up to 0.04 ms, and the
-register's own, and those are named where they appear.
+register's own, and those are named where they appear. Sections 3 (where a row names it), 8 and 9
+quote the CI run of commit c9840a3 (2026-12-26), with the start-up of doc/design.md, section 5; the
+other sections still quote the runs they name, with earlier start-ups, and the README's table gives
+every row's figure from the run of c9840a3.
 
 ## 1. Pins
 
@@ -109,12 +112,12 @@ supply, and rows that sweep temperature or supply do so inside their bench.
 |---|---|---|---|---|---|---|
 | supply | | 1.4 | 1.8 | 1.95 | V | |
 | temperature | | -20 | | 80 | C | |
-| VREF, trimmed | 1.8 V, mean over -20..80 C, first pick | 0.731 | 0.748 | 0.764 | V | extracted core, CI run (trim) |
-| TC after trim | box, -20..80 C, 1.8 V, worst of eight read cases | 23.6 | 25.7 | 26.2 | ppm/C | extracted core, CI run |
-| TC after trim, 30 mismatch samples | as above, tt | 22.5 | 25.2 | 29.6 | ppm/C | extracted core, CI run |
-| step near the pick | signed end-point TC, adjacent codes | 7.5 | 10.8 | 10.8 | ppm/C | extracted core, CI run |
-| line | 1.4 to 1.95 V, first pick | 0.14 | 0.24 | 0.24 | mV | extracted core, CI run |
-| supply current | 27 C, 1.8 V, first pick | | 39.2 | | nA | extracted core, CI run (transient) |
+| VREF, trimmed | 1.8 V, mean over -20..80 C, first pick | 0.728 | 0.746 | 0.763 | V | extracted core, CI run of c9840a3 (trim) |
+| TC after trim | box, -20..80 C, 1.8 V, worst of eight read cases | 25.2 | 26.9 | 28.5 | ppm/C | extracted core, CI run of c9840a3 |
+| TC after trim, 30 mismatch samples | as above, tt (typ: median) | 20.1 | 24.6 | 27.2 | ppm/C | extracted core, CI run of c9840a3 |
+| step near the pick | signed end-point TC, adjacent codes | 8.9 | 10.8 | 10.8 | ppm/C | extracted core, CI run of c9840a3 |
+| line | 1.4 to 1.95 V, first pick | 0.23 | 0.23 | 0.27 | mV | extracted core, CI run of c9840a3 |
+| supply current | 27 C, 1.8 V, first pick | | 38.8 | | nA | extracted core, CI run of c9840a3 (transient) |
 | supply current, power-down | pd high, -20 and 80 C, every corner, macro alone | 0.052 | 0.068 | 0.101 | nA | extracted core, CI run of c9840a3 (pdown, transient) |
 | start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.49 | 0.51 to 1.02 | 1.09 | ms | extracted core, CI run of c9840a3 |
 | start-up to 1 %, bare vref | as above, 1 fF | 0.29 | 0.29 to 0.94 | 1.00 | ms | extracted core, CI run of c9840a3 |
@@ -123,9 +126,9 @@ supply, and rows that sweep temperature or supply do so inside their bench.
 | wake-up overshoot | as above | 0 | | 6.5 | % | extracted core, CI run of c9840a3 (pdown) |
 | start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.36 | | 0.88 | ms | extracted core, CI run of c9840a3 |
 | wake-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.25 | | 0.76 | ms | extracted core, CI run of c9840a3 (pdown) |
-| switch off-current | 80 C, all open, with the vref clamp, share of the load | | 0.014 | 0.023 | % | extracted core, CI run |
-| model against transistors | 64 codes, -20..80 C, 1.8 V | | 0.67 | 0.89 | mV | model, CI run (tt), `make model-params` (ss_cold, ff_hot) |
-| noise, 0.5 to 150 Hz | reset code, 5 pF | 94.4 | 95.9 | 99.5 | uV rms | extracted core, CI run, .noise estimate |
+| switch off-current | 80 C, all open, with the vref clamp, share of the load | 0.010 | 0.014 | 0.023 | % | extracted core, CI run of c9840a3 |
+| model against transistors | 64 codes, -20..80 C, 1.8 V | | 1.33 | | mV | model against the extracted core, CI run of c9840a3 (tt only; ss_cold and ff_hot not rerun with this start-up) |
+| noise, 0.5 to 150 Hz | reset code, 5 pF | 95.0 | 96.3 | 100.0 | uV rms | extracted core, CI run of c9840a3, .noise estimate |
 | area | core array, drawn | | 6252 | | um2 | layout, signoff run of core_array.toml |
 
 ## 4. Supply current at every corner
@@ -369,7 +372,8 @@ model bench split over parallel sessions). The model bench fits them from the lo
 from the CIL source without out_branch at the corner of the run, IPD from a power-down transient of
 the whole macro, then compares the model with the whole macro over the 64 codes at six temperatures
 from -20 to 80 C. The largest difference is 0.67 mV at tt (CI run), 0.89 mV at ss_cold and 0.58 mV
-at ff_hot (`make model-params`). The table gives the fitted parameters.
+at ff_hot (`make model-params`); in the CI run of c9840a3 it is 1.33 mV at tt (review R31: the
+sense's tap on ma, which the model leaves out). The table gives the fitted parameters.
 
 | parameter | tt | ss_cold | ff_hot | unit |
 |---|---|---|---|---|
