@@ -170,7 +170,11 @@ solves 45 operating points a corner and supply, op after op as the trim bench do
 temperatures from -20 to 80 C, codes 0, 16, 32, 48 and 63) at tt, ss_cold and ff_hot, 1.4 and
 1.95 V: 0 of 270 missed, and 0 of 1350 in 30 mismatch samples at tt, 1.4 V (2026-12-26, schematic
 blocks with the extracted core). Every candidate of doc/notes.md, 29 ran it before its transients.
-The pdown bench's first operating point is another homotopy: with NNS of two units, mismatch
+The TC sweep (tempsweep bench, 384 fresh operating points a corner) solved every point in the CI
+run of c9840a3: at ss_cold 115 of them needed ngspice's true gmin stepping after dynamic gmin
+stepping failed (tt 36, ff_hot 9), none its source stepping or the transient fallback, and the
+ss_cold sweep took about 9.5 minutes of wall time there (the previous start-up's CI run: about
+8 minutes; note 28). The pdown bench's first operating point is another homotopy: with NNS of two units, mismatch
 sample 27 fell to ngspice's transient fallback there although the probe passed; with one unit
 the 30 samples pass.
 
