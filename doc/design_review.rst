@@ -310,7 +310,7 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - A redesign missed 23 of 270 DC points; a retry of missed points broke CI's time.
      - serious
      - benches/dc_probe.py (``make dc-probe``): 45 operating points a corner and supply, op after
-       op as the trim bench; every candidate ran it first. The start-up on main: 0 of 270, and 0 in
+       op as the trim bench; every candidate ran it first. The start-up of c9840a3: 0 of 270, and 0 in
        30 mismatch samples at tt, 1.4 V. PX's gate is steered to pg or vdd, g and fd are pulled
        down when en is low, no copy is switched into the sense.
      - ``make dc-probe``; every DC bench of the sign-off run (trim, model, tempsweep, leak, ops).

@@ -132,7 +132,8 @@ Sense. Two copies of the loop with their master's gate and source keep one ratio
 
 The threshold is the loop current from which sn stays low up to 1 uA, from a broken-loop sweep of
 the loop with the start-up reading copies of its nodes (benches/su_threshold.sp, ``make
-threshold``, schematic blocks with the extracted core, 2026-12-26; N1's branch current, 12 points a
+threshold`` on the cells of commit c9840a3, schematic blocks with the extracted core, 2026-12-26;
+N1's branch current, 12 points a
 decade):
 
 | corner | -20 C: threshold / operating point (nA) | 27 C | 80 C |
@@ -168,7 +169,8 @@ DC (R37). Every node has a DC path in both states: pxg is steered to pg or vdd, 
 fd are pulled down, and no copy is switched into the sense. ``make dc-probe`` (benches/dc_probe.py)
 solves 45 operating points a corner and supply, op after op as the trim bench does (nine
 temperatures from -20 to 80 C, codes 0, 16, 32, 48 and 63) at tt, ss_cold and ff_hot, 1.4 and
-1.95 V: 0 of 270 missed, and 0 of 1350 in 30 mismatch samples at tt, 1.4 V (2026-12-26, schematic
+1.95 V: 0 of 270 missed, and 0 of 1350 in 30 mismatch samples at tt, 1.4 V (cells of commit
+c9840a3, 2026-12-26, schematic
 blocks with the extracted core). Every candidate of doc/notes.md, 29 ran it before its transients.
 The TC sweep (tempsweep bench, 384 fresh operating points a corner) solved every point in the CI
 run of c9840a3: at ss_cold 115 of them needed ngspice's true gmin stepping after dynamic gmin

@@ -390,7 +390,7 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   (PX, a copy of the mirror steered in by en, NSU takes 4 I_p from it) and at ns (NNS), so pg
   stops where the mirror takes over, at any supply, with no decision; the floor's reference gate
   is clamped (PU into two 8-unit diodes) and PO is 1/12; the sink cascode KC (four units at ns)
-  sits in cil_mirror. DC probe (`make dc-probe`): 0 misses of 270, and 0 in 30 mismatch samples
+  sits in cil_mirror. DC probe (`make dc-probe` on the cells of c9840a3): 0 misses of 270, and 0 in 30 mismatch samples
   at tt, 1.4 V.
 - Failures on the way, each fixed: the clamp's gate g and fd kept their charge for milliseconds
   after en fell, so the floor went on pulling (added GD and FD, pull-downs at snb); NB of 24 units
