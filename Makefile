@@ -34,11 +34,13 @@ fresh: gmid
 	cmp doc/gmid.md build/gmid/gmid.md || { echo "doc/gmid.md is stale: make gmid-doc"; exit 1; }
 	$(PY) trim/make_map.py --check
 
-# the whole sign-off: the drawn array first, then every row on its extracted netlist
+# the whole sign-off: each drawn leaf alone first (drc, lvs, its row), then every row of the
+# macro on their extracted netlists
+LEAFCONF := $(ARRAY) signoff/cil_mirror.toml signoff/out_branch.toml signoff/out_filter.toml \
+            signoff/pdown.toml signoff/startup.toml
 signoff: layout model cosim
 	signoff lock
-	signoff run $(ARRAY)
-	signoff run $(CONFIG)
+	st=0; for c in $(LEAFCONF) $(CONFIG); do signoff run $$c || st=1; done; exit $$st
 
 test: unit fresh signoff
 

@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------------
 # leak_bench.py   switch off-current, start-up residual and share
 # ------------------------------------------------------------------------------
-# Command bench: the switches are found in $SIGNOFF_NETLIST by their gate net
-# (byp0..byp5), so the same bench reads the schematic and the extracted core,
+# Command bench: the switches, start devices and clamps are found in
+# $SIGNOFF_NETLIST by their nets (byp0..byp5; fd, en, ns, pd, pdn on pg, pc, ng,
+# ns, vref), so the same bench reads the schematic and the extracted leaves,
 # whose devices are renumbered. The leaves are wired as in cells/gostrim.spice,
 # with ammeters on the load (Vil) and on the start-up's supply (Vsu).
 import os
@@ -20,27 +21,69 @@ LOAD_MIN = 2e-9           # A, a load current below this is the zero state
 BYP = [f"byp{k}" for k in range(6)]
 
 
-def switches(netlist):
-    """Names of the core_array devices whose gate is a byp port, as ngspice paths."""
-    found, inside = {}, False
+def read_subckts(netlist):
+    """{name: (ports, [token lists])} of every .subckt in a netlist, continuations joined."""
     with open(netlist) as f:
         text = f.read().replace("\n+", " ")
+    subs, cur = {}, None
     for line in text.splitlines():
         tok = line.split()
-        if not tok:
+        if not tok or tok[0].startswith("*"):
             continue
-        low = tok[0].lower()
-        if low == ".subckt":
-            inside = tok[1].lower() == "core_array"
-            continue
-        if low.startswith(".ends"):
-            inside = False
-            continue
-        if inside and low.startswith("x") and len(tok) > 5 and "nfet" in tok[5].lower():
-            if tok[2].lower() in BYP:
-                found[tok[2].lower()] = f"@m.xcore.{low}.m{tok[5].lower()}[id]"
+        low = [t.lower() for t in tok]
+        if low[0] == ".subckt":
+            cur = low[1]
+            subs[cur] = (low[2:], [])
+        elif low[0].startswith(".ends"):
+            cur = None
+        elif cur and low[0].startswith("x"):
+            subs[cur][1].append(low)
+    return subs
+
+
+def model_of(tok):
+    """a device line's model: the last token before its first parameter"""
+    k = next((i for i, t in enumerate(tok) if "=" in t), len(tok))
+    return tok[k - 1], tok[1:k - 1]
+
+
+def kit_devices(subs, cell):
+    """(path below the cell's instance, model, d, g, s) of every kit MOS in a cell, through one
+    level of unit subcircuits: the schematic's units and the extracted flat cell alike"""
+    out = []
+    for tok in subs[cell][1]:
+        model, nets = model_of(tok)
+        if model.startswith("sky130_fd_pr__"):
+            out.append((f"{tok[0]}.m{model}", model, *nets[:3]))
+        elif model in subs and len(subs[model][1]) == 1:
+            ports, (inner,) = subs[model]
+            imodel, inets = model_of(inner)
+            if imodel.startswith("sky130_fd_pr__"):
+                m = dict(zip(ports, nets))
+                out.append((f"{tok[0]}.{inner[0]}.m{imodel}", imodel,
+                            *(m.get(n, n) for n in inets[:3])))
+    return out
+
+
+def find(subs, cell, inst, kind, gate, chan):
+    """the one device of a kind in a cell with its gate on gate and its drain or source on chan,
+    as an ngspice current probe; devices are renumbered in an extracted cell, so they are found
+    by their nets (the schematic's names, which signoff keeps)"""
+    hits = [p for p, model, d, g, s in kit_devices(subs, cell)
+            if kind in model and g == gate and chan in (d, s)]
+    if len(hits) != 1:
+        raise NgError(f"{cell}: {len(hits)} {kind} devices with gate {gate} on {chan}, wanted 1")
+    return f"@m.{inst}.{hits[0]}[id]"
+
+
+def switches(subs):
+    """the core_array devices whose gate is a byp port, in bit order"""
+    found = {}
+    for p, model, d, g, s in kit_devices(subs, "core_array"):
+        if "nfet" in model and g in BYP:
+            found[g] = f"@m.xcore.{p}[id]"
     if sorted(found) != BYP:
-        raise NgError(f"switches found in {netlist}: {sorted(found)}; wanted byp0..byp5")
+        raise NgError(f"switches found: {sorted(found)}; wanted byp0..byp5")
     return [found[b] for b in BYP]
 
 
@@ -71,18 +114,19 @@ def write_deck(path, vdd):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     work = os.environ["SIGNOFF_DIR"]
-    sw = switches(os.environ["SIGNOFF_NETLIST"])
-    # start devices' drain ends on pg and pc
-    start = ["@m.xsu.xmsp1.xm.msky130_fd_pr__nfet_01v8[id]",
-             "@m.xsu.xmsc1.xm.msky130_fd_pr__nfet_01v8[id]",
-             "@m.xsu.xpz.xm.msky130_fd_pr__pfet_01v8[id]",
-             "@m.xsu.xspg.xm.msky130_fd_pr__nfet_01v8[id]"]
-    # power-down clamps on the loop's gates (off), and on vref
-    clamps = ["@m.xpdn.xug.xm.msky130_fd_pr__pfet_01v8[id]",
-              "@m.xpdn.xuc.xm.msky130_fd_pr__pfet_01v8[id]",
-              "@m.xpdn.xdg.xm.msky130_fd_pr__nfet_01v8[id]",
-              "@m.xpdn.xds.xm.msky130_fd_pr__nfet_01v8[id]"]
-    vclamp = "@m.xpdn.xdv.msky130_fd_pr__nfet_01v8[id]"
+    subs = read_subckts(os.environ["SIGNOFF_NETLIST"])
+    sw = switches(subs)
+    # start devices' drain ends on pg and pc: MSP1, MSC1, PZ, SPG
+    start = [find(subs, "startup", "xsu", "nfet", "fd", "pg"),
+             find(subs, "startup", "xsu", "nfet", "fd", "pc"),
+             find(subs, "startup", "xsu", "pfet", "ns", "pg"),
+             find(subs, "startup", "xsu", "nfet", "en", "pg")]
+    # power-down clamps on the loop's gates (off): XUG, XUC, XDG, XDS; and XDV on vref
+    clamps = [find(subs, "pdown", "xpdn", "pfet", "pdn", "pg"),
+              find(subs, "pdown", "xpdn", "pfet", "pdn", "pc"),
+              find(subs, "pdown", "xpdn", "nfet", "pd", "ng"),
+              find(subs, "pdown", "xpdn", "nfet", "pd", "ns")]
+    vclamp = find(subs, "pdown", "xpdn", "nfet", "pd", "vref")
     deck = os.path.join(work, "leak_run.sp")
     write_deck(deck, vdd)
     out = {}

@@ -44,8 +44,10 @@ XKC4   pc    ns    db    vss   mir_nc
 * supply tracking: MIM from pg to vdd, over the block's own rows
 *-----------------------------------------------------------------------------------------------
 * pg's ground capacitance (d2 in the array, routing) leaves pg behind vdd; ~5 pF against ~5 MOhm
-* (1/gm of the diode) puts the gate's pole near 6 kHz. 2600 um2 over the block's ~140 x 22 um;
-* bottom plate (metal3) on vdd. None on pc: 30 or 60 um there moved nothing
+* (1/gm of the diode) puts the gate's pole near 6 kHz. 2600 um2 over the block's n-well; bottom
+* plate (metal3) on vdd. Magic gives the top plate (pg) ~7.5 fF to the substrate even over the
+* well, and each fF on pg costs VREF/VDD at 1 kHz ~0.17 dB; pg on the bottom plate gave 12.5 fF
+* (doc/notes.md 30). None on pc: 30 or 60 um there moved nothing
 * five equal units of 26 x 20 um: one cap_mim_m3_1 is at most 30 um a side in the kit
 XCP1   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
 XCP2   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
@@ -53,48 +55,27 @@ XCP3   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
 XCP4   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
 XCP5   pg    vdd   sky130_fd_pr__cap_mim_m3_1 W=26 L=20 MF=1
 
-*-----------------------------------------------------------------------------------------------
-* wire loads, estimated (block stays schematic)
-*-----------------------------------------------------------------------------------------------
-* floorplan: one n-well ~140 x 22 um, four rows: the bias string (one 133 um strip), two rows of
-* mirror strings (34 um each, a device's two strings end to end, drains meeting), 12 cascodes
-* met1 0.09 fF/um: 25.8 aF/um2 plus 2 x 40.6 aF/um fringe (the kit's Magic tech file), 0.14 to
-* 0.3 um wide, over well or field alike
-* to vdd: every wire here runs over the n-well, the block's only plate
-* none on vdd (the plate) or inside unit strings, pb1 to pb3 too (shared diffusion, no wire)
-* met1 ~225 um: 6 gate straps of 34 um, joins 20 um
-Cw_pg  pg    vdd   20f
-* met1 ~255 um: bias-string strap 133 um, cascode row 110 um, join 10 um
-Cw_pc  pc    vdd   23f
-* met1 ~50 um: drains to the row below, along 4 cascode sources
-Cw_m1  m1    vdd   4.5f
-* met1 ~50 um: as m1
-Cw_m2  m2    vdd   4.5f
-* met1 ~50 um: as m1
-Cw_m3  m3    vdd   4.5f
-* met1 ~60 um: 4 cascode drains, to the block's edge
-Cw_ng  ng    vdd   5.4f
-* met1 ~60 um: as ng
-Cw_d2  d2    vdd   5.4f
-* met1 ~60 um: as ng
-Cw_ns  ns    vdd   5.4f
+*--- wire loads: extracted from layout/cil_mirror.py (signoff/cil_mirror.toml), none estimated here
 .ends cil_mirror
 
 *-----------------------------------------------------------------------------------------------
 * PMOS unit: pfet_01v8 W 2 L 8 (16 um2), in its junction forms
 *-----------------------------------------------------------------------------------------------
-* shared strip 0.15 x 2 um (0.30 um2, 0.30 um); contacted 0.29 x 2 um (0.58 um2, 4.58 um)
+* as drawn (layout/cil_mirror.py) and as Magic extracts it, gate edge in the perimeter:
+* shared strip 0.85 um between two gates, half a side (0.85 um2, 2.85 um); contacted end
+* 0.29 x 2 um (0.58 um2, 4.58 um); checked against Magic's extraction
+* (signoff extract signoff/cil_mirror.toml cil_mirror)
 * shared both sides, inside a string
 .subckt mir_pu d g s vdd
-XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3  as=0.3  pd=0.3  ps=0.3
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.85 as=0.85 pd=2.85 ps=2.85
 .ends mir_pu
 * contacted drain: a string's drain end
 .subckt mir_pd d g s vdd
-XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.3  pd=4.58 ps=0.3
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.85 pd=4.58 ps=2.85
 .ends mir_pd
 * contacted source: a string's source end
 .subckt mir_ps d g s vdd
-XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3  as=0.58 pd=0.3  ps=4.58
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.85 as=0.58 pd=2.85 ps=4.58
 .ends mir_ps
 * contacted both sides: a parallel unit
 .subckt mir_pc d g s vdd

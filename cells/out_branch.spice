@@ -3,6 +3,8 @@
 *-----------------------------------------------------------------------------------------------
 * a = 2: load at ~13 nA, zero-TC iF near N_load = 69
 * headroom at 1.4 V: vdd - VREF ~0.6 V, mirror ~0.2 V plus the cascode's VDSsat
+* drawn by layout/out_branch.py: one n-well, two rows of two strings and a row of the eight
+* cascodes, a dummy at each row end (signoff/out_branch.toml: DRC, LVS, gain on the extraction)
 
 * ma, the mirror's drain, is a port: the start-up's sense copy (PS) takes its
 * source there (cells/startup.spice); no other block draws from it
@@ -26,37 +28,26 @@ XM2    ma    pg    vdd   vdd   ob_s4
 XM3    ma    pg    vdd   vdd   ob_s4
 XM4    ma    pg    vdd   vdd   ob_s4
 
-*-----------------------------------------------------------------------------------------------
-* wire loads, estimated (block stays schematic)
-*-----------------------------------------------------------------------------------------------
-* floorplan: one n-well ~140 x 12 um, two rows: the 4 mirror strings end to end (34 um each),
-* the 8 cascodes (~75 um)
-* met1 0.09 fF/um as in cil_mirror; to vdd, the n-well under every wire (no vss port)
-* none on vdd (the plate) or inside unit strings (shared diffusion, no wire)
-* met1 ~160 um: 4 gate straps of 34 um, join 25 um
-Cw_pg  pg    vdd   14f
-* met1 ~85 um: cascode row 75 um, join 10 um
-Cw_pc  pc    vdd   7.7f
-* met1 ~95 um: 4 string drains, along 8 cascode sources
-Cw_ma  ma    vdd   8.6f
-* met1 ~95 um: 8 cascode drains, to the block's edge
-Cw_vref vref vdd   8.6f
+*--- wire loads: extracted from layout/out_branch.py (signoff/out_branch.toml), none estimated here
 .ends out_branch
 
 *-----------------------------------------------------------------------------------------------
-* PMOS unit: as in cil_mirror, in its junction forms
+* PMOS unit: pfet_01v8 W 2 L 8, in its junction forms, as layout/out_branch.py draws them and
+* Magic extracts them (build/extracted/out_branch.spice, signoff extract): a shared strip 0.85 um
+* wide gives each side 0.425 W = 0.85 um2 and 0.85 + W = 2.85 um; a contacted end 0.29 um gives
+* 0.29 W = 0.58 um2 and 0.58 + 2 W = 4.58 um
 *-----------------------------------------------------------------------------------------------
 * shared both sides
 .subckt ob_pu d g s vdd
-XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3  as=0.3  pd=0.3  ps=0.3
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.85 as=0.85 pd=2.85 ps=2.85
 .ends ob_pu
 * contacted drain
 .subckt ob_pd d g s vdd
-XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.3  pd=4.58 ps=0.3
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.85 pd=4.58 ps=2.85
 .ends ob_pd
 * contacted source
 .subckt ob_ps d g s vdd
-XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.3  as=0.58 pd=0.3  ps=4.58
+XM     d     g     s     vdd   sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.85 as=0.58 pd=2.85 ps=4.58
 .ends ob_ps
 * contacted both sides: a parallel unit
 .subckt ob_pc d g s vdd

@@ -30,10 +30,7 @@ XDS    ns    pd    vss   vss   pd_nc
 * empties the load gates and 5 pF in ~10 us
 XDV    vref  pd    vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-*--- wire loads (estimates, floorplan 25 x 15 um beside the start-up) ---------------------------
-* met1 ~0.08 fF/um with fringe over field
-Cw_pd   pd    vss  2f    $ ~25 um: pin to the inverter and three pull-down gates
-Cw_pdn  pdn   vss  3f    $ ~35 um: inverter to the two pull-ups
+*--- wire loads: extracted from layout/pdown.py (signoff/pdown.toml), none estimated here ------
 .ends pdown
 
 *--- units, contacted both sides ---------------------------------------------------------------

@@ -25,6 +25,12 @@
 * to vdd, never left open; g and fd are pulled to vss when en is low.
 * Units: PMOS pfet_01v8 W=2 L=8, NMOS nfet_01v8 W=1 L=4, each its own instance;
 * the sense inverters are small devices (reason at I1).
+* Drawn by layout/startup.py (signoff/startup.toml). Matched there on one centroid: PO
+* among PR, DCA with DCB, NSU with NXD; MSP, DF and MSC side by side. PS, NB, PX and NNS
+* copy devices of other blocks (out_branch, N1 and N3 of core_array, the mirror of
+* cil_mirror): no common centroid across blocks, their ratios rest on the unit sizes.
+* Junctions as drawn (string ends contacted 0.29 um, shared strips 0.85 um, inverter
+* ends 0.30 um), equal to the extraction of layout/startup.py.
 .subckt startup vdd vss pg pc ng ns ma pd
 
 *--- sense, up: PS, sub-linear copy at pg from ma -------------------------------
@@ -66,12 +72,13 @@ XHS3   hs2   pd    hs3   vss   su_nu
 XHS4   hs3   pd    vss   vss   su_ns
 
 *--- en = sn through two inverters ----------------------------------------------
-* small devices, W 0.42 L 0.5: sn's own capacitance stays ~5 fF, so the sense's
-* sub-nanoampere currents move it in microseconds; off-state leakage ~1 pA at 80 C
-XI1P   snb   sn    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XI1N   snb   sn    vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XI2P   en    snb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-XI2N   en    snb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* small devices, W 0.42 L 0.5: sn's own capacitance stays small (drawn: 14 fF of
+* wiring extracted), so the sense's sub-nanoampere currents move it in tens of
+* microseconds; off-state leakage ~1 pA at 80 C
+XI1P   snb   sn    vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.126 as=0.126 pd=1.44 ps=1.44
+XI1N   snb   sn    vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.126 as=0.126 pd=1.44 ps=1.44
+XI2P   en    snb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 ad=0.126 as=0.126 pd=1.44 ps=1.44
+XI2N   en    snb   vss   vss   sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.126 as=0.126 pd=1.44 ps=1.44
 
 *--- floor reference gate g: PU from en into two stacked 8-unit NMOS diodes -----
 * PU, one unit at VSG = vdd: 1-6 uA while en is high; the clamp (W/L 2 a level)
@@ -182,19 +189,11 @@ XMSP2  msp1  fd    vss   vss   su_ns
 XMSC1  pc    fd    msc1  vss   su_nd
 XMSC2  msc1  fd    vss   vss   su_ns
 
-*--- wire loads (estimates, floorplan 70 x 35 um beside the mirror) ------------
-* met1 ~0.08 fF/um with fringe over field
-Cw_sn  sn    vss  2f    $ ~25 um: PS, PZS, NBC, hold and I1
-Cw_en  en    vss  3f    $ ~35 um: PU, SPG, SPU
-Cw_snb snb   vss  3f    $ ~35 um: I2, GD, FD
-Cw_g   g     vss  4f    $ ~50 um: clamp, NR gates
-Cw_rr  rr    vss  3f    $ ~40 um: PR row, PO
-Cw_fd  fd    vss  4f    $ ~50 um: DF, MSP, MSC, NSU, NNS
-Cw_pxg pxg   vss  2f    $ ~25 um: SPG, SPU, PX
-Cw_nxd nxd   vss  2f    $ ~25 um: NXD, NSU
+*--- wire loads: extracted from layout/startup.py (signoff/startup.toml), none estimated here -
 .ends startup
 
 *--- units by junction position ------------------------------------------------
+* contacted end 0.29 W um2, 0.58 + 2 W um; shared strip 0.425 W um2, 0.85 + W um
 * PMOS contacted both sides
 .subckt su_pc d g s b
 XM  d g s b sky130_fd_pr__pfet_01v8 W=2 L=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -205,11 +204,11 @@ XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends su_nc
 * NMOS string: drain end, inside, source end
 .subckt su_nd d g s b
-XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.15 pd=2.58 ps=0.3
+XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.29 as=0.425 pd=2.58 ps=1.85
 .ends su_nd
 .subckt su_nu d g s b
-XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.15 as=0.15 pd=0.3 ps=0.3
+XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.425 as=0.425 pd=1.85 ps=1.85
 .ends su_nu
 .subckt su_ns d g s b
-XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.15 as=0.29 pd=0.3 ps=2.58
+XM  d g s b sky130_fd_pr__nfet_01v8 W=1 L=4 ad=0.425 as=0.29 pd=1.85 ps=2.58
 .ends su_ns

@@ -1,16 +1,18 @@
 #-----------------------------------------------------------------------------------------------
-# layout.mk   core_array GDS and its datasheet picture
+# layout.mk   the drawn leaves' GDS and their datasheet picture
 #-----------------------------------------------------------------------------------------------
-#   make layout       build/gds/core_array.gds from layout/core_array.py (gdstk)
-#   make layout-png   doc/core_array.png, a generated file, from the GDS (KLayout's module)
+#   make layout       build/gds/LEAF.gds from layout/LEAF.py (gdstk), every leaf
+#   make layout-png   doc/core_array.png and doc/leaves.png, generated files, from the GDS
+#                     (KLayout's module)
 PY         ?= python3
 PYTHON_EXE ?= python3
+LEAVES     := core_array cil_mirror out_branch out_filter pdown startup
 
 .PHONY: layout layout-png
-# always redrawn (under a second): a planted fault's patch must never meet a stale GDS
+# always redrawn (a few seconds): a planted fault's patch must never meet a stale GDS
 layout:
 	mkdir -p build/gds
-	$(PY) layout/core_array.py build/gds/core_array.gds
+	set -e; for c in $(LEAVES); do $(PY) layout/$$c.py build/gds/$$c.gds; done
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_array.py build/gds/core_array.gds doc/core_array.png
