@@ -116,8 +116,10 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
    * - R13 poor supply rejection
      - VREF/VDD -19.2 dB at 1 kHz; a 1.95 to 1.4 V step dips VREF by 99.6 mV.
      - serious
-     - MIM from pg and pc to vdd so the mirror gates follow the supply.
-     - psrr bench and its own rows.
+     - MIM from pg and pc to vdd so the mirror gates follow the supply. Drawn, the leaves keep pg
+       off vss and the loop's high-impedance nodes (ng, d2) off vdd: quiet, short tracks and the
+       MIM over the well, above the cascode row (doc/notes.md 30).
+     - psrr bench and its own rows, on the drawn leaves; its crossings (benches/crossings.toml).
    * - R14 start-up draws up to 44 % of the supply
      - 37 nA of 85 nA at ff, 80 C, 1.95 V.
      - moderate
@@ -235,11 +237,16 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - With gostrim.toml listing the drawn macro alone, the benches that wire leaves stop and the
        faults in leaf schematics change only the LVS reference.
      - serious
-     - Not yet met: nothing but the core array is drawn. gostrim.toml keeps the six leaves listed;
-       the five block configurations and gostrim_macro.toml come with the drawing issue. Their
-       locked corners are copied to signoff/ (signoff lock) and each stands in signoff/pending
-       as not built.
-     - signoff lock (the copies); signoff/pending (cil_mirror_layout ... gostrim_macro).
+     - Met for the leaves: all six are drawn (layout/LEAF.py on layout/units.py), each with its
+       configuration signoff/LEAF.toml (drc, lvs, one row on the block alone), and gostrim.toml
+       keeps the six listed, each with its layout key, so every row simulates their extraction
+       (the kit's inverter in the benches too, from the kit's GDS). The faults in drawn leaves are
+       planted in their layout scripts (out_branch_unit_slip, release_latched, build = "make
+       layout"), and mirror_wrong_cascode fails lvs of cil_mirror. The benches that probe devices
+       find them by their nets (leak_bench.py). gostrim_macro.toml comes with the assembly and
+       stands in signoff/pending.
+     - signoff run of the six leaf configurations and of gostrim.toml (faults 8 of 8 on the drawn
+       leaves); signoff/pending (gostrim_macro).
    * - R29 the supply-event table does not fit in CI
      - 31.9 min on 8 cores before the new rows; a later machine may have 2 cores.
      - moderate
@@ -318,5 +325,7 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - out_branch's port ma exists for PS only; pdown.spice said pdn drives the start-up's coupling.
      - moderate
      - The start-up's ports are unchanged (ma stays, R31); cil_mirror gained vss and db for the sink
-       cascode. pdown.spice's comment is corrected. cil_mirror is drawn first in the next issue.
-     - signoff/pending (the layouts).
+       cascode. pdown.spice's comment is corrected. The five leaves were drawn once the start-up had
+       landed, with its ports and clamps settled.
+     - signoff run of signoff/cil_mirror.toml, out_branch.toml, out_filter.toml, pdown.toml and
+       startup.toml.

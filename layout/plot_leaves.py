@@ -1,8 +1,8 @@
 #-----------------------------------------------------------------------------------------------
 # plot_leaves.py   the drawn leaves side by side, GDS to a small PNG
 #-----------------------------------------------------------------------------------------------
-# Generates doc/leaves.png (make layout-png): each leaf's GDS read as drawn and placed in a row,
-# 5 um apart, in the order given, a picture only (no assembly). Layer colours from the kit's
+# Generates doc/leaves.png (make layout-png): each leaf's GDS read as drawn and placed in rows,
+# 5 um apart, in the order given ("/" starts a new row below), a picture only (no assembly). Layer colours from the kit's
 # KLayout layer file; wells, diffusion, poly, metal1 to metal4 and the MIM shown.
 import os
 import sys
@@ -15,17 +15,20 @@ png, gds = sys.argv[1], sys.argv[2:]
 top_ly = db.Layout()
 top_ly.dbu = 0.001
 top = top_ly.create_cell("leaves")
-x = 0.0
+x, y, row_h = 0.0, 0.0, 0.0
 for path in gds:
+    if path == "/":
+        x, y, row_h = 0.0, y - row_h - 5.0, 0.0
+        continue
     src = db.Layout()
     src.read(path)
     cell = src.top_cell()
     tgt = top_ly.create_cell(cell.name)
     tgt.copy_tree(cell)
     box = tgt.dbbox()
-    top.insert(db.DCellInstArray(tgt.cell_index(), db.DTrans(x - box.left, -box.bottom)))
-    top.shapes(top_ly.layer(1000, 0)).insert(db.DText(cell.name, db.DTrans(x, -4.0)))
+    top.insert(db.DCellInstArray(tgt.cell_index(), db.DTrans(x - box.left, y - box.top)))
     x += box.width() + 5.0
+    row_h = max(row_h, box.height())
 tmp = png + ".gds"
 top_ly.write(tmp)
 
@@ -43,5 +46,5 @@ while not it.at_end():
     it.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1600, 500)
+view.save_image(png, 1500, 560)
 os.remove(tmp)

@@ -129,7 +129,7 @@ supply, and rows that sweep temperature or supply do so inside their bench.
 | switch off-current | 80 C, all open, with the vref clamp, share of the load | 0.010 | 0.014 | 0.023 | % | extracted core, CI run of c9840a3 |
 | model against transistors | 64 codes, -20..80 C, 1.8 V | | 1.33 | | mV | model against the extracted core, CI run of c9840a3 (tt only; ss_cold and ff_hot not rerun with this start-up) |
 | noise, 0.5 to 150 Hz | reset code, 5 pF | 95.0 | 96.3 | 100.0 | uV rms | extracted core, CI run of c9840a3, .noise estimate |
-| area | core array, drawn | | 6252 | | um2 | layout, signoff run of core_array.toml |
+| area | the six drawn leaves, before assembly | | 17,826 | | um2 | layout, signoff runs of the leaves (section 14) |
 
 ## 4. Supply current at every corner
 
@@ -398,12 +398,33 @@ adds 0.86 pA at ff_hot, 80 C (leak bench, extracted core, CI run). The external 
 may be anything from none to 5 pF (second review, case 2); the start-up, wake-up and mode rows hold
 at 1 fF and at 5 pF.
 
-## 14. Area
+## 14. Layout and area
 
-The drawn core array is 113.3 um by 55.2 um, 6252 um2 (layout, signoff run of core_array.toml). The
-other blocks are not drawn; from the floorplans in their files' comments the macro comes to about
-12,800 um2 before routing (cil_mirror 140 x 22 um with its five MIM units above, out_branch
-140 x 12 um, startup 30 x 25 um, pdown 25 x 15 um, out_filter 25 x 25 um), an estimate. The trim register's die in the flow is 90 um by 90 um.
+Every leaf is drawn by a short gdstk script (layout/LEAF.py, on layout/units.py: rows of identical
+units, taps, rings and the MIM unit), clean in Magic's and KLayout's DRC and matched by netgen in
+its own configuration (signoff/LEAF.toml), which also holds one row on the block alone. Sizes from
+the GDS, areas signoff's LEAF.area_um2 and rows from `signoff run signoff/LEAF.toml` on the drawn
+leaves of the CI run (extracted layout):
+
+| leaf | size | area | matching | row on the block alone | reached | limit |
+|---|---|---|---|---|---|---|
+| core_array | 113.3 x 55.2 um | 6252 um2 | common centroid, point symmetry | VREF of the load string, codes 0 and 63 | 0.647 to 0.827 V | 0.55 to 0.95 V |
+| cil_mirror | 167.4 x 31.9 um | 5348 um2 | mirror strings A B C / C B A, one centroid; cascodes grouped | N1's and N3's branch over the diode's, 30 samples at each corner | 0.961 to 1.028 | 0.90 to 1.10 |
+| out_branch | 96.6 x 13.2 um | 1278 um2 | one device a row, dummies | gain a against the mirror's diode; 30 samples at tt | 1.9995 to 2.0005; 1.974 to 2.040 | 1.94 to 2.06 |
+| out_filter | 26.3 x 25.3 um | 664 um2 | | capacitance at vref | 1.18 to 1.48 pF | 1 to 2 pF |
+| pdown | 34.7 x 14.6 um | 506 um2 | | slowest clamp's pull time after pd rises | 1.10 to 4.48 us | at most 50 us |
+| startup | 124.5 x 30.3 um | 3777 um2 | PO on PR's centroid; clamp, cut and sinks on one centroid | sense threshold over the operating point's current | 0.22 to 0.49 | 0.1 to 0.6 |
+
+The six leaves come to 17,826 um2 before the assembly places and joins them (the next issue); the
+trim register's die in the flow is 90 um by 90 um. The mirror's five MIM units (pg to vdd) lie over
+its mirror and bias rows, wholly over its n-well, and above the cascode row, so that the loop's
+high-impedance drains ng and d2 run under no plate (doc/notes.md 30). In every bench of
+signoff/gostrim.toml the leaves are their extracted netlists; the wires between them are still the
+estimates in cells/gostrim.spice (Cw_ lines) until the assembly's extraction replaces them. The
+picture (`make layout-png`, doc/leaves.png) shows, top row, core_array and cil_mirror; bottom row,
+out_branch, out_filter, pdown and startup, each as drawn, not as placed.
+
+![the six drawn leaves](leaves.png)
 
 ## 15. Curves
 

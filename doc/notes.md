@@ -426,3 +426,43 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   ng set by .ic at 0.32 to 0.48 V, ns at 0.25 V, pg at vdd - 0.78 V, 1.4 V, -20 C) returned in 0.08
   to 1.44 ms at every corner but ff_hot with ng at 0.48 V, where the loop stayed nearly off and the
   sense read it as running. The brown-out rows are met at ff_hot; the band's top is not closed.
+
+## 30. Drawing the leaves: what the extraction showed
+Runs: `signoff run signoff/LEAF.toml` for each leaf, `signoff sim signoff/gostrim.toml psrr` on the
+drawn leaves at tt, ss_cold and ff_hot (1 fF and 5 pF), and Magic's extraction of the leaves alone,
+2026-12-26; all on the extracted layout, the wires between leaves still estimated.
+- Seen: with the leaves first drawn (shared strips and routing as in core_array), VREF/VDD at 1 kHz
+  was -36.5 dB at tt (row psrr_1khz, -40 dB) and the rail step 8.0 mV (row psrr_step, 5 mV); with
+  the mirror, the output branch and the start-up as schematics, -47.2 dB and 2.2 mV.
+- Cause, found by adding each extracted coupling to the schematic leaves one at a time: the loop's
+  high-impedance nodes took capacitance from nets that follow vdd. In cil_mirror the interleaved
+  cascode row ran ng's, d2's and ns's tracks side by side over its whole length, under the MIM's
+  vdd plane: ng 20.5 fF to vdd and 13.8 fF to d2 (pg in the macro), ns 12.8 fF to d2 (-42.7, -41.1
+  and -42.5 dB alone). pg took capacitance to vss and the floor's nodes, which keeps it from
+  following vdd through its MIM: 21 fF in the start-up (SPG and MSP at the far ends of their rows),
+  4.2 fF in out_branch (its lowest track 0.9 um from the well's edge), and 8 to 12 fF from the MIM
+  itself. Each fF from pg to vss costs about 0.17 dB at 1 kHz and 0.08 mV of the step; an fF from
+  ng to vdd 0.1 dB; an fF from vref to vdd 0.03 dB.
+- Fix (layout only; no device changed): units.draw_rows gives a listed net an empty track on each
+  side ("quiet"); cil_mirror's cascodes grouped by branch (their mismatch moves a branch only
+  through the mirror's VSD), ng, d2, ns and pg quiet, ns out on the NMOS row, and the MIM moved
+  above the cascode row, wholly over a well raised past the bias row; out_branch's vref quiet and
+  its cascode row at the bottom; the start-up's SPG and MSP at the left end of row 2 under PS and
+  PZ, pg quiet. Result: ng 5.1 fF to vdd, pg 8.4 fF to vss in cil_mirror, 1.1 fF in the start-up,
+  2.3 fF in out_branch; psrr_1khz -42.6 to -41.4 dB and psrr_step 3.2 to 4.5 mV over the three
+  corners, and -43.1 to -41.1 dB, 3.1 to 4.6 mV at the six crossings of benches/crossings.toml.
+  The schematic's 5 dB of margin is 1.4 dB now; the wires between leaves (Cw_pg 6 fF to vss in
+  cells/gostrim.spice, about 1 dB) are the assembly's to keep short and over vdd.
+- Not fixed: Magic gives the MIM's top plate about 0.6 to 1.3 fF to the substrate for each 10 x 10
+  um unit even over an n-well and with a 10 um metal3 margin (a probe of one unit), so pg keeps
+  ~7.5 fF to vss in the mirror. pg on the bottom plate instead gave 12.5 fF (the metal3 plate's
+  own share), so the top plate stays pg.
+- Other failures on the way, each fixed: units.via3's metal3 pad enclosed the via by 0.065 um
+  (via3.5 wants 0.09 on two sides; now 0.09); at L 0.5 the start-up's inverters had 0.135 um of
+  met1 between gate and contact stubs (met1.2: their contacted ends are 0.30 um, local to
+  layout/startup.py); the start-up's sense node sn took 29.5 fF of wiring with the hold at the far
+  end of NB (14 fF with HS beside NBC); the schematics' shared strips (0.30 um2, 0.30 um) were not
+  what is drawn (0.425 W um2 and 0.85 + W um a side) and were corrected; and with the kit's
+  netlist in [spice] include beside the kit's inverter as a listed cell, ngspice kept the
+  netlist's copy ("redefinition ... ignored"), so the include is gone from gostrim.toml and the
+  command benches list the inverter in their cells.
