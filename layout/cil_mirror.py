@@ -21,7 +21,6 @@
 # strings and the bias string, wholly over the n-well; their metal3 bottom plates one plane on
 # vdd (via1 + via2 on both n+ bars at the tap strips of rows 2 to 4), their metal4 top plates one
 # plane, taken down to pg's met2 port past the ring's right side (via3, via2).
-import sys
 import units as u
 
 NU, PU = u.NU, u.PU
@@ -129,8 +128,4 @@ def build(segments=SEGMENTS, ports=PORTS, name="cil_mirror"):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cil_mirror.gds"
-    cl = build()
-    u.write(cl, out)
-    b = cl.cell.bounding_box()
-    print(f"{out}: {b[1][0] - b[0][0]:.2f} x {b[1][1] - b[0][1]:.2f} um")
+    u.main(build, "cil_mirror")

@@ -7,16 +7,11 @@
 # poly bar above the diffusion. Each contact gets a met1 stub up or down to its net's met2 track
 # in the row; a net in several rows drops a met1 lane over the gates. Lengths in nm.
 import sys
-import datetime
-import gdstk
 
-#-----------------------------------------------------------------------------------------------
-# kit layers (GDS layer, datatype)
-#-----------------------------------------------------------------------------------------------
-DIFF, TAP, POLY, LICON, NPC = (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
-NSDM, PSDM, LI1, MCON = (93, 44), (94, 20), (67, 20), (67, 44)
-MET1, VIA1, MET2 = (68, 20), (68, 44), (69, 20)
-MET1_LBL, MET2_LBL = (68, 5), (69, 5)
+# kit layers, the cell, contacts, packing, the ring and the writer: layout/units.py
+from units import (DIFF, TAP, POLY, LICON, NPC, NSDM, PSDM, LI1, MCON, MET1, MET2, NU, Cell,
+                   diff_contact, gate_contact, pack, spans, draw_ring, via1, write,
+                   draw_segment as unit_segment)
 
 #-----------------------------------------------------------------------------------------------
 # unit and row geometry
@@ -87,58 +82,8 @@ def xg(c):
 #-----------------------------------------------------------------------------------------------
 # drawing
 #-----------------------------------------------------------------------------------------------
-class Cell:
-    def __init__(self, name):
-        self.cell = gdstk.Cell(name)
-        self.box = {}
-
-    def rect(self, layer, x0, y0, x1, y1):
-        assert all(v % 5 == 0 for v in (x0, y0, x1, y1)), "off the 5 nm grid"
-        self.cell.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000),
-                                      layer=layer[0], datatype=layer[1]))
-        b = self.box.get(layer, [x0, y0, x1, y1])
-        self.box[layer] = [min(b[0], x0), min(b[1], y0), max(b[2], x1), max(b[3], y1)]
-
-    def sq(self, layer, x, y, half):
-        self.rect(layer, x - half, y - half, x + half, y + half)
-
-    def label(self, layer, text, x, y):
-        self.cell.add(gdstk.Label(text, (x / 1000, y / 1000), layer=layer[0], texttype=layer[1]))
-
-
-def diff_contact(cl, x, ys):
-    """licons on diffusion at x, li1 over them, mcons at the ends; returns the met1 span"""
-    for y in ys:
-        cl.sq(LICON, x, y, 85)
-    cl.rect(LI1, x - 85, ys[0] - 165, x + 85, ys[-1] + 165)
-    for y in (ys[0], ys[-1]):
-        cl.sq(MCON, x, y, 85)
-    return ys[0] - 145, ys[-1] + 145
-
-
-def gate_contact(cl, x, y):
-    cl.sq(LICON, x, y, 85)
-    cl.sq(LI1, x, y, 165)
-    cl.sq(MCON, x, y, 85)
-    return y - 145, y + 145
-
-
 def draw_segment(cl, y0, seg, terms):
-    r, c0, n, gate, dn, sn = seg
-    x0, x1 = xg(c0), xg(c0 + n - 1) + L_U
-    cl.rect(DIFF, x0 - E_CON, y0, x1 + E_CON, y0 + W_U)
-    cl.rect(POLY, x0, y0 + BAR[0], x1, y0 + BAR[1])
-    cl.rect(NPC, x0, y0 + BAR[0], x1, y0 + BAR[1])
-    strip = {0: dn, n: sn}
-    if gate == "vss" and dn == "vss":
-        strip = {k: "vss" for k in range(n + 1)}           # dummy rows: every strip tied
-    for k in range(n):
-        g = xg(c0 + k)
-        cl.rect(POLY, g, y0 - ENDCAP, g + L_U, y0 + BAR[0])
-        terms.append((r, g + L_U // 2, gate_contact(cl, g + L_U // 2, y0 + GATE_Y), gate))
-    for k, net in strip.items():
-        x = x0 - E_CON // 2 if k == 0 else x1 + E_CON // 2 if k == n else xg(c0 + k) - STRIP // 2
-        terms.append((r, x, diff_contact(cl, x, [y0 + 160, y0 + 500, y0 + 840]), net))
+    unit_segment(cl, NU, y0, seg, terms)
 
 
 def draw_switch(cl, y0, xs, sw, terms):
@@ -150,16 +95,6 @@ def draw_switch(cl, y0, xs, sw, terms):
     terms.append((r, xp + SW_L // 2, gate_contact(cl, xp + SW_L // 2, y0 + GATE_Y), gate))
     for x, net in ((xs + E_SW // 2, dn), (xp + SW_L + E_SW // 2, sn)):
         terms.append((r, x, diff_contact(cl, x, [y0 + 500]), net))
-
-
-def pack(intervals):
-    """left-edge packing of (x0, x1, net) on the fewest tracks; returns {net: track}"""
-    ends, track = [], {}
-    for x0, x1, net in sorted(intervals):
-        k = next((i for i, e in enumerate(ends) if e + 300 <= x0), len(ends))
-        ends[k:k + 1] = [x1]
-        track[net] = k
-    return track, len(ends)
 
 
 def build(segments=SEGMENTS, switches=SWITCHES, ports=PORTS, ncols=NCOLS, nrows=NROWS, name="core_array"):
@@ -190,15 +125,7 @@ def build(segments=SEGMENTS, switches=SWITCHES, ports=PORTS, ncols=NCOLS, nrows=
 
     # met2 tracks of every row
     edge = {"L": ring_l - 1200, "R": ring_r + 1200}
-    span = {}
-    for r, x, _, net in terms:
-        b = span.setdefault((r, net), [x, x])
-        b[0], b[1] = min(b[0], x), max(b[1], x)
-    for (r, net), b in span.items():
-        if net in lane:
-            b[0], b[1] = min(b[0], lane[net]), max(b[1], lane[net])
-        if net == "vss":
-            b[0], b[1] = ring_l, ring_r
+    span = spans(terms, lane, {"vss": (ring_l, ring_r)})
     for net, r, side in ports:
         b = span[(r, net)]
         b[0], b[1] = min(b[0], edge[side]), max(b[1], edge[side])
@@ -222,20 +149,20 @@ def build(segments=SEGMENTS, switches=SWITCHES, ports=PORTS, ncols=NCOLS, nrows=
     for r, x, (m0, m1), net in terms:
         y = ty(r, net)
         cl.rect(MET1, x - 130, min(m0, y - 160), x + 130, max(m1, y + 160))
-        cl.sq(VIA1, x, y, 75)
+        via1(cl, x, y)
     for (r, net), b in span.items():
         y = ty(r, net)
         cl.rect(MET2, b[0] - 200, y - 130, b[1] + 200, y + 130)
         if net == "vss":
             for x in (ring_l, ring_r):
-                cl.sq(VIA1, x, y, 75)
+                via1(cl, x, y)
     for net, x in lane.items():
         ys = [ty(r, net) for r in rows_of[net]]
         cl.rect(MET1, x - 130, min(ys) - 160, x + 130, max(ys) + 160)
         for y in ys:
-            cl.sq(VIA1, x, y, 75)
+            via1(cl, x, y)
     for net, r, side in ports:
-        cl.label(MET2_LBL, net, edge[side], ty(r, net))
+        cl.label(MET2, net, edge[side], ty(r, net))
 
     # implant over each row, a substrate tap above it (LU.2: n-diff within 15 um of a p-tap)
     d = cl.box[DIFF]
@@ -249,36 +176,13 @@ def build(segments=SEGMENTS, switches=SWITCHES, ports=PORTS, ncols=NCOLS, nrows=
             cl.sq(LICON, x, y + TAP_Y + 205, 85)
     yb, yt = y_of(min(rows)) - 900, y_of(max(rows)) + pitch + 100
     draw_ring(cl, ring_l, yb, ring_r, yt)
-    cl.label(MET1_LBL, "vss", ring_l, (yb + yt) // 2)
+    cl.label(MET1, "vss", ring_l, (yb + yt) // 2)
     return cl, pitch, lane
 
 
 def dummies_for(ncols, nrows):
     segs = [(r, -1, ncols + 2, "vss", "vss", "vss") for r in (-1, nrows)]
     return segs + [(r, c, 1, "vss", "vss", "vss") for r in range(nrows) for c in (-1, ncols)]
-
-
-def draw_ring(cl, xl, yb, xr, yt):
-    """p+ tap ring 0.41 um wide on the given centre lines, li1 and met1 over it"""
-    for lay, h in ((TAP, 205), (LI1, 205), (MET1, 205), (PSDM, 330)):
-        cl.rect(lay, xl - h, yb - h, xr + h, yb + h)
-        cl.rect(lay, xl - h, yt - h, xr + h, yt + h)
-        cl.rect(lay, xl - h, yb - h, xl + h, yt + h)
-        cl.rect(lay, xr - h, yb - h, xr + h, yt + h)
-    for y in (yb, yt):
-        for x in range(xl + 510, xr - 509, 510):
-            cl.sq(LICON, x, y, 85)
-            cl.sq(MCON, x, y, 85)
-    for x in (xl, xr):
-        for y in range(yb + 510, yt - 509, 510):
-            cl.sq(LICON, x, y, 85)
-            cl.sq(MCON, x, y, 85)
-
-
-def write(cl, path):
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    lib.add(cl.cell)
-    lib.write_gds(path, timestamp=datetime.datetime(2024, 1, 1))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ layout:
 	set -e; for c in $(LEAVES); do $(PY) layout/$$c.py build/gds/$$c.gds; done
 
 layout-png: layout
-	$(PYTHON_EXE) layout/plot_array.py build/gds/core_array.gds doc/core_array.png
+	$(PYTHON_EXE) layout/plot_leaves.py --size=1200x600 doc/core_array.png build/gds/core_array.gds
 	$(PYTHON_EXE) layout/plot_leaves.py doc/leaves.png build/gds/core_array.gds \
 	  build/gds/cil_mirror.gds / build/gds/out_branch.gds build/gds/out_filter.gds \
 	  build/gds/pdown.gds build/gds/startup.gds

@@ -13,7 +13,6 @@
 # them, and the 1.95 to 1.4 V rail step moved VREF by 5.3 mV against 2.2 mV (doc/notes.md 30).
 # The cascode row is the lowest, the strings above it: the lowest row's tracks lie 0.9 um from the
 # well's edge, where pg took 4.2 fF of fringe to the substrate; pg must follow vdd (note 30).
-import sys
 import units as u
 
 KINDS = {0: u.PU, 1: u.PU, 2: u.PU}
@@ -41,8 +40,4 @@ def build(segments=SEGMENTS, ports=PORTS, name="out_branch"):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/out_branch.gds"
-    cl = build()
-    u.write(cl, out)
-    b = cl.cell.bounding_box()
-    print(f"{out}: {b[1][0] - b[0][0]:.2f} x {b[1][1] - b[0][1]:.2f} um")
+    u.main(build, "out_branch")

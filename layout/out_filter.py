@@ -5,7 +5,6 @@
 # 1 um ledge on the left where the assembly drops its via2 row; top plate metal4 on vref over
 # the whole capm, via3 on a 0.8 um grid. No device below: the assembly may route metal1 and
 # metal2 under it.
-import sys
 import units as u
 
 
@@ -18,8 +17,4 @@ def build(name="out_filter"):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/out_filter.gds"
-    cl = build()
-    u.write(cl, out)
-    b = cl.cell.bounding_box()
-    print(f"{out}: {b[1][0] - b[0][0]:.2f} x {b[1][1] - b[0][1]:.2f} um")
+    u.main(build, "out_filter")

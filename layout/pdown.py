@@ -4,7 +4,6 @@
 # Three rows (layout/units.py): the NMOS pull-downs at pd and the inverter's NMOS, the vref
 # clamp XDV (nfet_01v8 W 1 L 8) alone, and the PMOS row in its n-well: the inverter's PMOS and
 # the two pull-ups at pdn. No matching: each clamp is one contacted unit, as cells/pdown.spice.
-import sys
 import units as u
 
 ND8 = u.Dev("n", 8000, 1000)      # XDV: L 8 for its off-leakage against the load's 13 nA
@@ -29,8 +28,4 @@ def build(segments=SEGMENTS, ports=PORTS, name="pdown"):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pdown.gds"
-    cl = build()
-    u.write(cl, out)
-    b = cl.cell.bounding_box()
-    print(f"{out}: {b[1][0] - b[0][0]:.2f} x {b[1][1] - b[0][1]:.2f} um")
+    u.main(build, "pdown")

@@ -1,8 +1,9 @@
 #-----------------------------------------------------------------------------------------------
 # plot_leaves.py   the drawn leaves side by side, GDS to a small PNG
 #-----------------------------------------------------------------------------------------------
-# Generates doc/leaves.png (make layout-png): each leaf's GDS read as drawn and placed in rows,
-# 5 um apart, in the order given ("/" starts a new row below), a picture only (no assembly). Layer colours from the kit's
+# Generates doc/leaves.png and doc/core_array.png (make layout-png): each leaf's GDS read as drawn
+# and placed in rows, 5 um apart, in the order given ("/" starts a new row below), a picture only
+# (no assembly). --size=WxH sets the picture's pixels (default 1500x560). Layer colours from the kit's
 # KLayout layer file; wells, diffusion, poly, metal1 to metal4 and the MIM shown.
 import os
 import sys
@@ -11,7 +12,11 @@ import klayout.lay as lay
 
 SHOWN = ("64/20", "65/20", "65/44", "66/20", "68/20", "69/20", "70/20", "71/20", "89/44")
 
-png, gds = sys.argv[1], sys.argv[2:]
+args = sys.argv[1:]
+size = (1500, 560)
+if args[0].startswith("--size="):
+    size = tuple(int(v) for v in args.pop(0)[7:].split("x"))
+png, gds = args[0], args[1:]
 top_ly = db.Layout()
 top_ly.dbu = 0.001
 top = top_ly.create_cell("leaves")
@@ -46,5 +51,5 @@ while not it.at_end():
     it.next()
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1500, 560)
+view.save_image(png, *size)
 os.remove(tmp)

@@ -19,7 +19,6 @@
 # Not matched: PS copies out_branch, NB copies N1 (core_array), PX copies the mirror device
 # (cil_mirror), NNS copies N3 (core_array). Those devices sit in other blocks, so the ratios rest
 # on the units' sizing alone, not on a shared centroid.
-import sys
 import units as u
 
 NI = u.Dev("n", 500, 420)          # XI1N, XI2N: the sense inverters' NMOS
@@ -102,8 +101,4 @@ def build(segments=SEGMENTS, ports=PORTS, name="startup"):
 
 
 if __name__ == "__main__":
-    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/startup.gds"
-    cl = build()
-    u.write(cl, out)
-    b = cl.cell.bounding_box()
-    print(f"{out}: {b[1][0] - b[0][0]:.2f} x {b[1][1] - b[0][1]:.2f} um")
+    u.main(build, "startup")

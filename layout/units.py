@@ -11,6 +11,7 @@
 # strip in one n-well over all of them; a p+ ring (vss) and n+ bars (vdd) close them. Lengths in
 # nm, on the 5 nm grid. Used by every leaf's script; core_array.py keeps its own array.
 import datetime
+import sys
 import gdstk
 
 #-----------------------------------------------------------------------------------------------
@@ -130,6 +131,21 @@ def draw_segment(cl, dev, y0, seg, terms, x0=0):
         terms.append((r, x, diff_contact(cl, x, contact_ys(dev, y0)), net))
 
 
+def spans(terms, lane, rails):
+    """x extent of each row's met2 track {(row, net): [x0, x1]}: its terminals and its lane; a
+    rail net ({net: (x0, x1)}) runs from bar to bar"""
+    span = {}
+    for r, x, _, net in terms:
+        b = span.setdefault((r, net), [x, x])
+        b[0], b[1] = min(b[0], x), max(b[1], x)
+    for (r, net), b in span.items():
+        if net in lane:
+            b[0], b[1] = min(b[0], lane[net]), max(b[1], lane[net])
+        if net in rails:
+            b[0], b[1] = rails[net]
+    return span
+
+
 def pack(intervals):
     """left-edge packing of (x0, x1, net) on the fewest tracks; returns {net: track}"""
     ends, track = [], {}
@@ -179,17 +195,7 @@ def draw_rows(name, kinds, segments, ports, x0s=None, gap_kind=2000, quiet=(), w
         lane[net] = min(free, key=lambda v: (abs(v - mean), v))
 
     # met2 tracks of every row
-    span = {}
-    for r, x, _, net in terms:
-        b = span.setdefault((r, net), [x, x])
-        b[0], b[1] = min(b[0], x), max(b[1], x)
-    for (r, net), b in span.items():
-        if net in lane:
-            b[0], b[1] = min(b[0], lane[net]), max(b[1], lane[net])
-        if net == "vss":
-            b[0], b[1] = ring_l, ring_r
-        if net == "vdd":
-            b[0], b[1] = nbar_l, nbar_r
+    span = spans(terms, lane, {"vss": (ring_l, ring_r), "vdd": (nbar_l, nbar_r)})
     for net, r, side in ports:
         b = span.setdefault((r, net), [lane.get(net, edge[side])] * 2)
         b[0], b[1] = min(b[0], edge[side]), max(b[1], edge[side])
@@ -312,3 +318,12 @@ def write(cl, path):
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     lib.add(cl.cell)
     lib.write_gds(path, timestamp=datetime.datetime(2024, 1, 1))
+
+
+def main(build, name):
+    """a leaf script's command line: build() written to argv[1] (default build/gds/NAME.gds)"""
+    out = sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{name}.gds"
+    cl = build()
+    write(cl, out)
+    b = cl.cell.bounding_box()
+    print(f"{out}: {b[1][0] - b[0][0]:.2f} x {b[1][1] - b[0][1]:.2f} um")

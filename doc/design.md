@@ -1,6 +1,6 @@
 # GOSTRIM design: sizing data and choices
 
-The whole reference on transistors, with the core array drawn and extracted, sized from the gm/ID tables of its two unit
+The whole reference on transistors, with its six leaves drawn and extracted, sized from the gm/ID tables of its two unit
 transistors and from the spread of its zero-TC code. Every number below names the run that made it.
 The technique is that of "Sub-1 V, 4 nA CMOS Voltage References with Digitally-Trimmable Temperature
 Coefficient" (sections II-IV); equation numbers are that paper's.
@@ -209,6 +209,16 @@ of a 1.95 to 1.4 V rail step in 1 us, with 1 fF and with 5 pF on vref.
 The MIM slows the start-up, since the start devices discharge it: the worst start-up went from
 0.44 ms to 0.91 ms (ss_cold, mismatch sample 19), inside the 2 ms limit.
 
+Drawn, the leaves gave pg capacitance to vss and the floor's nodes, and the loop's high-impedance
+drains ng and d2 capacitance to nets that follow vdd; VREF/VDD at 1 kHz fell to -36.5 dB at tt.
+Each fF from pg to vss costs about 0.17 dB and an fF from ng to vdd about 0.1 dB (one coupling at a
+time added to the schematic leaves, psrr bench at tt and ff_hot). The leaves' layouts keep those
+nets short and apart (doc/notes.md 30): with every leaf extracted the rows read -42.6 to -41.4 dB
+and 3.2 to 4.5 mV over the three corners (`signoff sim signoff/gostrim.toml psrr`, 2026-12-26), and
+-43.1 to -41.1 dB and 3.1 to 4.6 mV at the six crossings of benches/crossings.toml. What remains is
+mostly Magic's ~7.5 fF from the MIM's top plate (pg) to the substrate and the 6 fF estimate of pg's
+wire between the leaves, which the assembly should run beside vdd.
+
 ## 7. Loop stability
 
 The loop bench breaks the CIL loop at N2's drain, the only device that returns the loop's current
@@ -228,14 +238,13 @@ at 1 nA and 1.78 at 100 pA: a loop that slid towards its zero state reads above 
 
 ## 8. Wire loads
 
-Every net of the schematic blocks carries an estimated wire capacitance, named Cw_ and the net, with
-its length and layer from a sketch of the block's floorplan beside it. The per-length figures are
-the kit's Magic extraction values: met1 25.8 aF/um2 of area and 40.6 aF/um of fringe a side, about
-0.09 fF/um for a minimum line; met2 about 0.08 fF/um. cil_mirror and out_branch sit in one n-well
-each, so their wires run over the well and their Cw go to vdd; the start-up's and the top level's go
-to vss. The drawn core array has none: its extraction carries its wiring (698.7 fF in all).
+Every leaf is drawn, and its extraction carries its wiring (core_array 698.7 fF, cil_mirror 1101 fF,
+out_branch 257 fF, out_filter 70 fF, pdown 58 fF, startup 632 fF; signoff's LEAF.wiring_fF). The
+wires between the leaves are still estimates in cells/gostrim.spice, named Cw_ and the net, with
+their length beside them: met1 about 0.09 fF/um for a minimum line, met2 about 0.08 fF/um (the
+kit's Magic extraction values), to vss. The assembly replaces them with its extraction.
 
-## 9. The drawn core array
+## 9. The drawn leaves
 
 layout/core_array.py (gdstk) draws every NMOS unit of core_array on one pitch, 20 by 10 unit slots
 inside a ring of dummy units and a substrate tap ring, with a tap strip above every row (Magic's
@@ -251,6 +260,18 @@ the drawn segmentation and Magic's split of shared diffusion: a shared strip of 
 0.425 um2 and 1.85 um a side (with the gate edge), a contacted end 0.29 um2 and 2.58 um.
 
 ![core array](core_array.png)
+
+The five other leaves are drawn on the same units by layout/units.py (rows of units with met2
+tracks under them and met1 stubs, p+ tap strips and ring, n+ tap strips and bars in one n-well, the
+MIM unit), each by a short script with its placement typed in (layout/LEAF.py), and the schematics
+take the drawn junctions (PMOS W 2: 0.85 um2 and 2.85 um a side for a shared strip, 0.58 um2 and
+4.58 um for a contacted end). cil_mirror's mirror strings are interleaved A B C over C B A (A N1's
+branch, B the diode, C N3's), so the three centroids coincide; its cascodes are grouped by branch so
+that ng's and d2's tracks stay short (notes 30). out_branch is one n-well of its own with dummies,
+the start-up matches its copies inside the block (PO on PR's centroid; the clamp's two diodes, the
+cut's NSU and NXD, and MSP, DF and MSC on one centroid each); copies of devices in other leaves
+(PS, NB, PX, NNS) rest on their units' sizing alone. Each leaf's size, area and row are in the
+datasheet, section 14.
 
 ## 10. Crossings
 
@@ -455,10 +476,10 @@ the brown-outs at -20 C, 1.95 V VREF overshoots by 10.8 to 12.2 % (rows brownout
 brownout_0_overshoot), and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF takes 1.04 ms (row wake);
 section 5 and doc/notes.md, 29 give the three attempts at each. PS's tap on out_branch (R31) is
 unchanged. CI's CPU time is in signoff/pending while it is not held under R29's 180 minutes with
-margin (doc/notes.md, 28; the README names the last CI run's figure). The mirror, output branch,
-start-up, power-down clamps and filter stay schematics with estimated wire loads, so signoff prints
-the macro's rows as met on the schematic; their drawing, configurations and the macro's assembly
-are the next issue and stand in signoff/pending as not built. The sf and fs corners run as
+margin (doc/notes.md, 28; the README names the last CI run's figure). Every leaf is drawn and
+every row runs on their extractions, but the wires between the leaves are estimates until the
+macro is assembled (its placement, straps, pins, LEF and configuration gostrim_macro.toml are the
+next issue and stand in signoff/pending as not built). The sf and fs corners run as
 crossings (section 10, `make crossings` and `make crossings-trim`), not as rows.
 
 ## 17. Supply events
