@@ -1,17 +1,19 @@
 # GOSTRIM datasheet
 
 Resistorless MOS-only trimmable voltage reference, SKY130, for an always-on domain, with its 6-bit
-trim register. The core array is drawn and its extracted netlist is simulated; cil_mirror,
-out_branch, startup, pdown and out_filter are schematics with estimated wire loads. Every figure
-names its run and says whether it comes from the extracted core (with the schematic blocks), the
-schematic core, the model or the layout. "CI run" is `.ci/run` on a fresh clone of commit d99dc08,
-2026-12-25 (`signoff run signoff/gostrim.toml`, its build/signoff/gostrim/spec), the first commit
-with the power-down pin; the CI run of commit ec1ff4c, with the OTP-backed register, gave the same
-figures but for the start-up's, which the register's clock burst moved by up to 0.04 ms, and the
-register's own, and those are named where they appear. Sections 3 (where a row names it), 8 and 9
-quote the CI run of commit c9840a3 (2026-12-26), with the start-up of doc/design.md, section 5; the
-other sections still quote the runs they name, with earlier start-ups, and the README's table gives
-every row's figure from the run of c9840a3.
+trim register. Every leaf is drawn and the benches simulate their extracted netlists, with the wires
+between the leaves estimated until the macro is assembled (section 14). Every figure names its run
+and says whether it comes from the extracted leaves, the extracted core with schematic blocks (the
+runs before the leaves were drawn), the schematic, the model or the layout. Sections 3 and 14 quote
+the CI run of commit 255ab3e (`.ci/run` on a fresh clone, 2026-12-26, `signoff run` of the six leaf
+configurations and of signoff/gostrim.toml), the first with every leaf drawn; the README's table
+gives every row's figure from that run. Sections 8 and 9 quote the CI run of commit c9840a3
+(2026-12-26), the same start-up with schematic blocks; the run of 255ab3e moved those rows' extremes
+by up to 0.1 ms and 0.7 % of overshoot (the README's table against the run of c9840a3's). "CI run" elsewhere is `.ci/run` on a fresh clone of commit
+d99dc08, 2026-12-25, the first commit with the power-down pin; the CI run of commit ec1ff4c, with the
+OTP-backed register, gave the same figures but for the start-up's, which the register's clock burst
+moved by up to 0.04 ms, and the register's own, and those are named where they appear. The other
+sections quote the runs they name, with earlier start-ups.
 
 ## 1. Pins
 
@@ -112,23 +114,24 @@ supply, and rows that sweep temperature or supply do so inside their bench.
 |---|---|---|---|---|---|---|
 | supply | | 1.4 | 1.8 | 1.95 | V | |
 | temperature | | -20 | | 80 | C | |
-| VREF, trimmed | 1.8 V, mean over -20..80 C, first pick | 0.728 | 0.746 | 0.763 | V | extracted core, CI run of c9840a3 (trim) |
-| TC after trim | box, -20..80 C, 1.8 V, worst of eight read cases | 25.2 | 26.9 | 28.5 | ppm/C | extracted core, CI run of c9840a3 |
-| TC after trim, 30 mismatch samples | as above, tt (typ: median) | 20.1 | 24.6 | 27.2 | ppm/C | extracted core, CI run of c9840a3 |
-| step near the pick | signed end-point TC, adjacent codes | 8.9 | 10.8 | 10.8 | ppm/C | extracted core, CI run of c9840a3 |
-| line | 1.4 to 1.95 V, first pick | 0.23 | 0.23 | 0.27 | mV | extracted core, CI run of c9840a3 |
-| supply current | 27 C, 1.8 V, first pick | | 38.8 | | nA | extracted core, CI run of c9840a3 (transient) |
-| supply current, power-down | pd high, -20 and 80 C, every corner, macro alone | 0.052 | 0.068 | 0.101 | nA | extracted core, CI run of c9840a3 (pdown, transient) |
-| start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.49 | 0.51 to 1.02 | 1.09 | ms | extracted core, CI run of c9840a3 |
-| start-up to 1 %, bare vref | as above, 1 fF | 0.29 | 0.29 to 0.94 | 1.00 | ms | extracted core, CI run of c9840a3 |
-| start-up overshoot | as above, 1 fF and 5 pF | 0 | | 5.5 | % | extracted core, CI run of c9840a3 |
-| wake-up to 1 % | pd falls after 2 ms, 1.4 or 1.95 V, -20 and 80 C, 1 fF and 5 pF | 0.21 | 0.21 to 0.99 | 1.04 | ms | extracted core, CI run of c9840a3 (pdown); over 1 ms: section 9 |
-| wake-up overshoot | as above | 0 | | 6.5 | % | extracted core, CI run of c9840a3 (pdown) |
-| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.36 | | 0.88 | ms | extracted core, CI run of c9840a3 |
-| wake-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.25 | | 0.76 | ms | extracted core, CI run of c9840a3 (pdown) |
-| switch off-current | 80 C, all open, with the vref clamp, share of the load | 0.010 | 0.014 | 0.023 | % | extracted core, CI run of c9840a3 |
-| model against transistors | 64 codes, -20..80 C, 1.8 V | | 1.33 | | mV | model against the extracted core, CI run of c9840a3 (tt only; ss_cold and ff_hot not rerun with this start-up) |
-| noise, 0.5 to 150 Hz | reset code, 5 pF | 95.0 | 96.3 | 100.0 | uV rms | extracted core, CI run of c9840a3, .noise estimate |
+| VREF, trimmed | 1.8 V, mean over -20..80 C, first pick | 0.728 | 0.746 | 0.763 | V | extracted leaves, CI run of 255ab3e (trim) |
+| TC after trim | box, -20..80 C, 1.8 V, worst of eight read cases | 25.2 | 26.9 | 28.5 | ppm/C | extracted leaves, CI run of 255ab3e |
+| TC after trim, 30 mismatch samples | as above, tt (typ: median) | 20.7 | 24.7 | 27.8 | ppm/C | extracted leaves, CI run of 255ab3e |
+| step near the pick | signed end-point TC, adjacent codes | 8.9 | 10.8 | 10.8 | ppm/C | extracted leaves, CI run of 255ab3e |
+| line | 1.4 to 1.95 V, first pick | 0.23 | 0.23 | 0.27 | mV | extracted leaves, CI run of 255ab3e |
+| supply current | 27 C, 1.8 V, first pick | | 38.8 | | nA | extracted leaves, CI run of 255ab3e (transient) |
+| supply current, power-down | pd high, -20 and 80 C, every corner, macro alone | 0.052 | 0.068 to 0.091 | 0.103 | nA | extracted leaves, CI run of 255ab3e (pdown, transient) |
+| start-up to 1 %, 5 pF | 100 us ramp to 1.4 or 1.95 V, -20 and 80 C | 0.47 | 0.50 to 1.02 | 1.09 | ms | extracted leaves, CI run of 255ab3e |
+| start-up to 1 %, bare vref | as above, 1 fF | 0.28 | 0.28 to 0.93 | 1.00 | ms | extracted leaves, CI run of 255ab3e |
+| start-up overshoot | as above, 1 fF and 5 pF | 0 | | 6.0 | % | extracted leaves, CI run of 255ab3e |
+| wake-up to 1 % | pd falls after 2 ms, 1.4 or 1.95 V, -20 and 80 C, 1 fF and 5 pF | 0.21 | 0.21 to 1.00 | 1.04 | ms | extracted leaves, CI run of 255ab3e (pdown); over 1 ms: section 9 |
+| wake-up overshoot | as above | 0 | | 7.0 | % | extracted leaves, CI run of 255ab3e (pdown) |
+| start-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.35 | | 0.87 | ms | extracted leaves, CI run of 255ab3e |
+| wake-up, 30 mismatch samples | tt, 1.4 V, -20 C, 1 fF and 5 pF | 0.25 | | 0.76 | ms | extracted leaves, CI run of 255ab3e (pdown) |
+| switch off-current | 80 C, all open, with the vref clamp, share of the load | 0.010 | 0.014 | 0.023 | % | extracted leaves, CI run of 255ab3e |
+| model against transistors | 64 codes, -20..80 C, 1.8 V | | 1.33 | | mV | model against the extracted leaves, CI run of 255ab3e (tt only) |
+| noise, 0.5 to 150 Hz | reset code, 5 pF | 94.9 | 96.3 | 99.9 | uV rms | extracted leaves, CI run of 255ab3e, .noise estimate |
+| VREF/VDD at 1 kHz; rail step 1.95 to 1.4 V | code 32, 1 fF and 5 pF | -42.6; 3.2 | | -41.4; 4.5 | dB; mV | extracted leaves, CI run of 255ab3e (psrr) |
 | area | the six drawn leaves, before assembly | | 17,826 | | um2 | layout, signoff runs of the leaves (section 14) |
 
 ## 4. Supply current at every corner
@@ -403,8 +406,8 @@ at 1 fF and at 5 pF.
 Every leaf is drawn by a short gdstk script (layout/LEAF.py, on layout/units.py: rows of identical
 units, taps, rings and the MIM unit), clean in Magic's and KLayout's DRC and matched by netgen in
 its own configuration (signoff/LEAF.toml), which also holds one row on the block alone. Sizes from
-the GDS, areas signoff's LEAF.area_um2 and rows from `signoff run signoff/LEAF.toml` on the drawn
-leaves of the CI run (extracted layout):
+the GDS, areas signoff's LEAF.area_um2 and rows from `signoff run signoff/LEAF.toml` in the CI run
+of 255ab3e (extracted layout):
 
 | leaf | size | area | matching | row on the block alone | reached | limit |
 |---|---|---|---|---|---|---|

@@ -472,8 +472,8 @@ macro stayed off in power-down and woke; the slow process at 80 C and 1.4 V miss
 
 The read buffer of the chip's test mux (second review, case 1) is outside this macro and stands in
 signoff/pending. The start-up meets every supply event at every corner but two overshoot rows: after
-the brown-outs at -20 C, 1.95 V VREF overshoots by 10.8 to 12.2 % (rows brownout_06_overshoot and
-brownout_0_overshoot), and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF takes 1.04 ms (row wake);
+the brown-outs at -20 C, 1.95 V VREF overshoots by 11.5 to 12.3 % (CI run of 255ab3e; rows
+brownout_06_overshoot and brownout_0_overshoot), and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF takes 1.04 ms (row wake);
 section 5 and doc/notes.md, 29 give the three attempts at each. PS's tap on out_branch (R31) is
 unchanged. CI's CPU time is in signoff/pending while it is not held under R29's 180 minutes with
 margin (doc/notes.md, 28; the README names the last CI run's figure). Every leaf is drawn and
