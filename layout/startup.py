@@ -3,6 +3,8 @@
 #-----------------------------------------------------------------------------------------------
 # Rows of units (layout/units.py), every unit of cells/startup.spice its own device: three NMOS
 # rows, the sense inverters' NMOS and PMOS rows (W 0.42 L 0.5), three PMOS rows in one n-well.
+# No MIM: the plan's table names the start-up's MIM, but the redesigned start-up has none (its
+# floor is a bounded current, cells/startup.spice), so none is drawn.
 # Matched inside the block, where the design relies on the ratio:
 #   PO among PR    rows 6 and 7 each PR x 6, PO, PR x 6: PO's two units on the rows' centre
 #                  column, so PO's centroid is PR's (the floor's 1/12)
