@@ -9,7 +9,8 @@
 # Every contact gets a met1 stub to its net's met2 track in the row; a net in several rows gets a
 # met1 lane at a free x. NMOS rows carry a p+ tap strip above the diffusion, PMOS rows an n+ tap
 # strip in one n-well over all of them; a p+ ring (vss) and n+ bars (vdd) close them. Lengths in
-# nm, on the 5 nm grid. Used by every leaf's script; core_array.py keeps its own array.
+# nm, on the 5 nm grid. Used by every leaf's script; core_array.py takes the cell, contacts, unit
+# segment, spans, packing, ring and writer, and keeps its own placement and switch column.
 import datetime
 import sys
 import gdstk

@@ -120,15 +120,16 @@ out_branch's bench as the diode, and the other leaves' schematics in the start-u
 it (doc/notes.md 30); the wires between the leaves, still estimated, are the assembly's to keep off
 pg.
 
-The last CI run, `.ci/run` on a fresh clone of commit 255ab3e beside the shared folder with no HOME
-(2026-12-26), exited 0 in 1439 s of wall time on 8 cores (24 minutes) and 9456 s of CPU time (158
+The last CI run, `.ci/run` on a fresh clone of commit 7a85622 beside the shared folder with no HOME
+(2026-12-26), exited 0 in 1357 s of wall time on 8 cores (23 minutes) and 9102 s of CPU time (152
 minutes, within the 180 minutes that a 2-core machine allows; the CI run of d80a90e, with an earlier
 start-up, took 180.5 minutes, so the bound is kept in signoff/pending until it holds with margin,
 review R29): pytest 109 passed; core_array, cil_mirror, out_branch, out_filter, pdown and startup
-SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (1048 s), the three open ones all on
-signoff/pending, and 8 of 8 planted faults caught (211 s), among them the two moved into the
-layout scripts of out_branch and startup. The commits after 255ab3e share the layout scripts' code
-(every GDS byte-identical) and change documents.
+SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (996 s), the three open ones all on
+signoff/pending, and 8 of 8 planted faults caught (204 s), among them the two moved into the
+layout scripts of out_branch and startup. Its table is identical to that of the CI run of 255ab3e
+quoted above (7a85622 shares the layout scripts' code, every GDS byte-identical, and changes
+documents); that run took 1439 s and 9456 s. The commits after 7a85622 change documents.
 
 signoff/pending holds: VREF's overshoot after the brown-outs at -20 C, 1.95 V, 11.5 to 12.3 %
 against 10 % at every corner, and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF, 1.04 ms against 1 ms,
