@@ -129,8 +129,8 @@ SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (996 s), the three o
 signoff/pending, and 8 of 8 planted faults caught (204 s), among them the two moved into the
 layout scripts of out_branch and startup. Its table is identical to that of the CI run of 255ab3e
 quoted above (7a85622 shares the layout scripts' code, every GDS byte-identical, and changes
-documents); that run took 1439 s and 9456 s. The commits after 7a85622 change documents and one
-comment in layout/units.py.
+documents); that run took 1439 s and 9456 s. The commits after 7a85622 change documents, the text of
+signoff/pending and one comment in layout/units.py.
 
 signoff/pending holds: VREF's overshoot after the brown-outs at -20 C, 1.95 V, 11.5 to 12.3 %
 against 10 % at every corner, and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF, 1.04 ms against 1 ms,
