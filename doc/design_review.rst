@@ -318,8 +318,9 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - serious
      - benches/dc_probe.py (``make dc-probe``): 45 operating points a corner and supply, op after
        op as the trim bench; every candidate ran it first. The start-up of c9840a3: 0 of 270, and 0 in
-       30 mismatch samples at tt, 1.4 V. PX's gate is steered to pg or vdd, g and fd are pulled
-       down when en is low, no copy is switched into the sense.
+       30 mismatch samples at tt, 1.4 V; drawn and extracted (7a85622), the same. PX's gate is
+       steered to pg or vdd, g and fd are pulled down when en is low, no copy is switched into the
+       sense.
      - ``make dc-probe``; every DC bench of the sign-off run (trim, model, tempsweep, leak, ops).
    * - R38 three of the leaves planned to be drawn first depend on the start-up
      - out_branch's port ma exists for PS only; pdown.spice said pdn drives the start-up's coupling.

@@ -62,7 +62,7 @@ MIM_W, MIM_L, MIM_N, MIM_GAP = 26, 20, 5, 1500      # um, um, units, nm between 
 # The MIM: top plates (metal4) on pg, bottom plates (metal3) one plane on vdd, 2.5 um past the top
 # plates, all over the n-well, which reaches up past the bias row to hold it (0.6 um past it).
 # Magic gives a plate's edges and the capm area some capacitance to the substrate even over a
-# well: 12 fF on pg as first drawn, 7.5 fF so (pg on the bottom plates gave 12.5 fF), and each fF
+# well: 12 fF on pg as first drawn, 8.4 fF so (pg on the bottom plates gave 12.5 fF), and each fF
 # on pg costs VREF/VDD at 1 kHz ~0.17 dB (doc/notes.md 30). The MIM starts 1.5 um above the
 # cascode row's tracks, so that ng and d2 run under no plate (9.8 fF from vdd under it, 5 fF so).
 MIM_CLEAR = 1500

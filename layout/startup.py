@@ -23,31 +23,12 @@
 # on the units' sizing alone, not on a shared centroid.
 import units as u
 
-NI = u.Dev("n", 500, 420)          # XI1N, XI2N: the sense inverters' NMOS
-PI = u.Dev("p", 500, 420)          # XI1P, XI2P
-
-
-#-----------------------------------------------------------------------------------------------
-# local to this block: units.py draws a gate's met1 stub L/2 + 0.145 um from its contacted ends,
-# 0.135 um of met1 apart at L 0.5 (met1.2 wants 0.14). The inverter devices get contacted ends
-# of 0.30 um (0.126 um2 and 1.44 um at W 0.42, in cells/startup.spice); every other unit keeps
-# units.py's 0.29 um. The inverters sit two columns apart, so their ends keep 0.27 um of field.
-#-----------------------------------------------------------------------------------------------
-E_SMALL = 300
-_draw_segment = u.draw_segment
-
-
-def draw_segment(cl, dev, y0, seg, terms, x0=0):
-    if dev.L >= 520:
-        return _draw_segment(cl, dev, y0, seg, terms, x0)
-    keep, u.E_CON = u.E_CON, E_SMALL
-    try:
-        _draw_segment(cl, dev, y0, seg, terms, x0)
-    finally:
-        u.E_CON = keep
-
-
-u.draw_segment = draw_segment      # for this script's run only; units.py is unchanged
+# the sense inverters, W 0.42 L 0.5. units.py draws a gate's met1 stub L/2 + 0.145 um from its
+# contacted ends, 0.135 um of met1 apart at L 0.5 (met1.2 wants 0.14): their contacted ends are
+# 0.30 um (0.126 um2 and 1.44 um at W 0.42, in cells/startup.spice), every other unit keeps
+# 0.29 um. The inverters sit two columns apart, so their ends keep 0.27 um of field.
+NI = u.Dev("n", 500, 420, e_con=300)   # XI1N, XI2N
+PI = u.Dev("p", 500, 420, e_con=300)   # XI1P, XI2P
 KINDS = {0: u.NU, 1: u.NU, 2: u.NU, 3: NI, 4: PI, 5: u.PU, 6: u.PU, 7: u.PU}
 
 # clamp: A = DCA (g -> c1), B = DCB (c1 -> vss), A B B A repeated

@@ -25,16 +25,18 @@ VIA3, MET4, CAPM = (70, 44), (71, 20), (89, 44)
 LBL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
 
 
+E_CON   = 290                      # contacted end: 0.06 + licon 0.17 + 0.06
+
+
 class Dev:
-    """a unit: its channel and the slot pitch"""
-    def __init__(self, kind, L, W):
-        self.kind, self.L, self.W = kind, L, W
+    """a unit: its channel, its contacted ends and the slot pitch"""
+    def __init__(self, kind, L, W, e_con=E_CON):
+        self.kind, self.L, self.W, self.e_con = kind, L, W, e_con
         self.px = L + 850
 
 NU = Dev("n", 4000, 1000)          # nfet_01v8 W 1 L 4: the NMOS unit of every block
 PU = Dev("p", 8000, 2000)          # pfet_01v8 W 2 L 8: the PMOS unit
 
-E_CON   = 290                      # contacted end: 0.06 + licon 0.17 + 0.06
 STRIP   = 850                      # gate to gate
 ENDCAP  = 150                      # poly past diffusion (poly.8 0.13)
 TRACK0  = -200                     # lowest met2 track, from the diffusion's bottom
@@ -116,7 +118,8 @@ def draw_segment(cl, dev, y0, seg, terms, x0=0):
     r, c0, n, gate, dn, sn = seg
     xa, xb = xg(dev, c0, x0), xg(dev, c0 + n - 1, x0) + dev.L
     bar = (y0 + dev.W + 200, y0 + dev.W + 570)
-    cl.rect(DIFF, xa - E_CON, y0, xb + E_CON, y0 + dev.W)
+    e = dev.e_con
+    cl.rect(DIFF, xa - e, y0, xb + e, y0 + dev.W)
     cl.rect(POLY, xa, bar[0], xb, bar[1])
     cl.rect(NPC, xa, bar[0], xb, bar[1])
     strip = {0: dn, n: sn}
@@ -127,7 +130,7 @@ def draw_segment(cl, dev, y0, seg, terms, x0=0):
         cl.rect(POLY, g, y0 - ENDCAP, g + dev.L, bar[0])
         terms.append((r, g + dev.L // 2, gate_contact(cl, g + dev.L // 2, y0 + dev.W + 385), gate))
     for k, net in strip.items():
-        x = xa - E_CON // 2 if k == 0 else xb + E_CON // 2 if k == n else \
+        x = xa - e // 2 if k == 0 else xb + e // 2 if k == n else \
             xg(dev, c0 + k, x0) - STRIP // 2
         terms.append((r, x, diff_contact(cl, x, contact_ys(dev, y0)), net))
 

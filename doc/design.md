@@ -180,6 +180,12 @@ ss_cold sweep took about 9.5 minutes of wall time there (the previous start-up's
 sample 27 fell to ngspice's transient fallback there although the probe passed; with one unit
 the 30 samples pass.
 
+With every leaf drawn (cells and GDS of commit 7a85622, 2026-12-26, extracted leaves), `make
+dc-probe` again missed 0 of 270 points, and 0 of 1350 in 30 mismatch samples at tt, 1.4 V; in its
+CI run the TC sweep solved every point, at ss_cold 102 of them through true gmin stepping (tt 67,
+ff_hot 12), none through source stepping or the transient fallback, in about 9.1 minutes of wall
+time at ss_cold.
+
 Released, the start-up draws PS's 0.1 nA and leakage (row startup_share) and leaks into pg and pc
 through MSP, MSC, PZ and SPG (row startup_residual at 80 C); the figures of the last CI run are in
 the README.

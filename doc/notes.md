@@ -466,3 +466,7 @@ drawn leaves at tt, ss_cold and ff_hot (1 fF and 5 pF), and Magic's extraction o
   netlist in [spice] include beside the kit's inverter as a listed cell, ngspice kept the
   netlist's copy ("redefinition ... ignored"), so the include is gone from gostrim.toml and the
   command benches list the inverter in their cells.
+- Seen, not a failure of a row: with the start-up drawn, the planted fault release_latched is
+  caught by brownout_aim at 2.34 ms against 2 ms (the row reads 0.53 ms without it; CI run of
+  7a85622): the latched sense still lets the loop return after 2.3 ms at ff_hot, 80 C, 1.95 V, so
+  the fault is caught with little margin. Not changed here.
