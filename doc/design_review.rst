@@ -302,8 +302,9 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
      - NB behind its cascode at ns reads what N1's branch carries, and PS no longer loses its
        source since KC holds pc (R30). ``make strand``, with ng set by .ic at 0.32, 0.40, 0.45 and 0.48 V
        (1.4 V, -20 C, tt, ss_cold, ff_hot) returned in 0.08 to 1.44 ms in 11 of 12 runs; at
-       ff_hot with ng at 0.48 V the loop stayed nearly off: open at the band's top. The bench does
-       not print pg at the release.
+       ff_hot with ng at 0.48 V the loop stayed nearly off: open at the band's top. With every leaf
+       drawn (fc80839) it returned in 5 of 12: the extracted sense node sn (13 fF) reaches the band
+       more often (doc/notes.md, 30). Open. The bench does not print pg at the release.
      - Rows brownout_06 and brownout_0; ``make strand`` (doc/design.md, section 17); doc/notes.md, 29.
    * - R36 a release at pg's operating point alone misses the wake-up at ss_cold
      - ss_cold, 1.4 V, 5 pF: the loop's own 9.3 nA charges about 10 pF on vref in 0.6 to 1 ms.

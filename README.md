@@ -120,23 +120,26 @@ out_branch's bench as the diode, and the other leaves' schematics in the start-u
 it (doc/notes.md 30); the wires between the leaves, still estimated, are the assembly's to keep off
 pg.
 
-The last CI run, `.ci/run` on a fresh clone of commit 7a85622 beside the shared folder with no HOME
-(2026-12-26), exited 0 in 1357 s of wall time on 8 cores (23 minutes) and 9102 s of CPU time (152
+The last CI run, `.ci/run` on a fresh clone of commit fc80839 beside the shared folder with no HOME
+(2026-12-26), exited 0 in 1427 s of wall time on 8 cores (24 minutes) and 9477 s of CPU time (158
 minutes, within the 180 minutes that a 2-core machine allows; the CI run of d80a90e, with an earlier
 start-up, took 180.5 minutes, so the bound is kept in signoff/pending until it holds with margin,
 review R29): pytest 109 passed; core_array, cil_mirror, out_branch, out_filter, pdown and startup
-SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (996 s), the three open ones all on
-signoff/pending, and 8 of 8 planted faults caught (204 s), among them the two moved into the
+SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (1032 s), the three open ones all on
+signoff/pending, and 8 of 8 planted faults caught (233 s), among them the two moved into the
 layout scripts of out_branch and startup. Its table is identical to that of the CI run of 255ab3e
-quoted above (7a85622 shares the layout scripts' code, every GDS byte-identical, and changes
-documents); that run took 1439 s and 9456 s. The commits after 7a85622 change documents, the text of
-signoff/pending and one comment in layout/units.py.
+quoted above (the commits between share the layout scripts' code, every GDS byte-identical, and
+change documents); the runs of 255ab3e and 7a85622 took 1439 s and 9456 s, 1357 s and 9102 s. The
+commits after fc80839 change documents and signoff/pending's text.
 
 signoff/pending holds: VREF's overshoot after the brown-outs at -20 C, 1.95 V, 11.5 to 12.3 %
 against 10 % at every corner, and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF, 1.04 ms against 1 ms,
 each with three recorded attempts (doc/notes.md, 29); CI's CPU time (R29); the chip-level read
 buffer, which is not part of this macro; and the assembled macro (gostrim_macro), which comes with
-the next issue. PS's tap on out_branch's mirror drain (review R31) is unchanged.
+the next issue. PS's tap on out_branch's mirror drain (review R31) is unchanged. With the start-up
+drawn, the record of R35's stranded band (`make strand`) returns in 5 of 12 runs, against 11 of 12
+with its schematic: the sense node's extracted capacitance reaches the band more often
+(doc/design.md, section 17); the band is the next issue's.
 
 ## Commands
 

@@ -518,3 +518,15 @@ schematic blocks with the extracted core): VREF was within 1 % after 0.08 to 1.4
 ss_cold and 0.76 to 1.30 ms at ff_hot for ng up to 0.45 V, but at ff_hot with ng at 0.48 V the
 loop stayed nearly off (0.27 nA, ns 0.38 V) with the sense reading it as running: the band is not
 closed at its top at ff_hot, although the brown-out rows, whose dips leave ng lower, are met there.
+
+With every leaf drawn (cells and GDS of commit fc80839, `make strand`, 2026-12-26, extracted
+leaves) the band is wider: VREF returned in 5 of 12 runs (tt with ng at 0.32 V, 0.11 ms; ss_cold at
+all four, 0.09 to 0.13 ms); at tt with ng from 0.40 V and at ff_hot at all four the loop stayed
+nearly off (0.2 to 1.5 nA) with en low. The cause is the sense node's own capacitance: sn has
+about 13 fF of extracted wiring against the 2 fF estimate, and with the extraction's
+capacitances on sn alone removed (every other extracted capacitance kept) the runs return as the
+schematic's did, 11 of 12 (tt 0.08 to 1.41 ms, ff_hot 0.82 to 1.36 ms up to 0.45 V). A slower sn
+lets the released start-up stay released while the loop slides into the band where the static
+sense reads a charged ng as running (R35). sn with an empty track each side (11 fF) changed
+nothing. The CI rows of the brown-outs, whose dips leave ng lower, hold at every corner; the band
+is the next issue's (its row of R34 and R35).

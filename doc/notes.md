@@ -470,3 +470,9 @@ drawn leaves at tt, ss_cold and ff_hot (1 fF and 5 pF), and Magic's extraction o
   caught by brownout_aim at 2.34 ms against 2 ms (the row reads 0.53 ms without it; CI run of
   7a85622): the latched sense still lets the loop return after 2.3 ms at ff_hot, 80 C, 1.95 V, so
   the fault is caught with little margin. Not changed here.
+- Seen, open: with the start-up drawn, `make strand` (R35's band after a dip, a record) returned
+  in 5 of 12 runs, against 11 of 12 with the schematic start-up. Cause: the sense node sn's
+  extracted wiring (about 13 fF, 2 fF estimated); with sn's extracted capacitances removed the
+  runs return as before. sn quiet (11 fF) did not help. The static sense still reads the band's
+  charged ng as running; a drawn sn only reaches the band more often. Not fixed: the band is the
+  next issue's repair (doc/design.md, section 17).
