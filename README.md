@@ -120,17 +120,16 @@ out_branch's bench as the diode, and the other leaves' schematics in the start-u
 it (doc/notes.md 30); the wires between the leaves, still estimated, are the assembly's to keep off
 pg.
 
-The last CI run, `.ci/run` on a fresh clone of commit fc80839 beside the shared folder with no HOME
-(2026-12-26), exited 0 in 1427 s of wall time on 8 cores (24 minutes) and 9477 s of CPU time (158
-minutes, within the 180 minutes that a 2-core machine allows; the CI run of d80a90e, with an earlier
-start-up, took 180.5 minutes, so the bound is kept in signoff/pending until it holds with margin,
-review R29): pytest 109 passed; core_array, cil_mirror, out_branch, out_filter, pdown and startup
-SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (1032 s), the three open ones all on
-signoff/pending, and 8 of 8 planted faults caught (233 s), among them the two moved into the
-layout scripts of out_branch and startup. Its table is identical to that of the CI run of 255ab3e
-quoted above (the commits between share the layout scripts' code, every GDS byte-identical, and
-change documents); the runs of 255ab3e and 7a85622 took 1439 s and 9456 s, 1357 s and 9102 s. The
-commits after fc80839 change documents and signoff/pending's text.
+The last CI run, `.ci/run` on a fresh clone of commit 5bfa9a7 beside the shared folder with no HOME
+(2026-12-26), exited 0: pytest 109 passed; core_array, cil_mirror, out_branch, out_filter, pdown and
+startup SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (3050 s), the three open ones all
+on signoff/pending, and 8 of 8 planted faults caught (568 s), among them the two moved into the
+layout scripts of out_branch and startup. Every row's figure is the one quoted above from the run
+of 255ab3e (the commits between change the layout scripts' code, every GDS byte-identical, and
+documents). It took 3915 s of wall time on 8 cores (65 minutes) and 26975 s of CPU time (450
+minutes), over both bounds of review R29 (30 and 180 minutes), where the same work took 1427 s and
+9477 s in the CI run of fc80839 on an earlier machine (doc/notes.md 28; signoff/pending,
+ci_cpu_time); the runs of 255ab3e and 7a85622 took 1439 s and 9456 s, 1357 s and 9102 s.
 
 signoff/pending holds: VREF's overshoot after the brown-outs at -20 C, 1.95 V, 11.5 to 12.3 %
 against 10 % at every corner, and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF, 1.04 ms against 1 ms,

@@ -211,7 +211,9 @@ The table gives VREF/VDD from .ac at code 32, and the peak deviation of VREF whi
 from 1.95 to 1.4 V in 1 us and back 1 ms later. Before the repair the old start-up coupled vdd into
 vref; after it, a 5 pF MIM holds the mirror gate pg to vdd (doc/design.md, section 6). The first
 four rows are the first cut's schematic (`signoff sim signoff/gostrim.toml psrr`, run on a copy of
-the first cut with the psrr bench added, 2026-12-24).
+the first cut with the psrr bench added, 2026-12-24); the "after" rows are the six extracted leaves,
+the wires between them estimated, from the psrr bench of the CI run of 5bfa9a7 (2026-12-26, the
+circuit of 255ab3e; its 1 kHz and step figures are those of section 3).
 
 | circuit, corner, load on vref | 100 Hz (dB) | 1 kHz (dB) | 10 kHz (dB) | step (mV) |
 |---|---|---|---|---|
@@ -219,12 +221,9 @@ the first cut with the psrr bench added, 2026-12-24).
 | before, tt, 1 fF | -38.7 | -19.2 | -10.4 | 99.8 |
 | before, ss_cold, 5 pF | -60.9 | -49.3 | -47.2 | 32.3 |
 | before, ff_hot, 5 pF | -38.5 | -19.5 | -13.1 | 79.7 |
-| after, extracted core with schematic blocks (CI run of d99dc08), tt, 1 fF / 5 pF | -59.9 / -59.9 | -45.1 / -45.7 | -45.3 / -52.2 | 3.22 / 2.38 |
-| after, extracted core with schematic blocks (CI run of d99dc08), ss_cold, 1 fF / 5 pF | -59.1 / -59.1 | -45.4 / -46.1 | -45.7 / -52.4 | 3.11 / 2.30 |
-| after, extracted core with schematic blocks (CI run of d99dc08), ff_hot, 1 fF / 5 pF | -60.5 / -60.5 | -44.7 / -45.2 | -44.7 / -51.6 | 3.32 / 2.55 |
-
-With every leaf drawn, VREF/VDD at 1 kHz is -42.6 to -41.4 dB and the step 3.2 to 4.5 mV (extracted
-leaves, CI run of 255ab3e).
+| after, tt, 1 fF / 5 pF | -56.6 / -56.6 | -42.0 / -42.6 | -45.1 / -51.9 | 4.21 / 3.32 |
+| after, ss_cold, 1 fF / 5 pF | -55.0 / -55.0 | -41.7 / -42.4 | -45.6 / -52.3 | 4.16 / 3.20 |
+| after, ff_hot, 1 fF / 5 pF | -57.1 / -57.1 | -41.4 / -41.9 | -44.0 / -50.8 | 4.46 / 3.56 |
 
 From 1.4 to 1.95 V VREF moves by 0.23 to 0.27 mV at the picked code (trim bench, extracted leaves,
 CI run of 255ab3e), against the 5 mV limit.

@@ -371,6 +371,12 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   with margin and ci_cpu_time is back in signoff/pending. Next: the runs that the rows do not read
   at a corner (the trim bench's neighbour sweeps outside tt), and the long transients' lengths,
   measured against their rows.
+- Seen again (CI run of 5bfa9a7, fresh clone, no HOME, 2026-12-26): 3915 s of wall time on 8 cores
+  and 26975 s of CPU time, 2.8 times the CI run of fc80839 (1427 s, 9477 s), over both bounds. The
+  work was the same: since fc80839 only documents changed, the six leaves' GDS are byte-identical to
+  those of 255ab3e (rebuilt and compared), and every row's figure equals that run's. Cause: this
+  machine runs the same ngspice jobs about 2.8 times slower (its cores read as a 2.0 GHz Xeon; the
+  earlier machine's were not recorded). Not fixed: the bound needs faster benches, as above.
 - Tried and dropped: a breakpoint comb (a pulse source with 2 us corners over the first 3 ms) to
   cap the step only where a start-up moves: ngspice cuts its step to a tenth of the spacing after
   each breakpoint, so a 6 ms RC test deck took 6956 points, more
