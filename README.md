@@ -129,7 +129,8 @@ of 255ab3e (the commits between change the layout scripts' code, every GDS byte-
 documents). It took 3915 s of wall time on 8 cores (65 minutes) and 26975 s of CPU time (450
 minutes), over both bounds of review R29 (30 and 180 minutes), where the same work took 1427 s and
 9477 s in the CI run of fc80839 on an earlier machine (doc/notes.md 28; signoff/pending,
-ci_cpu_time); the runs of 255ab3e and 7a85622 took 1439 s and 9456 s, 1357 s and 9102 s.
+ci_cpu_time); the runs of 255ab3e and 7a85622 took 1439 s and 9456 s, 1357 s and 9102 s. The
+commits after 5bfa9a7 change documents and signoff/pending's text.
 
 signoff/pending holds: VREF's overshoot after the brown-outs at -20 C, 1.95 V, 11.5 to 12.3 %
 against 10 % at every corner, and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF, 1.04 ms against 1 ms,
