@@ -268,8 +268,9 @@ def draw_rows(name, kinds, segments, ports, x0s=None, gap_kind=2000, quiet=(), w
         pt = max(y0[r] + kinds[r].W + 1610 for r in rows if kinds[r].kind == "p") + 300
         pt = max(pt, pb - 800 + well_h)
         for x in (nbar_l, nbar_r):
-            for lay, h in ((TAP, 205), (LI1, 205), (MET1, 205), (NSDM, 330)):
+            for lay, h in ((TAP, 205), (LI1, 205), (MET1, 205)):
                 cl.rect(lay, x - h, pb, x + h, pt)
+            cl.rect(NSDM, x - 330, pb - 125, x + 330, pt + 125)     # nsd.5a: 0.125 past the tap
             for yy in range(pb + 300, pt - 299, 510):
                 cl.sq(LICON, x, yy, 85)
                 cl.sq(MCON, x, yy, 85)

@@ -12,8 +12,10 @@ about 50 pA with vref held at vss. The technique is that of "Sub-1 V,
 All six leaves are drawn, each by a short gdstk script (layout/LEAF.py on layout/units.py): the core
 array (every NMOS unit of the CIL source and the trim load) as one common-centroid unit array, the
 cascoded mirror with its pg MIM, the output branch, the filter MIM, the power-down clamps and the
-start-up. Each is clean in Magic's and KLayout's DRC, matched by netgen and judged alone with one
-row of its own (signoff/LEAF.toml), and every row of the macro runs on their extracted netlists;
+start-up. Each is clean in Magic's and the kit's KLayout DRC, matched by netgen and judged alone
+with one row of its own (signoff/LEAF.toml); its implants enclose every diffusion and tap by
+0.125 um (kit rules nsd.5a and psd.5a, which neither deck that signoff runs reports; own check,
+tests/test_layout.py), and every row of the macro runs on their extracted netlists;
 the wires between the leaves are estimates until the macro is assembled. A Verilog-A model (model/gostrim.va, OpenVAF) is fitted at each corner from
 block simulations and compared with the transistors. The trim register (rtl/gostrim_trim.sv) is
 backed by a 12-bit word of the chip's OTP, {~code, code}: it loads the word after the power-on reset,
@@ -177,8 +179,8 @@ printed and what did not finish.
 ## Tools this project needs
 
 ngspice (with d_cosim and Icarus's libvvp), OpenVAF, Icarus Verilog, Yosys and OpenROAD with
-OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy, pytest and gdstk (matplotlib for `make
-plots`, KLayout's Python module in `$PYTHON_EXE` for `make layout-png`), the SKY130 kit (sky130A under
+OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with numpy, pytest, gdstk and KLayout's module
+(klayout; matplotlib for `make plots`, KLayout's module in `$PYTHON_EXE` for `make layout-png`), the SKY130 kit (sky130A under
 `$PDK_ROOT`), Magic, netgen and KLayout (which signoff drives), GNU time (the stock flow's steps), and
 `signoff`, the machine's sign-off command. `signoff run signoff/LEAF.toml` judges a drawn leaf (DRC,
 LVS, extraction, its row, its fault where it has one) and `signoff run signoff/gostrim.toml` every row

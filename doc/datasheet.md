@@ -7,7 +7,10 @@ and says whether it comes from the extracted leaves, the extracted core with sch
 runs before the leaves were drawn), the schematic, the model or the layout. Sections 3 and 14 quote
 the CI run of commit 255ab3e (`.ci/run` on a fresh clone, 2026-12-26, `signoff run` of the six leaf
 configurations and of signoff/gostrim.toml), the first with every leaf drawn; the README's table
-gives every row's figure from that run. Sections 8 and 9 quote the CI run of commit c9840a3
+gives every row's figure from that run. The GDS drawn now differ from 255ab3e's only in the n+
+implant at the ends of the n+ bars of cil_mirror, out_branch, pdown and startup (0.125 um longer,
+nsd.5a), and Magic's extraction of each of those four (`signoff extract`) is byte-identical to that
+of 255ab3e's GDS. Sections 8 and 9 quote the CI run of commit c9840a3
 (2026-12-26), the same start-up with schematic blocks; the run of 255ab3e moved those rows' extremes
 by up to 0.1 ms and 0.7 % of overshoot (the README's table against the run of c9840a3's). "CI run" elsewhere is `.ci/run` on a fresh clone of commit
 d99dc08, 2026-12-25, the first commit with the power-down pin; the CI run of commit ec1ff4c, with the
@@ -406,8 +409,11 @@ at 1 fF and at 5 pF.
 ## 14. Layout and area
 
 Every leaf is drawn by a short gdstk script (layout/LEAF.py, on layout/units.py: rows of identical
-units, taps, rings and the MIM unit), clean in Magic's and KLayout's DRC and matched by netgen in
-its own configuration (signoff/LEAF.toml), which also holds one row on the block alone. Sizes from
+units, taps, rings and the MIM unit), clean in Magic's and the kit's KLayout DRC and matched by
+netgen in its own configuration (signoff/LEAF.toml), which also holds one row on the block alone.
+The n+ and p+ implants enclose every diffusion and tap by 0.125 um (nsd.5a, psd.5a), kit rules that
+neither of those decks reports; tests/test_layout.py checks them with KLayout's module on each leaf
+as its script draws it. Sizes from
 the GDS, areas signoff's LEAF.area_um2 and rows from `signoff run signoff/LEAF.toml` in the CI run
 of 255ab3e (extracted layout):
 
