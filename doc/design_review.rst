@@ -261,7 +261,9 @@ The table is ordered by finding. Figures in it name their run in doc/design.md a
        9834 s (163 min), and the CI run of d80a90e, the same benches, 1561 s and 10828 s
        (180.5 min). With the start-up of doc/notes.md, 29 the CI run of c9840a3 took 1392 s and
        9826 s (164 min): within both bounds, but not yet with margin. The CI run of 5bfa9a7, the
-       same work, took 3915 s and 26975 s (450 min) on a slower machine (open, signoff/pending).
+       same work, took 3915 s and 26975 s (450 min) on a slower machine, and that of 3bbf644
+       4505 s and 31845 s (530 min), with the TC sweep's time-out at 60 minutes (its ss_cold run
+       took 32) (open, signoff/pending).
    * - R30 after a brown-out at -20 C the sense reads a stranded loop as running
      - pg returns at 0.62 V with the mirror at a few hundred pA while ng stays charged; NB at ng
        lets go, and VREF returns after 11 to 20 ms.

@@ -122,17 +122,20 @@ out_branch's bench as the diode, and the other leaves' schematics in the start-u
 it (doc/notes.md 30); the wires between the leaves, still estimated, are the assembly's to keep off
 pg.
 
-The last CI run, `.ci/run` on a fresh clone of commit 5bfa9a7 beside the shared folder with no HOME
-(2026-12-26), exited 0: pytest 109 passed; core_array, cil_mirror, out_branch, out_filter, pdown and
-startup SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (3050 s), the three open ones all
-on signoff/pending, and 8 of 8 planted faults caught (568 s), among them the two moved into the
-layout scripts of out_branch and startup. Every row's figure is the one quoted above from the run
-of 255ab3e (the commits between change the layout scripts' code, every GDS byte-identical, and
-documents). It took 3915 s of wall time on 8 cores (65 minutes) and 26975 s of CPU time (450
-minutes), over both bounds of review R29 (30 and 180 minutes), where the same work took 1427 s and
-9477 s in the CI run of fc80839 on an earlier machine (doc/notes.md 28; signoff/pending,
-ci_cpu_time); the runs of 255ab3e and 7a85622 took 1439 s and 9456 s, 1357 s and 9102 s. The
-commits after 5bfa9a7 change documents and signoff/pending's text.
+The last CI run, `.ci/run` on a fresh clone of commit 3bbf644 beside the shared folder with no HOME
+(2026-12-27, an 8-core AMD EPYC machine), exited 0: pytest 115 passed (among them
+tests/test_layout.py's implant enclosure on the six leaves); core_array, cil_mirror, out_branch,
+out_filter, pdown and startup SIGNOFF PASS; gostrim SIGNOFF OPEN, 63 of 66 spec items met (3605 s),
+the three open ones all on signoff/pending, and 8 of 8 planted faults caught (623 s), among them the
+two in the layout scripts of out_branch and startup. Every figure of the table above is also this
+run's: the four leaves whose GDS changed since 255ab3e (the n+ implant at the n+ bars' ends) extract
+to byte-identical netlists. The TC sweep at ss_cold took 32 minutes there, over signoff's default
+time-out of 30, so that bench's time-out is 60 minutes (signoff/gostrim.toml; 14 minutes alone). The
+run took 4505 s of wall time on 8 cores (75 minutes) and 31845 s of CPU time (530 minutes), over both
+bounds of review R29 (30 and 180 minutes), where the same work took 1427 s and 9477 s in the CI run
+of fc80839 on an earlier machine and 3915 s and 26975 s in that of 5bfa9a7 (doc/notes.md 28;
+signoff/pending, ci_cpu_time). The commits after 3bbf644 change documents and signoff/pending's
+text.
 
 signoff/pending holds: VREF's overshoot after the brown-outs at -20 C, 1.95 V, 11.5 to 12.3 %
 against 10 % at every corner, and the wake-up at ss_cold, 80 C, 1.4 V, 5 pF, 1.04 ms against 1 ms,

@@ -377,6 +377,14 @@ are the project's benches (`signoff sim signoff/gostrim.toml BENCH --corner C`) 
   those of 255ab3e (rebuilt and compared), and every row's figure equals that run's. Cause: this
   machine runs the same ngspice jobs about 2.8 times slower (its cores read as a 2.0 GHz Xeon; the
   earlier machine's were not recorded). Not fixed: the bound needs faster benches, as above.
+- Seen again (CI runs of 56d9fb3 and 3bbf644, fresh clones, no HOME, 2026-12-27, 8 cores read as an
+  AMD EPYC): in 56d9fb3's, zero_tc_code gave no value at ss_cold, since the TC sweep there had not
+  finished in signoff's default 30 minutes (tt 28 minutes, ff_hot 23, while the other benches shared
+  the cores): SIGNOFF FAIL. Alone (`signoff sim`, ss_cold) it took 14 minutes and gave 27.67, met.
+  Fix (3bbf644): that bench's time-out is 60 minutes; its row, limits and deck are unchanged. The
+  CI run of 3bbf644 exited 0; its ss_cold sweep took 32 minutes, and the whole run 4505 s of wall
+  time and 31845 s of CPU time, over both bounds. Not fixed: the sweep's 384 DC points each go
+  through gmin stepping, as above.
 - Tried and dropped: a breakpoint comb (a pulse source with 2 us corners over the first 3 ms) to
   cap the step only where a start-up moves: ngspice cuts its step to a tenth of the spacing after
   each breakpoint, so a 6 ms RC test deck took 6956 points, more
